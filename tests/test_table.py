@@ -1,5 +1,6 @@
 import pytest
 
+from irlpi.errors import IrlpiError
 from irlpi.liberty.table import OffTableError, Table
 
 # every corner different, and not a plane, so a swapped axis or weight shows
@@ -7,6 +8,7 @@ TABLE = Table((5.0, 10.0, 20.0), (1.0, 2.0, 4.0),
               ((10.0, 13.0, 19.0),
                (12.0, 17.0, 26.0),
                (15.0, 22.0, 40.0)))
+WIDTH = Table((5.0, 40.0, 320.0), (), (37.0, 42.0, 103.0))
 
 
 def bilinear(x0, x1, y0, y1, q00, q01, q10, q11, x, y):
@@ -31,11 +33,27 @@ def test_last_interval_of_both_axes():
     assert expected == pytest.approx(31.975)
 
 
+def test_one_dimension_is_linear():
+    assert WIDTH.lookup(40.0) == 42.0
+    assert WIDTH.lookup(320.0) == 103.0
+    assert WIDTH.lookup(12.0) == pytest.approx(38.0)
+    assert WIDTH.lookup(250.0) == pytest.approx(42.0 + 61.0 * 0.75)
+
+
 def test_outside_is_an_error():
     with pytest.raises(OffTableError):
         TABLE.lookup(20.01, 2.0)
     with pytest.raises(OffTableError):
         TABLE.lookup(10.0, 0.99)
+    with pytest.raises(OffTableError):
+        WIDTH.lookup(4.99)
+
+
+def test_dimensions_must_match_the_lookup():
+    with pytest.raises(IrlpiError, match="takes one value"):
+        WIDTH.lookup(40.0, 2.0)
+    with pytest.raises(IrlpiError, match="takes two values"):
+        TABLE.lookup(10.0)
 
 
 def test_malformed_table_is_refused():
@@ -43,3 +61,5 @@ def test_malformed_table_is_refused():
         Table((5.0, 5.0), (1.0, 2.0), ((1, 2), (3, 4)))
     with pytest.raises(Exception):
         Table((5.0, 10.0), (1.0, 2.0), ((1, 2),))
+    with pytest.raises(Exception):
+        Table((5.0, 10.0, 20.0), (), (1, 2))

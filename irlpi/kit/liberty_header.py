@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from irlpi.errors import InputError
+from irlpi.liberty.reader import parse_library
 
-TOKEN = re.compile(r'"(?:[^"\\]|\\[\s\S])*"|[A-Za-z0-9_.+\-!*&|\[\]]+|[(){}:;,]|\\\n|\\')
 # library attributes that are copied to every written library, with their field names
 COPIED_NUMBERS = (
     ("input_threshold_pct_rise", "input_threshold_rise"),
@@ -58,50 +58,6 @@ class LibertyHeader:
     load_index: tuple
 
 
-class _Tokens:
-    def __init__(self, path, text):
-        self.path = path
-        self.items = []
-        line = 1
-        position = 0
-        text = _strip_comments(text)
-        for match in TOKEN.finditer(text):
-            gap = text[position:match.start()]
-            if gap.strip():
-                raise InputError(f"unexpected text '{gap.strip()[:30]}'", path, line + gap.count("\n"))
-            line += gap.count("\n")
-            token = match.group(0)
-            if token.startswith("\\"):
-                line += token.count("\n")
-            else:
-                self.items.append((token.replace("\\\n", ""), line))
-                line += token.count("\n")
-            position = match.end()
-        self.index = 0
-
-    def peek(self):
-        return self.items[self.index][0] if self.index < len(self.items) else None
-
-    def line(self):
-        if self.index < len(self.items):
-            return self.items[self.index][1]
-        return self.items[-1][1] if self.items else 1
-
-    def take(self, expected=None):
-        if self.index >= len(self.items):
-            raise InputError("file ends inside a statement", self.path, self.line())
-        token = self.items[self.index][0]
-        if expected is not None and token != expected:
-            raise InputError(f"expected '{expected}', found '{token}'", self.path, self.line())
-        self.index += 1
-        return token
-
-
-def _strip_comments(text):
-    # keep the newlines of a block comment so that line numbers stay right
-    return re.sub(r"/\*.*?\*/", lambda match: "\n" * match.group(0).count("\n"), text, flags=re.S)
-
-
 def _header_text(path):
     lines = []
     with open(path, encoding="utf-8", errors="replace") as stream:
@@ -112,66 +68,17 @@ def _header_text(path):
     raise InputError("no cell group found; not a cell library", path)
 
 
-def _parse_group(tokens, attributes, groups, library_level=False):
-    while True:
-        token = tokens.peek()
-        if token is None:
-            # the header is read up to the first cell, so the library group stays open
-            if library_level:
-                return
-            raise InputError("file ends inside a group", tokens.path, tokens.line())
-        if token == "}":
-            if library_level:
-                raise InputError("library group closes before any cell", tokens.path, tokens.line())
-            tokens.take()
-            return
-        line = tokens.line()
-        name = tokens.take()
-        if not re.match(r"[A-Za-z_]", name):
-            raise InputError(f"expected an attribute name, found '{name}'", tokens.path, line)
-        following = tokens.take()
-        if following == ":":
-            value = tokens.take()
-            tokens.take(";")
-            attributes.setdefault(name, (value.strip('"'), line))
-        elif following == "(":
-            arguments = []
-            while tokens.peek() != ")":
-                token = tokens.take()
-                if token != ",":
-                    arguments.append(token.strip('"'))
-            tokens.take(")")
-            if tokens.peek() == "{":
-                tokens.take()
-                inner = {}
-                _parse_group(tokens, inner, groups)
-                groups.append((name, tuple(arguments), inner, line))
-            else:
-                if tokens.peek() == ";":
-                    tokens.take()
-                attributes.setdefault(name, (tuple(arguments), line))
-        else:
-            raise InputError(f"expected ':' or '(' after '{name}'", tokens.path, line)
-
-
 def read_header(path):
     path = Path(path)
     if not path.is_file():
         raise InputError("kit Liberty not found", path)
-    tokens = _Tokens(path, _header_text(path))
-    tokens.take("library")
-    tokens.take("(")
-    while tokens.take() != ")":
-        pass
-    tokens.take("{")
-    attributes = {}
-    groups = []
-    _parse_group(tokens, attributes, groups, library_level=True)
+    library = parse_library(path, _header_text(path), open_ended=True)
 
     def need(name):
-        if name not in attributes:
+        attribute = library.attribute(name)
+        if attribute is None:
             raise InputError(f"library header has no {name}", path)
-        return attributes[name]
+        return attribute.value, attribute.line
 
     def number(name):
         value, line = need(name)
@@ -198,19 +105,18 @@ def read_header(path):
         raise InputError("capacitive_load_unit value is not a number", path, capacitance_line) from None
 
     conditions_name, _ = need("default_operating_conditions")
-    conditions = [group for group in groups
-                  if group[0] == "operating_conditions" and group[1] == (conditions_name,)]
+    conditions = [group for group in library.walk()
+                  if group.name == "operating_conditions" and group.arguments == (conditions_name,)]
     if not conditions:
         raise InputError(f"operating_conditions ({conditions_name}) not found", path)
-    inner = conditions[0][2]
     try:
-        voltage = float(inner["voltage"][0])
-        temperature = float(inner["temperature"][0])
-    except (KeyError, ValueError):
+        voltage = float(conditions[0].attribute("voltage").value)
+        temperature = float(conditions[0].attribute("temperature").value)
+    except (AttributeError, TypeError, ValueError):
         raise InputError(f"operating_conditions ({conditions_name}) lacks voltage or temperature",
-                         path, conditions[0][3]) from None
+                         path, conditions[0].line) from None
 
-    slew_index, load_index = _delay_index(groups, path)
+    slew_index, load_index = _delay_index(library, path)
 
     time_text, time_scale = unit("time_unit", "s")
     voltage_text, voltage_scale = unit("voltage_unit", "v")
@@ -240,18 +146,24 @@ def read_header(path):
     )
 
 
-def _delay_index(groups, path):
-    for name, _, inner, line in groups:
-        if name != "lu_table_template":
+def _delay_index(library, path):
+    for group in library.walk():
+        if group.name != "lu_table_template":
             continue
-        variables = (inner.get("variable_1", ("",))[0], inner.get("variable_2", ("",))[0])
+        variables = (_value(group, "variable_1"), _value(group, "variable_2"))
         if variables != ("input_net_transition", "total_output_net_capacitance"):
             continue
         try:
-            return tuple(_numbers(inner["index_1"][0])), tuple(_numbers(inner["index_2"][0]))
-        except (KeyError, ValueError):
-            raise InputError("delay template has no numeric index_1 and index_2", path, line) from None
+            return (tuple(_numbers(group.attribute("index_1").value)),
+                    tuple(_numbers(group.attribute("index_2").value)))
+        except (AttributeError, ValueError):
+            raise InputError("delay template has no numeric index_1 and index_2", path, group.line) from None
     raise InputError("no delay template over input_net_transition and total_output_net_capacitance", path)
+
+
+def _value(group, name):
+    attribute = group.attribute(name)
+    return "" if attribute is None else attribute.value
 
 
 def _numbers(arguments):
