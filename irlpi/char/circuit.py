@@ -51,6 +51,19 @@ def ramp_source(pin, vdd):
     return parameters, source
 
 
+def edge_pair_source(pin, vdd):
+    """Two edges: the pin sits at to_PIN, moves to from_PIN at prior_PIN and back to to_PIN at start_PIN."""
+    parameters = {f"from_{pin}": 0, f"to_{pin}": 1, f"prior_{pin}": "20p", f"prior_ramp_{pin}": "1p",
+                  f"start_{pin}": "40p", f"ramp_{pin}": "1p"}
+    back = [f"'prior_{pin}+prior_ramp_{pin}*{share}' '{vdd}*(to_{pin}+(from_{pin}-to_{pin})*{share})'"
+            for share in _shares()]
+    forth = [f"'start_{pin}+ramp_{pin}*{share}' '{vdd}*(from_{pin}+(to_{pin}-from_{pin})*{share})'"
+             for share in _shares()]
+    source = (f"v{pin} {pin} 0 pwl(0 '{vdd}*to_{pin}' 'prior_{pin}' '{vdd}*to_{pin}' {' '.join(back)} "
+              f"'start_{pin}' '{vdd}*from_{pin}' {' '.join(forth)})")
+    return parameters, source
+
+
 def pulse_source(pin, vdd):
     """A pulse away from the base level: up from a to b at the peak share, held to c, back at d."""
     parameters = {f"base_{pin}": 0, f"peak_{pin}": 1, f"a_{pin}": "20p", f"b_{pin}": "30p",

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from irlpi.char.cells import when
 from irlpi.char.circuit import (
-    START, bias_source, circuit, ramp, ramp_parameters, ramp_source, require_side_state, side_state)
+    START, bias_source, circuit, edge_pair_source, ramp, ramp_parameters, require_side_state, side_state)
 from irlpi.char.delay import energy_unit, worst
 from irlpi.errors import SimulationError
 from irlpi.spice.deck import alter, farads, fill, seconds
@@ -15,6 +15,7 @@ CHARGE_STEP = 1e-12
 BIAS_FREQUENCY = 1e6
 PIN_LOAD = 1.44e-15
 QUIET_FRACTION = 0.1
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass
@@ -39,25 +40,35 @@ class PinPower:
 
 
 def pin_sweep(corner, cell, ports, netlist, pin, slews):
-    """Charge into the pin and energy from the supply, for each side state, edge and slew."""
+    """Charge into the pin and energy from the supply, for each side state, edge and slew.
+
+    Each measured edge follows an opposite edge of the same pin, so that a node
+    that floats in the side state holds the charge a real edge leaves on it.
+    The DC operating point under an .ic puts such a node at its leakage
+    balance instead, and an edge from there pays to restore it.
+    """
     header = corner.header
-    text = circuit(corner, cell, ports, netlist, f"charge of {pin}", waveforms={pin: ramp_source})
+    text = circuit(corner, cell, ports, netlist, f"charge of {pin}", waveforms={pin: edge_pair_source})
     points = []
     for number, condition in enumerate(cell.side_states[pin]):
         require_side_state(cell, condition, (pin,))
         for edge in ("rise", "fall"):
             for slew in slews:
-                parameters = ramp_parameters(pin, corner, slew * header.time_unit, edge, START)
-                stop = START + ramp(corner, slew * header.time_unit, edge) + CHARGE_SETTLE
-                parameters["load"] = farads(PIN_LOAD)
+                slew_time = slew * header.time_unit
+                prior_ramp = ramp(corner, slew_time, OPPOSITE[edge])
+                start = START + prior_ramp + CHARGE_SETTLE
+                stop = start + ramp(corner, slew_time, edge) + CHARGE_SETTLE
+                parameters = ramp_parameters(pin, corner, slew_time, edge, start)
+                parameters.update({f"prior_{pin}": seconds(START), f"prior_ramp_{pin}": seconds(prior_ramp),
+                                   "load": farads(PIN_LOAD)})
                 parameters.update(side_state(condition))
                 if condition.storage == pin:
-                    parameters["storage"] = parameters[f"from_{pin}"]
+                    parameters["storage"] = parameters[f"to_{pin}"]
                 block = fill("charge", alter=alter(parameters), step=seconds(CHARGE_STEP / 2),
                              stop=seconds(stop), max_step=seconds(CHARGE_STEP), end=seconds(stop - CHARGE_STEP),
-                             pin=pin, output=cell.outputs[0], start=seconds(START))
+                             pin=pin, output=cell.outputs[0], start=seconds(start))
                 points.append(Point((edge, number, slew), block, ("charge", "leak", "supply", "vstart", "vend"),
-                                    {"duration": stop - CHARGE_STEP - START}))
+                                    {"duration": stop - CHARGE_STEP - start}))
     return Sweep(f"{cell.name} {pin} charge", text, points,
                  save=(f"i(v{pin})", f"v({pin})", "i(vdd)", f"v({cell.outputs[0]})"))
 
