@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from irlpi.char.index import LoadIndexError, domain_capacitance, domain_nets, extend_index, require_covered
+from irlpi.char.index import TableIndexError, domain_capacitance, domain_nets, extend_index, require_covered
 from irlpi.kit.lef import read_tech_lef
 from irlpi.study import read_study
 
@@ -21,19 +21,19 @@ def test_index_doubles_just_past_its_end():
 
 def test_index_refuses_a_net_beyond_eight_doublings():
     extend_index(KIT_INDEX, 46.08 * 2 ** 8)
-    with pytest.raises(LoadIndexError, match="more than 8 doublings"):
+    with pytest.raises(TableIndexError, match="more than 8 doublings"):
         extend_index(KIT_INDEX, 46.08 * 2 ** 8 * 1.0001)
 
 
 def test_index_refuses_a_garbled_kit_index():
-    with pytest.raises(LoadIndexError):
+    with pytest.raises(TableIndexError):
         extend_index((1.44, 0.72), 10.0)
 
 
 def test_net_just_inside_is_covered_and_just_beyond_refused():
     index = extend_index(KIT_INDEX, 300.0)
     assert require_covered(index, 368.63, "net") == 368.63
-    with pytest.raises(LoadIndexError, match="368.65 fF lies beyond the load index, which ends at 368.64 fF"):
+    with pytest.raises(TableIndexError, match="368.65 fF lies beyond the load index, which ends at 368.64 fF"):
         require_covered(index, 368.65, "net")
 
 

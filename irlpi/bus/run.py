@@ -1,3 +1,4 @@
+import dataclasses
 import datetime
 import json
 import sys
@@ -9,8 +10,11 @@ from irlpi.bus.geometry import build_bus
 from irlpi.bus.ladder import ladder_subcircuit, ladder_totals
 from irlpi.char.cells import load_cells, select
 from irlpi.char.circuit import Corner
+from irlpi.char.delay import worst
+from irlpi.char.index import domain_nets
 from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_sweep
 from irlpi.errors import IrlpiError
+from irlpi.kit.lef import read_tech_lef
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import prepare_cell, read_subcircuits
 from irlpi.spice.runner import Engine
@@ -19,6 +23,9 @@ FIRST_SEGMENTS = 10
 DOUBLINGS = 4
 SETTLED_PS = 0.1
 LOAD_CELL = "INVx1_ASAP7_75t_R"
+# the domain's slowest far end needs a slew estimate only, so a coarse ladder and step serve
+DOMAIN_SEGMENTS = 20
+DOMAIN_MAX_STEP = 5e-12
 
 
 def aggressor_default(cells, victim, candidates):
@@ -64,11 +71,12 @@ class BusRun:
         self.load_input = measured.capacitance * header.capacitance_unit
         self.receiver_loads = receiver_loads
 
-    def quiet(self, bus, segments, directions=("rise", "fall")):
+    def quiet(self, bus, segments, directions=("rise", "fall"), max_step=1e-12):
         ladder = ladder_subcircuit(bus, segments)
         text = bus_circuit(self.corner, bus, segments, ladder, self.victim, self.aggressor, self.receiver)
         load = self.receiver_loads * self.load_input
-        points = [quiet_point(self.corner, bus, self.victim.cell, direction, load) for direction in directions]
+        points = [quiet_point(self.corner, bus, self.victim.cell, direction, load, max_step)
+                  for direction in directions]
         sweep = bus_sweep(f"bus {self.victim.cell.name} {segments} segments", text, points, bus,
                           self.victim.cell.clock)
         return sweep, text
@@ -162,3 +170,36 @@ def build_and_run(kit, corner_name, work, jobs, options, command):
     (folder / "bus.json").write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
     (folder / "rc.sp").write_text(text)
     return folder, record
+
+
+def grounded(bus, miller):
+    """The victim wire alone, its coupling to both neighbours grounded at a Miller factor."""
+    return dataclasses.replace(
+        bus, wires=1, victim=0, coupling_ff_per_um=0.0,
+        ground_ff_per_um=bus.ground_ff_per_um + bus.neighbours * miller * bus.coupling_ff_per_um)
+
+
+def domain_far_slew(kit, corner_name, study, work, jobs):
+    """Slowest far-end slew of the study domain in seconds, with the driver, net and edge that gave it.
+
+    Each driver of the study switches the longest wire of every net width and
+    spacing, its coupling grounded at the study's Miller factor, into the
+    largest receiver at its largest load.
+    """
+    layer = read_tech_lef(kit.tech_lef)[study.layer]
+    receiver = study.receivers[-1]
+    load = max(study.receiver_loads + study.held_out_receiver_loads)
+    length = max(study.all_lengths_um)
+    runs = []
+    for driver in study.drivers:
+        run = BusRun(kit, corner_name, work, jobs, driver, study.aggressor_drivers[0], receiver, load)
+        for width, spacing in domain_nets(study, layer):
+            bus = build_bus(kit, study.layer, length, width, spacing, study.aggressors)
+            sweep, _ = run.quiet(grounded(bus, study.miller), DOMAIN_SEGMENTS, max_step=DOMAIN_MAX_STEP)
+            runs.append((run, sweep, (driver, width, spacing)))
+    runs[0][0].engine.run([sweep for _, sweep, _ in runs])
+
+    measured = [(net + (direction,), figures["far_slew"])
+                for run, sweep, net in runs for direction, figures in run.figures(sweep).items()]
+    net, slew = worst(measured)
+    return slew, net

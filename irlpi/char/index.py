@@ -5,29 +5,28 @@ from irlpi.kit.lef import read_tech_lef
 MAX_DOUBLINGS = 8
 
 
-class LoadIndexError(IrlpiError):
+class TableIndexError(IrlpiError):
     pass
 
 
-def extend_index(kit_index, largest):
-    """The kit's load index, doubled at its top until it reaches the largest net."""
+def extend_index(kit_index, largest, name="load index", unit="fF"):
+    """The kit's index, doubled at its top until it reaches the largest value of the domain."""
     index = [float(value) for value in kit_index]
     if not index or index != sorted(index) or index[0] <= 0:
-        raise LoadIndexError(f"load index {kit_index} is not increasing and positive")
+        raise TableIndexError(f"{name} {kit_index} is not increasing and positive")
     for _ in range(MAX_DOUBLINGS):
         if index[-1] >= largest:
             return tuple(index)
         index.append(index[-1] * 2)
     if index[-1] >= largest:
         return tuple(index)
-    raise LoadIndexError(
-        f"a {largest:.4g} fF net needs more than {MAX_DOUBLINGS} doublings of the load index")
+    raise TableIndexError(f"{largest:.4g} {unit} needs more than {MAX_DOUBLINGS} doublings of the {name}")
 
 
 def require_covered(index, capacitance, label):
     """Refuse a net whose total capacitance lies beyond the table."""
     if capacitance > index[-1]:
-        raise LoadIndexError(
+        raise TableIndexError(
             f"{label}: total capacitance {capacitance:.6g} fF lies beyond the load index, "
             f"which ends at {index[-1]:.6g} fF; rerun irlpi char with this net in study.toml")
     return capacitance
