@@ -66,6 +66,31 @@ def _bus(arguments):
     return 0
 
 
+def _check_constraints(arguments):
+    from irlpi.char.cells import load_cells
+    from irlpi.char.run import release_cells
+    from irlpi.check.constraints import check_constraints, summary, write_rows
+    from irlpi.kit.paths import kit_from_environment
+
+    if bool(arguments.cells) == arguments.all:
+        raise IrlpiError("give either --cells CELL... or --all")
+    kit = kit_from_environment(arguments.kit)
+    names = release_cells(load_cells()) if arguments.all else arguments.cells
+    rows, run, bound = check_constraints(kit, arguments.corner, names, arguments.points, arguments.lib,
+                                         arguments.work, arguments.jobs)
+    path = write_rows(Path(arguments.work) / "check" / "constraints.csv", rows, run)
+    for line in summary(rows):
+        print(line)
+    misses = [row for row in rows if not row.passed]
+    for row in misses:
+        print(f"miss: {row.cell} {row.figure} {row.pin} {row.table} {row.when} at {row.index_1:g}"
+              f"{'' if row.index_2 is None else f', {row.index_2:g}'}: table {row.table_value:.4g} {row.unit}, "
+              f"direct {row.direct:.4g} {row.unit}, error {row.error:+.4g} against {row.bound:.4g}")
+    print(f"irlpi check constraints: {len(rows) - len(misses)} of {len(rows)} points within "
+          f"{bound.error_pct:g} percent or {bound.error_ps:g} ps; run {run}; wrote {path}", file=sys.stderr)
+    return 1 if misses else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="irlpi", description="ASAP7 cell and bus wire models from ngspice")
     top.add_argument("--version", action="version", version=f"irlpi {__version__}")
@@ -104,6 +129,20 @@ def parser():
     bus.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
     bus.add_argument("--study", default="study.toml", help="study domain (default study.toml)")
     bus.set_defaults(run=_bus)
+
+    check = commands.add_parser("check", help="the project's own checks")
+    checks = check.add_subparsers(dest="check", required=True)
+    constraints = checks.add_parser("constraints", help="constraint, pulse-width and energy tables against "
+                                    "direct runs between grid points")
+    constraints.add_argument("--cells", nargs="+", metavar="CELL", help="cells of the cell table")
+    constraints.add_argument("--all", action="store_true", help="every cell of the table that has timing arcs")
+    constraints.add_argument("--points", default="full", choices=("short", "full"),
+                             help="checked point list (default full)")
+    constraints.add_argument("--lib", default="lib", help="library folder holding CORNER/CELL.lib (default lib)")
+    constraints.add_argument("--corner", default="tt", help="kit corner (default tt)")
+    constraints.add_argument("--kit", default="asap7", help="process kit (default asap7)")
+    constraints.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    constraints.set_defaults(run=_check_constraints)
     return top
 
 

@@ -1,5 +1,5 @@
 #!/bin/sh
-# the test command: unit tests, the CI sample rebuilt afresh, signoff, the open items
+# the test command: unit tests, the CI sample rebuilt afresh, the constraint check, signoff, the open items
 set -eu
 times=""
 stage_start=$(date +%s)
@@ -20,6 +20,11 @@ rm -rf build/irlpi/lib
 irlpi --work build/irlpi char --cells DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R --corner tt
 stage "rebuild the CI sample at tt"
 
+# a miss fails CI, after signoff has run
+checked=0
+irlpi --work build/irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R --points short || checked=$?
+stage "constraint check on DFFHQNx1"
+
 irlpi --work build/irlpi bus --driver DFFHQNx1_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 \
     --return none --segments 20
 stage "quiet victim on the default bus"
@@ -27,6 +32,10 @@ stage "quiet victim on the default bus"
 verdict=0
 signoff run signoff/irlpi.toml || verdict=$?
 stage "signoff run"
+if [ "$checked" -ne 0 ]; then
+    echo "check: irlpi check constraints failed (status $checked); see build/irlpi/check/constraints.csv"
+    verdict=1
+fi
 
 echo
 echo "signoff/pending:"

@@ -152,16 +152,24 @@ class Planner:
         return states
 
     def searches(self, slews):
+        return self.constraint_searches(itertools.product(slews, slews)) + self.pulse_searches(slews)
+
+    def constraint_searches(self, pairs):
+        """Setup and hold searches at each (constrained, related) slew pair, for every side state."""
         found = []
+        pairs = list(pairs)
         for kind in ("setup", "hold"):
             for pin in self.cell.data_pins:
                 for direction in ("rise", "fall"):
                     for number, side in enumerate(self.side_states(pin)):
-                        for constrained in slews:
-                            for related in slews:
-                                low, high = self.bracket(kind, direction, constrained, related)
-                                found.append(Search(kind, pin, direction, constrained, related, number, side,
-                                                    low, high))
+                        for constrained, related in pairs:
+                            low, high = self.bracket(kind, direction, constrained, related)
+                            found.append(Search(kind, pin, direction, constrained, related, number, side,
+                                                low, high))
+        return found
+
+    def pulse_searches(self, slews):
+        found = []
         for direction in PULSES[self.cell.kind]:
             for number, side in enumerate(self.pulse_states()):
                 for slew in slews:

@@ -1,0 +1,323 @@
+import csv
+import datetime
+import sys
+import tomllib
+from dataclasses import astuple, dataclass, fields
+from pathlib import Path
+
+from irlpi.char.cells import Condition, load_cells, select, when
+from irlpi.char.circuit import Corner
+from irlpi.char.constraint import STEPS, Planner, run_searches
+from irlpi.char.delay import window
+from irlpi.char.pins import CHARGE_STEP, PIN_LOAD
+from irlpi.check.energy import arc_sequence, pin_sequence, sequence_sweep, window_energies
+from irlpi.errors import InputError, IrlpiError
+from irlpi.kit.liberty_header import read_header
+from irlpi.kit.netlist import prepare_cell, read_subcircuits
+from irlpi.liberty.reader import read_library
+from irlpi.spice.runner import Engine
+
+# checked points in library units: interval midpoints of the kit's slew index (5 to 320 ps)
+# and of the load index, so that each lies off the grid in every axis
+POINTS = {
+    "short": {
+        "constraint": ((7.5, 240.0), (240.0, 7.5)),
+        "pulse": (7.5, 240.0),
+        "arc": ((30.0, 4.32),),
+        "pin": (240.0,),
+    },
+    "full": {
+        "constraint": ((7.5, 7.5), (7.5, 240.0), (240.0, 7.5), (240.0, 240.0), (30.0, 120.0), (120.0, 30.0)),
+        "pulse": (7.5, 30.0, 120.0, 240.0),
+        "arc": ((30.0, 4.32), (240.0, 276.48)),
+        "pin": (7.5, 240.0),
+    },
+}
+# the check's brackets reach this share further than the characterisation's,
+# so that its trials are offsets of their own
+WIDEN = 0.1
+CLOSING_NAMES = {"rise": "rising", "fall": "falling"}
+SPEC = Path("spec/accuracy.toml")
+
+
+@dataclass
+class Row:
+    cell: str
+    figure: str
+    pin: str
+    related: str
+    table: str
+    when: str
+    index_1: float
+    index_2: float | None
+    table_value: float
+    direct: float
+    unit: str
+    error: float
+    bound: float
+    state: str
+    passed: bool
+
+
+@dataclass(frozen=True)
+class Bound:
+    error_pct: float
+    error_ps: float
+
+    def limit(self, direct, unit):
+        """The allowed error: a share of the direct value, or error_ps for times where that is larger."""
+        share = self.error_pct / 100 * abs(direct)
+        return max(share, self.error_ps) if unit == "ps" else share
+
+
+def read_bound(path=SPEC):
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            table = tomllib.load(stream).get("direct")
+    except FileNotFoundError:
+        raise InputError("accuracy bounds not found", path) from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"not valid TOML ({error})", path) from None
+    if not isinstance(table, dict):
+        raise InputError("[direct] is missing", path)
+    values = {}
+    for key in ("error_pct", "error_ps"):
+        value = table.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise InputError(f"direct.{key} must be a positive number", path)
+        values[key] = float(value)
+    return Bound(**values)
+
+
+def compare(bound, cell, figure, pin, related, table, condition, point, table_value, direct, unit, state):
+    error = table_value - direct
+    limit = bound.limit(direct, unit)
+    index_2 = point[1] if len(point) > 1 else None
+    return Row(cell, figure, pin, related, table, condition, point[0], index_2, table_value, direct, unit,
+               error, limit, state, abs(error) <= limit)
+
+
+def worst_over_states(values):
+    """The largest value and its side state; every state of a point must have been measured."""
+    if not values:
+        raise IrlpiError("no side state was measured")
+    state, value = values[0]
+    for other_state, other in values[1:]:
+        if other > value:
+            state, value = other_state, other
+    return state, value
+
+
+def off_grid(table, point, label):
+    """Refuse a checked point that lies on the table's grid or outside it."""
+    for number, (value, index) in enumerate(zip(point, (table.index_1, table.index_2)), 1):
+        if value in index or not index[0] < value < index[-1]:
+            raise IrlpiError(f"{label}: {value:g} is not between grid points of index_{number}")
+
+
+def widen(search):
+    span = search.high - search.low
+    if search.kind == "pulse":
+        search.high += WIDEN * span
+    else:
+        search.low -= WIDEN * span / 2
+        search.high += WIDEN * span / 2
+    return search
+
+
+class CellCheck:
+    """One cell under check: its planner, prepared netlist and written library."""
+
+    def __init__(self, corner, cell, ports, netlist, library):
+        self.corner = corner
+        self.cell = cell
+        self.ports = ports
+        self.netlist = netlist
+        self.library = library
+        self._planner = None
+
+    @property
+    def planner(self):
+        if self._planner is None and self.cell.clock:
+            self._planner = Planner(self.corner, self.cell, self.ports, self.netlist)
+        return self._planner
+
+    def leakage(self, levels, storage):
+        text = when(self.cell, Condition(levels, storage))
+        return self.library.leakage(self.cell.name, text) * self.corner.header.leakage_power_unit
+
+
+def constraint_searches(check, points):
+    if not check.planner:
+        return []
+    time = check.corner.header.time_unit
+    pairs = [(constrained * time, related * time) for constrained, related in points["constraint"]]
+    widths = [slew * time for slew in points["pulse"]]
+    searches = check.planner.constraint_searches(pairs) + check.planner.pulse_searches(widths)
+    return [widen(search) for search in searches]
+
+
+def constraint_rows(check, searches, bound):
+    """Each table's bilinear value against the worst side state's direct bisection."""
+    cell = check.cell
+    time = check.corner.header.time_unit
+    grouped = {}
+    for search in searches:
+        key = (search.kind, search.pin, search.direction, search.constrained_slew, search.related_slew)
+        grouped.setdefault(key, []).append((search.state, search.result))
+    rows = []
+    for (kind, pin, direction, constrained, related), values in grouped.items():
+        if kind == "pulse":
+            point = (constrained / time,)
+            table_name = f"{direction}_constraint"
+            table = check.library.timing_table(cell.name, pin, pin, "min_pulse_width", table_name)
+            figure = "min_pulse_width"
+        else:
+            point = (constrained / time, related / time)
+            table_name = f"{direction}_constraint"
+            figure = f"{kind}_{CLOSING_NAMES[cell.closing]}"
+            table = check.library.timing_table(cell.name, pin, cell.clock, figure, table_name)
+        label = f"{cell.name} {pin} {figure} {table_name}"
+        off_grid(table, point, label)
+        state, direct = worst_over_states(values)
+        rows.append(compare(bound, cell.name, figure, pin, cell.clock, table_name, "", point,
+                            table.lookup(*point), direct / time, "ps", str(state)))
+    return rows
+
+
+def energy_runs(check, points):
+    """Long runs: each checked arc at its points for every side state pair, and each pin event."""
+    cell, corner = check.cell, check.corner
+    header = corner.header
+    runs = []
+    arcs = [arc for arc in cell.arcs if not cell.clock or arc.related == cell.clock]
+    for arc in arcs:
+        if len(arc.rise) != len(arc.fall):
+            raise InputError(f"{cell.name}: arc {arc.related} to {arc.pin} lists {len(arc.rise)} rise and "
+                             f"{len(arc.fall)} fall side states; the long runs pair them")
+        for slew, load in points["arc"]:
+            farads = load * header.capacitance_unit
+            step = window(cell, 0.0, farads)[1]
+            for number, (rise, fall) in enumerate(zip(arc.rise, arc.fall)):
+                sequence = arc_sequence(corner, cell, arc, rise, fall, slew * header.time_unit, farads)
+                label = f"{arc.related} to {arc.pin} energy at {slew:g} ps and {load:g} fF, state {number}"
+                sweep = sequence_sweep(corner, cell, check.ports, check.netlist, label, sequence, farads, step)
+                runs.append((("arc", arc.pin, arc.related, "", (slew, load)), number, sweep))
+    for pin in cell.inputs:
+        for condition in cell.side_states[pin]:
+            if not condition.power:
+                continue
+            for slew in points["pin"]:
+                sequence = pin_sequence(corner, cell, pin, condition, slew * header.time_unit)
+                text = when(cell, condition)
+                label = f"{pin} energy when {text} at {slew:g} ps"
+                sweep = sequence_sweep(corner, cell, check.ports, check.netlist, label, sequence, PIN_LOAD,
+                                       CHARGE_STEP)
+                runs.append((("pin", pin, "", text, (slew,)), 0, sweep))
+    return runs
+
+
+def energy_rows(check, runs, bound):
+    """Each power table's value against the long run, the worst side state for an arc."""
+    grouped = {}
+    for key, number, sweep in runs:
+        energies = window_energies(sweep, check.corner, check.leakage)
+        for direction, energy in energies.items():
+            grouped.setdefault(key + (direction,), []).append((number, energy))
+    rows = []
+    for (kind, pin, related, text, point, direction), values in grouped.items():
+        if kind == "arc":
+            rise, fall = check.library.output_power(check.cell.name, pin, related)
+        else:
+            rise, fall = check.library.input_power(check.cell.name, pin, text)
+        table = rise if direction == "rise" else fall
+        table_name = f"{direction}_power"
+        off_grid(table, point, f"{check.cell.name} {pin} {table_name} {text}")
+        state, direct = worst_over_states(values)
+        rows.append(compare(bound, check.cell.name, f"{kind} energy", pin, related, table_name, text, point,
+                            table.lookup(*point), direct, "fJ", str(state)))
+    return rows
+
+
+def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jobs):
+    """Direct runs at the checked points of every named cell, compared with its written library."""
+    if points_name not in POINTS:
+        raise IrlpiError(f"unknown point list '{points_name}' (known: {', '.join(POINTS)})")
+    points = POINTS[points_name]
+    bound = read_bound()
+    work = Path(work).resolve()
+    header = read_header(kit.liberty(corner_name))
+    corner = Corner(corner_name, kit.models(corner_name), header)
+    engine = Engine(work, kit.osdi, jobs)
+    subcircuits = read_subcircuits(kit.cell_netlist)
+    folder = work / "run"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # cells and their libraries
+    checks = []
+    for cell in select(load_cells(), names):
+        library = read_library(Path(lib_folder) / corner_name / f"{cell.name}.lib")
+        netlist = folder / f"{cell.name}.sp"
+        text = prepare_cell(subcircuits, cell.name, kit.cell_netlist)
+        if not netlist.is_file() or netlist.read_text() != text:
+            netlist.write_text(text)
+        checks.append(CellCheck(corner, cell, subcircuits[cell.name].ports, netlist, library))
+
+    # constraint and pulse-width bisections
+    searches = [(check, constraint_searches(check, points)) for check in checks]
+    busy = [(check.cell.name, check.planner, found) for check, found in searches if found]
+    if busy:
+        count = sum(len(found) for _, _, found in busy)
+        print(f"irlpi check: {count} searches of {STEPS + 2} trials", file=sys.stderr)
+        run_searches(engine, busy)
+
+    # energy long runs
+    runs = [(check, energy_runs(check, points)) for check in checks]
+    sweeps = [sweep for _, found in runs for _, _, sweep in found]
+    print(f"irlpi check: {len(sweeps)} energy runs", file=sys.stderr)
+    engine.run(sweeps)
+
+    rows = []
+    for (check, found), (_, cell_runs) in zip(searches, runs):
+        rows += constraint_rows(check, found, bound)
+        rows += energy_rows(check, cell_runs, bound)
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    return rows, f"check-constraints-{corner_name}-{stamp}", bound
+
+
+def write_rows(path, rows, run):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow([item.name for item in fields(Row)] + ["run"])
+        for row in rows:
+            writer.writerow([_cell_text(value) for value in astuple(row)] + [run])
+    return path
+
+
+def summary(rows):
+    """A line for each cell and figure: points, misses and the worst error against its bound."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row.cell, row.figure), []).append(row)
+    lines = [f"{'cell':24} {'figure':16} {'points':>6} {'misses':>6} {'worst error':>14} {'bound':>10}  at"]
+    for (cell, figure), members in groups.items():
+        worst = max(members, key=lambda row: abs(row.error) / row.bound)
+        where = f"{worst.pin} {worst.table} {worst.when} at {_point(worst)}".replace("  ", " ")
+        lines.append(f"{cell:24} {figure:16} {len(members):6d} {sum(not row.passed for row in members):6d} "
+                     f"{worst.error:+11.4g} {worst.unit:2} {worst.bound:7.4g} {worst.unit:2}  {where}")
+    return lines
+
+
+def _point(row):
+    return f"({row.index_1:g})" if row.index_2 is None else f"({row.index_1:g}, {row.index_2:g})"
+
+
+def _cell_text(value):
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    if value is None:
+        return ""
+    return str(value)

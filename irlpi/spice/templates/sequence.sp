@@ -1,0 +1,4 @@
+$alter
+reset
+tran $step $stop 0 $max_step
+$measures

@@ -1,0 +1,200 @@
+from pathlib import Path
+
+import pytest
+
+from irlpi.char.constraint import STEPS, Planner, Search, bisect, run_searches
+from irlpi.check.constraints import (
+    POINTS, Bound, CellCheck, compare, constraint_rows, off_grid, read_bound, summary, widen, worst_over_states)
+from irlpi.errors import InputError, IrlpiError, SimulationError
+from irlpi.liberty.reader import read_library
+from irlpi.liberty.table import Table
+
+BOUND = Bound(5.0, 2.0)
+ROOT = Path(__file__).parents[1]
+LIBRARY = ROOT / "lib" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
+
+
+def row(error, direct=100.0, unit="ps"):
+    return compare(BOUND, "X", "setup_rising", "D", "CLK", "rise_constraint", "", (7.5, 240.0),
+                   direct + error, direct, unit, "0")
+
+
+def test_time_bound_is_five_percent_or_two_ps():
+    assert BOUND.limit(100.0, "ps") == pytest.approx(5.0)
+    assert BOUND.limit(-100.0, "ps") == pytest.approx(5.0)
+    assert BOUND.limit(10.0, "ps") == 2.0
+    # energy has no floor
+    assert BOUND.limit(0.1, "fJ") == pytest.approx(0.005)
+
+
+def test_point_just_inside_passes_and_just_past_fails():
+    assert row(4.99).passed and row(-4.99).passed
+    assert not row(5.01).passed and not row(-5.01).passed
+    assert row(1.99, direct=10.0).passed and not row(2.01, direct=10.0).passed
+    assert row(0.00499, direct=0.1, unit="fJ").passed
+    assert not row(0.00501, direct=0.1, unit="fJ").passed
+
+
+def test_worst_state_in_either_order():
+    assert worst_over_states([(0, 12.0), (1, 15.0)]) == (1, 15.0)
+    assert worst_over_states([(1, 15.0), (0, 12.0)]) == (1, 15.0)
+    assert worst_over_states([(0, -3.0), (1, -8.0)]) == (0, -3.0)
+    with pytest.raises(IrlpiError):
+        worst_over_states([])
+
+
+def test_summary_names_the_worst_point_in_either_order():
+    small, large = row(1.0), row(4.0)
+    for rows in ([small, large], [large, small]):
+        line = summary(rows)[1]
+        assert "+4" in line and line.split()[3] == "0"
+    assert summary([row(6.0), row(1.0)])[1].split()[3] == "1"
+
+
+def test_checked_points_lie_between_grid_points():
+    table = Table((5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0), (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0),
+                  tuple(tuple(float(row + column) for column in range(7)) for row in range(7)))
+    for name in POINTS:
+        for point in POINTS[name]["constraint"]:
+            off_grid(table, point, "x")
+    with pytest.raises(IrlpiError, match="not between grid points of index_2"):
+        off_grid(table, (7.5, 40.0), "x")
+    with pytest.raises(IrlpiError, match="not between grid points of index_1"):
+        off_grid(table, (330.0, 7.5), "x")
+
+
+def test_short_list_reaches_the_first_and_last_interval_of_each_axis():
+    for name in POINTS:
+        constraint = POINTS[name]["constraint"]
+        for axis in (0, 1):
+            assert any(5 < point[axis] < 10 for point in constraint)
+            assert any(160 < point[axis] < 320 for point in constraint)
+
+
+def test_bounds_are_read_from_the_locked_file():
+    assert read_bound(ROOT / "spec" / "accuracy.toml") == Bound(5.0, 2.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[pi_ceff]\nerror_pct = 5.0\n", r"\[direct\] is missing"),
+    ("[direct]\nerror_pct = 5.0\n", "direct.error_ps must be a positive number"),
+    ("[direct]\nerror_pct = -5.0\nerror_ps = 2.0\n", "direct.error_pct must be a positive number"),
+    ("[direct\nerror_pct = 5.0\n", "not valid TOML"),
+])
+def test_garbled_bounds_are_refused(tmp_path, text, message):
+    path = tmp_path / "accuracy.toml"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        read_bound(path)
+    with pytest.raises(InputError, match="not found"):
+        read_bound(tmp_path / "missing.toml")
+
+
+def test_widened_bracket_keeps_its_centre():
+    search = widen(Search("setup", "D", "rise", 5e-12, 5e-12, 0, {}, -100e-12, 100e-12))
+    assert (search.low, search.high) == pytest.approx((-110e-12, 110e-12))
+    pulse = widen(Search("pulse", "CLK", "rise", 5e-12, 5e-12, 0, {}, 1e-12, 101e-12))
+    assert (pulse.low, pulse.high) == pytest.approx((1e-12, 111e-12))
+
+
+class Planned:
+    """A cell check whose library is a file and whose searches are already done."""
+
+    def __init__(self, cell, library):
+        self.cell = cell
+        self.library = library
+        self.corner = type("Corner", (), {"header": type("Header", (), {"time_unit": 1e-12})})()
+
+
+def finished(kind, pin, direction, constrained, related, state, boundary):
+    search = Search(kind, pin, direction, constrained * 1e-12, related * 1e-12, state, {}, -200e-12, 200e-12)
+    bisect(search, lambda value: (True, 50e-12) if value >= boundary * 1e-12 else (False, None))
+    return search
+
+
+def test_rows_compare_the_worst_state_with_the_bilinear_value(cells):
+    cell = cells["DFFHQNx1_ASAP7_75t_R"]
+    check = Planned(cell, read_library(LIBRARY))
+    table = check.library.timing_table(cell.name, "D", "CLK", "setup_rising", "rise_constraint")
+    expected = table.lookup(7.5, 240.0)
+    searches = [finished("setup", "D", "rise", 7.5, 240.0, 0, expected - 3.0),
+                finished("setup", "D", "rise", 7.5, 240.0, 1, expected + 1.0)]
+    (only,) = constraint_rows(check, searches, BOUND)
+    assert only.state == "1" and only.table_value == pytest.approx(expected)
+    assert only.error == pytest.approx(-1.0, abs=400 / 2 ** STEPS) and only.passed
+    (again,) = constraint_rows(check, searches[::-1], BOUND)
+    assert again.state == "1"
+
+
+def test_missing_table_fails(cells, tmp_path):
+    cell = cells["DFFHQNx1_ASAP7_75t_R"]
+    text = LIBRARY.read_text().replace("timing_type : hold_rising", "timing_type : hold_falling")
+    path = tmp_path / "cut.lib"
+    path.write_text(text)
+    check = Planned(cell, read_library(path))
+    with pytest.raises(InputError, match="hold_rising"):
+        constraint_rows(check, [finished("hold", "D", "fall", 7.5, 240.0, 0, 10.0)], BOUND)
+
+
+def test_garbled_table_fails(cells, tmp_path):
+    cell = cells["DFFHQNx1_ASAP7_75t_R"]
+    text = LIBRARY.read_text()
+    start = text.index("timing_type : setup_rising")
+    garbled = text[:start] + text[start:].replace('"10.1685, ', '"10.1685x, ', 1)
+    path = tmp_path / "garbled.lib"
+    path.write_text(garbled)
+    with pytest.raises(InputError):
+        check = Planned(cell, read_library(path))
+        constraint_rows(check, [finished("setup", "D", "rise", 7.5, 240.0, 0, 10.0)], BOUND)
+
+
+def test_unfinished_search_fails(cells):
+    cell = cells["DFFHQNx1_ASAP7_75t_R"]
+    check = Planned(cell, read_library(LIBRARY))
+    search = Search("setup", "D", "rise", 7.5e-12, 240e-12, 0, {}, -200e-12, 200e-12)
+    with pytest.raises(IrlpiError, match="has not finished"):
+        constraint_rows(check, [search], BOUND)
+
+
+def test_failed_trial_fails_the_searches():
+    class Failing:
+        progress = False
+
+        def run(self, sweeps):
+            raise SimulationError("ngspice exited with status 1")
+
+    class Planner:
+        circuits = {"D": "deck"}
+        clock = "CLK"
+        output = "QN"
+
+        def trial(self, search, value):
+            from irlpi.spice.runner import Point
+            return Point(value, "", ())
+
+    search = Search("setup", "D", "rise", 5e-12, 5e-12, 0, {}, -100e-12, 100e-12)
+    with pytest.raises(SimulationError, match="status 1"):
+        run_searches(Failing(), [("X", Planner(), [search])])
+
+
+def test_leakage_of_a_state_is_read_by_its_when(cells, corner):
+    cell = cells["DFFHQNx1_ASAP7_75t_R"]
+    check = CellCheck(corner, cell, (), None, read_library(LIBRARY))
+    # CLK and D high with the slave at 1: QN low
+    assert check.leakage({"CLK": 1, "D": 1}, 1) == pytest.approx(146.107e-12)
+    assert check.leakage({"CLK": 1, "D": 1}, 0) == pytest.approx(162.66e-12)
+
+
+@pytest.mark.spice
+def test_check_bisection_repeats_a_written_grid_value(corner, cells, subcircuits, prepared, engine):
+    """A second simulation: the check's own brackets land on the written setup within one step."""
+    cell = cells["DFFHQNx1_ASAP7_75t_R"]
+    planner = Planner(corner, cell, subcircuits[cell.name].ports, prepared[cell.name])
+    searches = [widen(search) for search in planner.constraint_searches([(40e-12, 40e-12)])
+                if search.kind == "setup" and search.direction == "rise"]
+    run_searches(engine, [(cell.name, planner, searches)])
+    _, direct = worst_over_states([(search.state, search.result) for search in searches])
+    written = read_library(LIBRARY).timing_table(cell.name, "D", "CLK", "setup_rising", "rise_constraint")
+    # after the halvings the bracket is one step wide
+    step = searches[0].high - searches[0].low
+    assert abs(direct - written.lookup(40.0, 40.0) * 1e-12) <= step
