@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 
 from irlpi.char.constraint import STEPS, Planner, Search, bisect, run_searches
+from irlpi.char.delay import worst
 from irlpi.check.constraints import (
-    POINTS, Bound, CellCheck, compare, constraint_rows, off_grid, read_bound, summary, widen, worst_over_states)
+    POINTS, Bound, CellCheck, compare, constraint_rows, off_grid, read_bound, summary, widen)
 from irlpi.errors import InputError, IrlpiError, SimulationError
 from irlpi.liberty.reader import read_library
 from irlpi.liberty.table import Table
@@ -33,14 +34,6 @@ def test_point_just_inside_passes_and_just_past_fails():
     assert row(1.99, direct=10.0).passed and not row(2.01, direct=10.0).passed
     assert row(0.00499, direct=0.1, unit="fJ").passed
     assert not row(0.00501, direct=0.1, unit="fJ").passed
-
-
-def test_worst_state_in_either_order():
-    assert worst_over_states([(0, 12.0), (1, 15.0)]) == (1, 15.0)
-    assert worst_over_states([(1, 15.0), (0, 12.0)]) == (1, 15.0)
-    assert worst_over_states([(0, -3.0), (1, -8.0)]) == (0, -3.0)
-    with pytest.raises(IrlpiError):
-        worst_over_states([])
 
 
 def test_summary_names_the_worst_point_in_either_order():
@@ -193,7 +186,7 @@ def test_check_bisection_repeats_a_written_grid_value(corner, cells, subcircuits
     searches = [widen(search) for search in planner.constraint_searches([(40e-12, 40e-12)])
                 if search.kind == "setup" and search.direction == "rise"]
     run_searches(engine, [(cell.name, planner, searches)])
-    _, direct = worst_over_states([(search.state, search.result) for search in searches])
+    _, direct = worst([(search.state, search.result) for search in searches])
     written = read_library(LIBRARY).timing_table(cell.name, "D", "CLK", "setup_rising", "rise_constraint")
     # after the halvings the bracket is one step wide
     step = searches[0].high - searches[0].low

@@ -8,7 +8,7 @@ from pathlib import Path
 from irlpi.char.cells import Condition, load_cells, select, when
 from irlpi.char.circuit import Corner
 from irlpi.char.constraint import STEPS, Planner, run_searches
-from irlpi.char.delay import window
+from irlpi.char.delay import window, worst
 from irlpi.char.pins import CHARGE_STEP, PIN_LOAD
 from irlpi.check.energy import arc_sequence, pin_sequence, sequence_sweep, window_energies
 from irlpi.errors import InputError, IrlpiError
@@ -98,17 +98,6 @@ def compare(bound, cell, figure, pin, related, table, condition, point, table_va
                error, limit, state, abs(error) <= limit)
 
 
-def worst_over_states(values):
-    """The largest value and its side state; every state of a point must have been measured."""
-    if not values:
-        raise IrlpiError("no side state was measured")
-    state, value = values[0]
-    for other_state, other in values[1:]:
-        if other > value:
-            state, value = other_state, other
-    return state, value
-
-
 def off_grid(table, point, label):
     """Refuse a checked point that lies on the table's grid or outside it."""
     for number, (value, index) in enumerate(zip(point, (table.index_1, table.index_2)), 1):
@@ -180,7 +169,7 @@ def constraint_rows(check, searches, bound):
             table = check.library.timing_table(cell.name, pin, cell.clock, figure, table_name)
         label = f"{cell.name} {pin} {figure} {table_name}"
         off_grid(table, point, label)
-        state, direct = worst_over_states(values)
+        state, direct = worst(values)
         rows.append(compare(bound, cell.name, figure, pin, cell.clock, table_name, "", point,
                             table.lookup(*point), direct / time, "ps", str(state)))
     return rows
@@ -234,7 +223,7 @@ def energy_rows(check, runs, bound):
         table = rise if direction == "rise" else fall
         table_name = f"{direction}_power"
         off_grid(table, point, f"{check.cell.name} {pin} {table_name} {text}")
-        state, direct = worst_over_states(values)
+        state, direct = worst(values)
         rows.append(compare(bound, check.cell.name, f"{kind} energy", pin, related, table_name, text, point,
                             table.lookup(*point), direct, "fJ", str(state)))
     return rows
@@ -304,10 +293,10 @@ def summary(rows):
         groups.setdefault((row.cell, row.figure), []).append(row)
     lines = [f"{'cell':24} {'figure':16} {'points':>6} {'misses':>6} {'worst error':>14} {'bound':>10}  at"]
     for (cell, figure), members in groups.items():
-        worst = max(members, key=lambda row: abs(row.error) / row.bound)
-        where = f"{worst.pin} {worst.table} {worst.when} at {_point(worst)}".replace("  ", " ")
+        largest = max(members, key=lambda row: abs(row.error) / row.bound)
+        where = f"{largest.pin} {largest.table} {largest.when} at {_point(largest)}".replace("  ", " ")
         lines.append(f"{cell:24} {figure:16} {len(members):6d} {sum(not row.passed for row in members):6d} "
-                     f"{worst.error:+11.4g} {worst.unit:2} {worst.bound:7.4g} {worst.unit:2}  {where}")
+                     f"{largest.error:+11.4g} {largest.unit:2} {largest.bound:7.4g} {largest.unit:2}  {where}")
     return lines
 
 
