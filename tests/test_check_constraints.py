@@ -191,3 +191,32 @@ def test_check_bisection_repeats_a_written_grid_value(corner, cells, subcircuits
     # after the halvings the bracket is one step wide
     step = searches[0].high - searches[0].low
     assert abs(direct - written.lookup(40.0, 40.0) * 1e-12) <= step
+
+
+def test_energy_rows_take_the_worst_arc_state_in_either_order(cells, corner):
+    from irlpi.check.constraints import energy_rows
+    from irlpi.check.energy import Window
+    from irlpi.spice.runner import Point, Sweep
+
+    cell = cells["DFFHQNx1_ASAP7_75t_R"]
+    check = CellCheck(corner, cell, (), None, read_library(LIBRARY))
+    rise, _ = check.library.output_power(cell.name, "QN", "CLK")
+    expected = rise.lookup(30.0, 4.32)
+
+    def run(number, energy):
+        # a rising window of 100 ps whose supply gives energy (fJ) beyond the leakage and the load
+        part = Window("rise", "rise", 0.0, 101e-12, True, 0, 1, {"CLK": 0, "D": 0}, 1)
+        leakage = check.leakage(part.levels, part.storage)
+        supplied = energy * 1e-15 + leakage * 100e-12 + 0.7 * 2e-15
+        figures = {"supply0": -supplied / 0.7, "loaded0": 2e-15, "vstart0": 0.0, "vend0": 0.7}
+        sweep = Sweep("x", "", [Point("x", "", (), {"windows": [part], "max_step": 1e-12})])
+        sweep.results[0] = figures
+        return (("arc", "QN", "CLK", "", (30.0, 4.32)), number, sweep)
+
+    for runs in ([run(0, expected - 0.2), run(1, expected + 0.01)],
+                 [run(1, expected + 0.01), run(0, expected - 0.2)]):
+        (only,) = energy_rows(check, runs, BOUND)
+        assert only.state == "1" and only.table == "rise_power"
+        assert only.direct == pytest.approx(expected + 0.01) and only.passed
+    (missed,) = energy_rows(check, [run(0, expected * 1.06)], BOUND)
+    assert not missed.passed
