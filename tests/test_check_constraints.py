@@ -161,9 +161,11 @@ def test_failed_trial_fails_the_searches():
         clock = "CLK"
         output = "QN"
 
-        def trial(self, search, value):
+        max_step = 1e-12
+
+        def trial(self, search, value, max_step=None):
             from irlpi.spice.runner import Point
-            return Point(value, "", ())
+            return Point((search.kind, value), "", ())
 
     search = Search("setup", "D", "rise", 5e-12, 5e-12, 0, {}, -100e-12, 100e-12)
     with pytest.raises(SimulationError, match="status 1"):

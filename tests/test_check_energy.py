@@ -106,7 +106,7 @@ def test_long_run_repeats_the_written_pin_energy(corner, cells, subcircuits, pre
     long_run = sequence_sweep(corner, cell, ports, prepared[cell.name], "D", sequence, PIN_LOAD, CHARGE_STEP)
     engine.run([characterised, long_run])
 
-    written = pin_power(characterised, cell, "D", corner, (20.0,))[0]
+    written = pin_power(characterised, cell, "D", corner, (20.0,), lambda levels, storage: 200e-12)[0]
     direct = window_energies(long_run, corner, lambda levels, storage: 200e-12)
     assert written.rise[0] == pytest.approx(direct["rise"], rel=0.01)
     assert written.fall[0] == pytest.approx(direct["fall"], rel=0.01)
@@ -132,3 +132,10 @@ def test_long_run_arc_energy_leaves_the_load_out(corner, cells, subcircuits, pre
     assert 0.5 < small["rise"] < 2.0 and 0.5 < small["fall"] < 2.0
     assert large["rise"] == pytest.approx(small["rise"], rel=0.15)
     assert large["fall"] == pytest.approx(small["fall"], rel=0.15)
+
+
+def test_transparent_storage_follows_its_pin(corner, cells):
+    cell = cells["ICGx1_ASAP7_75t_R"]
+    condition = Condition({"CLK": 0, "SE": 0}, "ENA")
+    sequence = pin_sequence(corner, cell, "ENA", condition, 20e-12)
+    assert [(part.edge, part.storage) for part in sequence.windows] == [("rise", 0), ("fall", 1)]

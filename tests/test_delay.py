@@ -83,3 +83,13 @@ def test_state_edge_moved_late_fails_the_rail_check(corner, cells, subcircuits, 
     engine.run([sweep])
     with pytest.raises(SimulationError, match="off its rail at the measured edge"):
         edge_figures(sweep.results[0], "fall", corner.header, fall[0].extra["step"], "late")
+
+
+def test_only_a_clock_gate_arc_follows_a_prior_edge(cells):
+    from irlpi.char.delay import follows_prior_edge
+    picked = {(name, arc.related): follows_prior_edge(cells[name], arc)
+              for name in ("ICGx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "DHLx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+              for arc in cells[name].arcs}
+    assert picked == {("ICGx1_ASAP7_75t_R", "CLK"): True, ("DFFHQNx1_ASAP7_75t_R", "CLK"): False,
+                      ("DHLx2_ASAP7_75t_R", "CLK"): False, ("DHLx2_ASAP7_75t_R", "D"): False,
+                      ("INVx1_ASAP7_75t_R", "A"): False}

@@ -7,9 +7,9 @@ VDD = 0.7
 
 def test_internal_energy_by_hand():
     # 3 fC from the supply, 2 fC of it into the load, 1 pA of leakage for 100 ps
-    figures = {"supply": -3e-15, "loaded": 2e-15, "leak": -1e-12}
-    rising = internal_energy(figures, VDD, 100e-12, charges_load=True)
-    falling = internal_energy(figures, VDD, 100e-12, charges_load=False)
+    figures = {"supply": -3e-15, "loaded": 2e-15}
+    rising = internal_energy(figures, VDD, 100e-12, True, 1e-12 * VDD)
+    falling = internal_energy(figures, VDD, 100e-12, False, 1e-12 * VDD)
     assert rising == pytest.approx(0.7e-15 - 0.7e-22)
     assert falling == pytest.approx(2.1e-15 - 0.7e-22)
 
@@ -28,7 +28,7 @@ def test_load_energy_is_the_capacitor_cv2(corner, cells, subcircuits, prepared, 
     expected = (loads[1] - loads[0]) * 1e-15 * VDD ** 2
     assert supplied[46.08] - supplied[5.76] == pytest.approx(expected, rel=0.03)
 
-    tables = arc_tables(sweep, arc, (20.0,), loads, corner.header)
+    tables = arc_tables(sweep, arc, (20.0,), loads, corner.header, lambda levels, storage: 200e-12)
     small, large = tables.rise_power[0]
     assert 0.2 < small < 5.0
     assert large == pytest.approx(small, rel=0.15)

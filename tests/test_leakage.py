@@ -3,7 +3,7 @@ import pytest
 from irlpi.char.cells import Condition, leakage_states, when
 from irlpi.char.circuit import circuit
 from irlpi.char.leakage import (
-    LEAKAGE_OPTIONS, Leakage, cell_leakage, leakage_powers, leakage_sweep, supplied_power)
+    LEAKAGE_OPTIONS, Leakage, cell_leakage, leakage_powers, leakage_sweep, state_leakage, supplied_power)
 from irlpi.errors import SimulationError
 from irlpi.kit.netlist import prepare_cell
 from irlpi.spice.runner import Point, Sweep
@@ -54,3 +54,15 @@ def test_held_state_matches_a_free_operating_point(kit, corner, cells, subcircui
         state = Condition({"CLK": clock, "D": 0}, 0 if figures["output"] > 0.35 else 1)
         power = supplied_power(figures, {"vdd": 0.7, "vCLK": 0.7 * clock, "vD": 0.0}) / 1e-12
         assert measured[when(cell, state)] == pytest.approx(power, rel=0.03)
+
+
+def test_state_leakage_is_read_by_its_when(cells):
+    class Header:
+        leakage_power_unit = 1e-12
+
+    flop = cells["DFFHQNx1_ASAP7_75t_R"]
+    lookup = state_leakage(flop, [Leakage("CLK * D * !QN", 146.0), Leakage("CLK * D * QN", 163.0)], Header)
+    assert lookup({"CLK": 1, "D": 1}, 1) == pytest.approx(146e-12)
+    assert lookup({"CLK": 1, "D": 1}, 0) == pytest.approx(163e-12)
+    with pytest.raises(SimulationError, match="no leakage was measured in the state !CLK"):
+        lookup({"CLK": 0, "D": 1}, 0)

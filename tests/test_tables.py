@@ -1,6 +1,6 @@
 import pytest
 
-from irlpi.char.cells import Condition, consistent, leakage_states, when
+from irlpi.char.cells import Arc, Condition, consistent, leakage_states, when
 from irlpi.char.delay import arc_tables
 from irlpi.liberty.writer import CellModel, PinModel, write_library
 from irlpi.spice.runner import Point, Sweep
@@ -16,7 +16,7 @@ class Header:
 
 def figures(delay):
     return {"tin": 0.0, "tout": delay, "tupper": 10e-12, "tlower": 30e-12, "vstart": 0.7, "vend": 0.0,
-            "leak": 0.0, "supply": -1e-15, "loaded": 0.0}
+            "supply": -1e-15, "loaded": 0.0}
 
 
 def sweep_of(delays):
@@ -36,7 +36,9 @@ def sweep_of(delays):
 
 @pytest.mark.parametrize("delays", [(50e-12, 80e-12), (80e-12, 50e-12)])
 def test_slowest_side_state_is_written_in_either_order(delays):
-    tables = arc_tables(sweep_of(delays), None, (20.0,), (1.44,), Header)
+    states = (Condition({}, None), Condition({}, None))
+    arc = Arc("Y", "A", "combinational", "negative_unate", states, states)
+    tables = arc_tables(sweep_of(delays), arc, (20.0,), (1.44,), Header, lambda levels, storage: 0.0)
     assert tables.cell_fall[0][0] == pytest.approx(80.0)
 
 

@@ -16,6 +16,7 @@ GLITCH_FRACTION = 0.10
 CONSTRAINT_LOAD = 1.44e-15
 RELAXED = 100e-12
 NARROWEST_PULSE = 1e-12
+RETRY_STEP_SHARE = 0.5
 TRIAL_FIGURES = ("tref", "vstart", "vend", "vmax", "vmin")
 PULSES = {"flip_flop": ("rise", "fall"), "latch": ("rise",), "clock_gate": ("rise", "fall")}
 
@@ -249,8 +250,9 @@ class Planner:
         after = output_level(cell, search.side | {self.clock: base}, captured)
         return Trial(parameters, storage, before, after, self.clock, "rise", "switch", stop)
 
-    def trial(self, search, value):
+    def trial(self, search, value, max_step=None):
         """The point that tries one offset or width."""
+        max_step = max_step or self.max_step
         plan = self.plan(search, value)
         header = self.corner.header
         parameters = dict(plan.parameters)
@@ -259,8 +261,8 @@ class Planner:
         output_threshold = header.output_threshold_rise if rising else header.output_threshold_fall
         reference_threshold = (header.input_threshold_rise if plan.reference_edge == "rise"
                                else header.input_threshold_fall)
-        block = fill("trial", alter=alter(parameters), step=seconds(self.max_step / 2), stop=seconds(plan.stop),
-                     max_step=seconds(self.max_step), end=seconds(plan.stop - self.max_step),
+        block = fill("trial", alter=alter(parameters), step=seconds(max_step / 2), stop=seconds(plan.stop),
+                     max_step=seconds(max_step), end=seconds(plan.stop - max_step),
                      reference=plan.reference, reference_level=reference_threshold / 100 * self.vdd,
                      reference_edge=plan.reference_edge, pin=self.output,
                      output_level=output_threshold / 100 * self.vdd, start=seconds(START))
@@ -302,36 +304,61 @@ def run_searches(engine, plans):
     """
     rounds = 0
     while not all(search.done for _, _, searches in plans for search in searches):
-        sweeps = []
-        owners = []
-        for label, planner, searches in plans:
-            points = {}
-            for search in searches:
-                if search.done:
-                    continue
-                for value in search.next_values():
-                    point = planner.trial(search, value)
-                    points.setdefault(search.pin, []).append(point)
-                    owners.append((planner, search, point))
-            for pin, members in points.items():
-                sweeps.append(Sweep(f"{label} {pin} trials", planner.circuits[pin], members,
-                                    save=tuple(f"v({node})" for node in {planner.clock, pin, planner.output})))
-        engine.run(sweeps)
-
-        figures = {}
-        for sweep in sweeps:
-            for index, point in enumerate(sweep.points):
-                figures[id(point)] = (sweep.results[index], f"{sweep.label} {point.value[:6]}")
+        owners = _round(plans)
+        _run_round(engine, owners)
         grouped = {}
-        for planner, search, point in owners:
-            result, label = figures[id(point)]
-            outcome = (point.value[-1], *planner.outcome(point, result, label))
-            grouped.setdefault(id(search), (search, []))[1].append(outcome)
+        for planner, search, sweep, index in owners:
+            point = sweep.points[index]
+            outcome = planner.outcome(point, sweep.results[index], f"{sweep.label} {point.value[:6]}")
+            grouped.setdefault(id(search), (search, []))[1].append((point.value[-1], *outcome))
         for search, outcomes in grouped.values():
             search.record(outcomes)
         rounds += 1
         if engine.progress:
             print(f"  constraint searches: round {rounds} of {STEPS + 1} done", file=sys.stderr)
+
+
+def _round(plans):
+    """One sweep of trials for each cell and pin: (planner, search, sweep, index) for each trial."""
+    owners = []
+    for label, planner, searches in plans:
+        members = {}
+        for search in searches:
+            if not search.done:
+                for value in search.next_values():
+                    members.setdefault(search.pin, []).append((search, value))
+        for pin, pairs in members.items():
+            sweep = Sweep(f"{label} {pin} trials", planner.circuits[pin],
+                          [planner.trial(search, value) for search, value in pairs],
+                          save=tuple(f"v({node})" for node in {planner.clock, pin, planner.output}))
+            owners += [(planner, search, sweep, index) for index, (search, _) in enumerate(pairs)]
+    return owners
+
+
+def _run_round(engine, owners):
+    """Every trial of a round; trials that stopped the solver run once more at a finer step.
+
+    Where the data edge meets the clock ramp, a trial of SDFHx1 stopped on a
+    timestep too small at a corner of the clock ramp and ran through at half the
+    maximum step. A trial that fails again stops the search.
+    """
+    sweeps = list({id(sweep): sweep for _, _, sweep, _ in owners}.values())
+    try:
+        engine.run(sweeps)
+        return
+    except SimulationError as error:
+        failure = error
+    retried = []
+    for planner, search, sweep, index in owners:
+        if index not in sweep.results:
+            point = planner.trial(search, sweep.points[index].value[-1], planner.max_step * RETRY_STEP_SHARE)
+            retried.append((sweep, index, Sweep(f"{sweep.label} at a finer step", sweep.circuit, [point],
+                                                save=sweep.save)))
+    print(f"  {len(retried)} trials without a result run again at {RETRY_STEP_SHARE:g} of the maximum step "
+          f"({str(failure)[:200]})", file=sys.stderr)
+    engine.run([retry for _, _, retry in retried])
+    for sweep, index, retry in retried:
+        sweep.results[index] = retry.results[0]
 
 
 def constraint_tables(searches, slews):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from irlpi.char.circuit import (
-    START, circuit, ramp, ramp_parameters, ramp_source, require_side_state, side_state)
+    START, circuit, edge_pair_source, ramp, ramp_parameters, ramp_source, require_side_state, side_state)
 from irlpi.errors import InputError, SimulationError
 from irlpi.spice.deck import alter, farads, fill, seconds
 from irlpi.spice.runner import Point, Sweep
@@ -13,7 +13,10 @@ SETTLE = 100e-12
 # a longer step lets the clock edge outrun the solver on large loads (timestep too small)
 MAX_STEP = 5e-12
 MIN_STEP = 0.1e-12
-EDGE_FIGURES = ("tin", "tout", "tlower", "tupper", "vstart", "vend", "leak", "supply", "loaded")
+EDGE_FIGURES = ("tin", "tout", "tlower", "tupper", "vstart", "vend", "supply", "loaded")
+# rough edge times that the output gets to settle after a preceding edge
+PRIOR_EDGES = 8
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass
@@ -60,10 +63,23 @@ def thresholds(header, direction):
     return header.output_threshold_fall, header.slew_lower_fall, header.slew_upper_fall
 
 
+def follows_prior_edge(cell, arc):
+    """True for an arc measured after an opposite edge of its related pin.
+
+    A combinational arc of a cell with storage, whose related pin does not move
+    the storage (CLK to GCLK of a clock gate), is measured as a pin event is:
+    after a real edge, so that nodes that float in the side state hold what
+    that edge left on them and not the DC operating point's level. From the
+    .ic point the ICGx1 GCLK rise energy came out 12 percent above a clocked
+    long run.
+    """
+    return arc.timing_type == "combinational" and bool(cell.storage) and arc.related not in cell.data_pins
+
+
 def edge_sweep(corner, cell, ports, netlist, arc, slews, loads):
     """Every side state of both output edges over the slew and load index."""
-    text = circuit(corner, cell, ports, netlist, f"{arc.related} to {arc.pin}",
-                   waveforms={arc.related: ramp_source})
+    source = edge_pair_source if follows_prior_edge(cell, arc) else ramp_source
+    text = circuit(corner, cell, ports, netlist, f"{arc.related} to {arc.pin}", waveforms={arc.related: source})
     points = []
     for direction, conditions in (("rise", arc.rise), ("fall", arc.fall)):
         for number, condition in enumerate(conditions):
@@ -84,7 +100,14 @@ def _edge_point(corner, cell, arc, direction, number, condition, slew, load):
     slew_seconds = slew * header.time_unit
     load_farads = load * header.capacitance_unit
     stop, max_step = window(cell, ramp(corner, slew_seconds, edge_in), load_farads)
-    parameters = ramp_parameters(arc.related, corner, slew_seconds, edge_in, START)
+    start = START
+    parameters = {}
+    if follows_prior_edge(cell, arc):
+        prior_ramp = ramp(corner, slew_seconds, OPPOSITE[edge_in])
+        start = START + prior_ramp + SETTLE + PRIOR_EDGES * edge_estimate(cell, load_farads)
+        parameters = {f"prior_{arc.related}": seconds(START), f"prior_ramp_{arc.related}": seconds(prior_ramp)}
+        stop += start - START
+    parameters.update(ramp_parameters(arc.related, corner, slew_seconds, edge_in, start))
     parameters["load"] = farads(load_farads)
     parameters.update(side_state(condition))
     block = fill(
@@ -92,9 +115,9 @@ def _edge_point(corner, cell, arc, direction, number, condition, slew, load):
         max_step=seconds(max_step), end=seconds(stop - max_step), related=arc.related,
         pin=arc.pin, input_level=input_level / 100 * vdd, input_edge=edge_in,
         output_level=output_level / 100 * vdd, output_edge=direction,
-        lower_level=lower / 100 * vdd, upper_level=upper / 100 * vdd, start=seconds(START))
+        lower_level=lower / 100 * vdd, upper_level=upper / 100 * vdd, start=seconds(start))
     return Point((direction, number, slew, load), block, EDGE_FIGURES,
-                 {"step": max_step, "duration": stop - max_step - START})
+                 {"step": max_step, "duration": stop - max_step - start})
 
 
 def check_rails(figures, direction, vdd, label):
@@ -130,24 +153,27 @@ def edge_figures(figures, direction, header, step, label):
     return delay / header.time_unit, transition / header.time_unit
 
 
-def internal_energy(figures, vdd, duration, charges_load):
-    """Energy from the supply less leakage, and less what the load took when the output charged it.
+def internal_energy(figures, vdd, duration, charges_load, leakage):
+    """Energy from the supply less the state's DC leakage (watts) over the window, and less what the
+    load took when the output charged it.
 
     ngspice counts a source's current from its + node through the source, so a
     supply that delivers charge integrates to a negative value.
     """
     supplied = -figures["supply"] * vdd
-    leakage = -figures["leak"] * vdd * duration
     load = figures["loaded"] * vdd if charges_load else 0.0
-    return supplied - leakage - load
+    return supplied - leakage * duration - load
 
 
 def energy_unit(header):
     return header.capacitance_unit * header.voltage_unit ** 2
 
 
-def arc_tables(sweep, arc, slews, loads, header):
-    """Tables of the arc, each point the slowest (and most energetic) of its side states."""
+def arc_tables(sweep, arc, slews, loads, header, leakage):
+    """Tables of the arc, each point the slowest (and most energetic) of its side states.
+
+    leakage(levels, storage) gives the DC leakage in watts of the state before the edge.
+    """
     values = {}
     for index, point in enumerate(sweep.points):
         direction, number, slew, load = point.value
@@ -157,7 +183,10 @@ def arc_tables(sweep, arc, slews, loads, header):
             raise SimulationError(f"{label}: no result")
         figures = sweep.results[index]
         delay, transition = edge_figures(figures, direction, header, point.extra["step"], label)
-        energy = internal_energy(figures, header.voltage, point.extra["duration"], direction == "rise")
+        condition = (arc.rise if direction == "rise" else arc.fall)[number]
+        before = 0 if related_edge(arc, direction) == "rise" else 1
+        static = leakage(condition.inputs | {arc.related: before}, condition.storage)
+        energy = internal_energy(figures, header.voltage, point.extra["duration"], direction == "rise", static)
         for kind, value in (("delay", delay), ("transition", transition),
                             ("energy", energy / energy_unit(header))):
             values.setdefault((direction, kind, slew, load), []).append((number, value))

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from irlpi.char.cells import leakage_states, output_level, when
+from irlpi.char.cells import Condition, leakage_states, output_level, when
 from irlpi.char.circuit import circuit, side_state
 from irlpi.errors import SimulationError
 from irlpi.spice.deck import alter, farads, fill
@@ -77,3 +77,16 @@ def cell_leakage(values):
     if not values:
         raise SimulationError("no leakage state was measured")
     return sum(value.power for value in values) / len(values)
+
+
+def state_leakage(cell, values, header):
+    """A function of input levels and stored level that gives the state's DC leakage in watts."""
+    powers = {value.when: value.power * header.leakage_power_unit for value in values}
+
+    def lookup(levels, storage):
+        text = when(cell, Condition(levels, storage))
+        if text not in powers:
+            raise SimulationError(f"{cell.name}: no leakage was measured in the state {text}")
+        return powers[text]
+
+    return lookup

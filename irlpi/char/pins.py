@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from irlpi.char.cells import when
 from irlpi.char.circuit import (
     START, bias_source, circuit, edge_pair_source, ramp, ramp_parameters, require_side_state, side_state)
-from irlpi.char.delay import energy_unit, worst
+from irlpi.char.delay import energy_unit, internal_energy, worst
 from irlpi.errors import SimulationError
 from irlpi.spice.deck import alter, farads, fill, seconds
 from irlpi.spice.runner import Point, Sweep
@@ -67,7 +67,7 @@ def pin_sweep(corner, cell, ports, netlist, pin, slews):
                 block = fill("charge", alter=alter(parameters), step=seconds(CHARGE_STEP / 2),
                              stop=seconds(stop), max_step=seconds(CHARGE_STEP), end=seconds(stop - CHARGE_STEP),
                              pin=pin, output=cell.outputs[0], start=seconds(start))
-                points.append(Point((edge, number, slew), block, ("charge", "leak", "supply", "vstart", "vend"),
+                points.append(Point((edge, number, slew), block, ("charge", "supply", "vstart", "vend"),
                                     {"duration": stop - CHARGE_STEP - start}))
     return Sweep(f"{cell.name} {pin} charge", text, points,
                  save=(f"i(v{pin})", f"v({pin})", "i(vdd)", f"v({cell.outputs[0]})"))
@@ -111,17 +111,20 @@ def pin_capacitance(sweep, cell, pin, corner, slew=CHARGE_SLEW):
     return PinCapacitance(pin, rise, fall, {"rise": rise_state, "fall": fall_state})
 
 
-def pin_power(sweep, cell, pin, corner, slews):
-    """Internal energy of each quiet side state against input slew, less leakage."""
+def pin_power(sweep, cell, pin, corner, slews, leakage):
+    """Internal energy of each quiet side state against input slew, less the DC leakage of the state
+    before the edge, leakage(levels, storage) in watts."""
     header = corner.header
     energies = {}
     for point, condition, figures, _ in _checked(sweep, cell, pin, corner):
         if not condition.power:
             continue
         edge, number, slew = point.value
-        supplied = -figures["supply"] * corner.vdd
-        leakage = -figures["leak"] * corner.vdd * point.extra["duration"]
-        energies[(number, edge, slew)] = (supplied - leakage) / energy_unit(header)
+        before = 0 if edge == "rise" else 1
+        storage = before if condition.storage == pin else condition.storage
+        static = leakage(condition.inputs | {pin: before}, storage)
+        energy = internal_energy(figures, corner.vdd, point.extra["duration"], False, static)
+        energies[(number, edge, slew)] = energy / energy_unit(header)
     powers = []
     for number, condition in enumerate(cell.side_states[pin]):
         if condition.power:

@@ -10,7 +10,7 @@ from irlpi.char.circuit import Corner
 from irlpi.char.constraint import Planner, constraint_tables, run_searches
 from irlpi.char.delay import arc_tables, edge_sweep, worst
 from irlpi.char.index import domain_capacitance, extend_index
-from irlpi.char.leakage import cell_leakage, leakage_powers, leakage_sweep
+from irlpi.char.leakage import cell_leakage, leakage_powers, leakage_sweep, state_leakage
 from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_power, pin_sweep
 from irlpi.kit.lef import cell_size
 from irlpi.kit.liberty_header import read_header
@@ -171,6 +171,7 @@ def _cell_model(kit, corner, cell, plan, loads):
     width, height = cell_size(kit.cell_lef, cell.name)
     pin_sweeps = dict(plan["pins"])
     leakages = leakage_powers(plan["leakage"], cell, corner)
+    static = state_leakage(cell, leakages, header)
     tables = pulses = None
     # constraints take the kit's own slew index in both axes
     constraint_index = header.slew_index
@@ -190,10 +191,10 @@ def _cell_model(kit, corner, cell, plan, loads):
             model.rise_capacitance = measured.rise
             model.fall_capacitance = measured.fall
             model.max_transition = float(slews[-1])
-            model.power = pin_power(pin_sweeps[pin], cell, pin, corner, slews)
+            model.power = pin_power(pin_sweeps[pin], cell, pin, corner, slews, static)
         else:
             model.max_capacitance = float(loads[-1])
-        model.timing = [arc_tables(sweep, arc, slews, loads, header) for arc, sweep in plan["arcs"]
+        model.timing = [arc_tables(sweep, arc, slews, loads, header, static) for arc, sweep in plan["arcs"]
                         if arc.pin == pin]
         if tables and pin in cell.data_pins:
             model.constraints = [

@@ -12,6 +12,7 @@ from irlpi.spice.runner import Point, Sweep
 
 # edges that only set a state (clocking, data moves) take this slew
 SETUP_SLEW = 20e-12
+REST_EDGES = 8
 WINDOW_FIGURES = ("supply", "loaded", "vstart", "vend")
 
 
@@ -41,8 +42,9 @@ class Sequence:
         self.edges = {pin: [] for pin in levels}
         self.windows = []
 
-    def move(self, pin, level, slew, dwell, measure=None, output=None):
-        """Drive pin to level with a straight ramp and wait dwell after it; measure names a window."""
+    def move(self, pin, level, slew, dwell, measure=None, output=None, rest=0.0):
+        """Drive pin to level with a straight ramp; a window named measure ends dwell after the ramp,
+        and the next edge waits rest more."""
         if self.levels[pin] == level:
             return
         edge = "rise" if level else "fall"
@@ -52,9 +54,15 @@ class Sequence:
         if measure:
             before, after = output
             self.windows.append(Window(measure, edge, self.time, end, after > before, before, after,
-                                       dict(self.levels), self.storage))
+                                       dict(self.levels), self.stored(self.levels)))
         self.levels[pin] = level
-        self.time = end
+        self.time = end + rest
+
+    def stored(self, levels):
+        """The stored level; a storage named by a pin follows that pin, as a transparent latch does."""
+        if isinstance(self.storage, str):
+            return levels[self.storage]
+        return self.storage
 
     def source(self, pin, vdd):
         """A piecewise-linear source through every edge of pin, eight pieces to a ramp."""
@@ -85,8 +93,15 @@ def storing_levels(cell, fixed, free, storage):
 
 
 def arc_sequence(corner, cell, arc, rise, fall, slew, load):
-    """A clocking cycle of the related pin, then the output driven up and down through it."""
+    """A clocking cycle of the related pin, then the output driven up and down through it.
+
+    Each window is as long as the characterisation's, and every edge waits
+    REST_EDGES more rough edge times before the next. On 368.64 fF an INVx1
+    output was still 6 mV from its rail at the end of a window, and the
+    remaining charge of the load counted in the next window.
+    """
     dwell = SETTLE + 4 * edge_estimate(cell, load)
+    rest = REST_EDGES * edge_estimate(cell, load)
     related = arc.related
     data = [pin for pin in cell.inputs if pin != related]
     first = 0 if related_edge(arc, "rise") == "rise" else 1
@@ -94,18 +109,18 @@ def arc_sequence(corner, cell, arc, rise, fall, slew, load):
     sequence = Sequence(corner, levels, rise.storage)
 
     # clocking cycle
-    sequence.move(related, 1 - first, SETUP_SLEW, dwell)
-    sequence.move(related, first, SETUP_SLEW, dwell)
+    sequence.move(related, 1 - first, SETUP_SLEW, dwell, rest=rest)
+    sequence.move(related, first, SETUP_SLEW, dwell, rest=rest)
 
     # measured edges
     for direction, condition in (("rise", rise), ("fall", fall)):
         require_side_state(cell, condition, (related,))
         before = 0 if related_edge(arc, direction) == "rise" else 1
-        sequence.move(related, before, SETUP_SLEW, dwell)
+        sequence.move(related, before, SETUP_SLEW, dwell, rest=rest)
         for pin, level in condition.inputs.items():
-            sequence.move(pin, level, SETUP_SLEW, dwell)
+            sequence.move(pin, level, SETUP_SLEW, dwell, rest=rest)
         output = (0, 1) if direction == "rise" else (1, 0)
-        sequence.move(related, 1 - before, slew, dwell, measure=direction, output=output)
+        sequence.move(related, 1 - before, slew, dwell, measure=direction, output=output, rest=rest)
     return sequence
 
 
@@ -139,8 +154,8 @@ def sequence_sweep(corner, cell, ports, netlist, label, sequence, load, max_step
                   f"meas tran vstart{number} find v({output}) at={seconds(part.start)}",
                   f"meas tran vend{number} find v({output}) at={seconds(end)}"]
     parameters = {"load": farads(load)}
-    if sequence.storage in (0, 1):
-        parameters["storage"] = sequence.storage
+    if sequence.storage is not None:
+        parameters["storage"] = sequence.stored(sequence.initial)
     block = fill("sequence", alter=alter(parameters), step=seconds(max_step / 2), stop=seconds(sequence.time),
                  max_step=seconds(max_step), measures="\n".join(lines))
     names = tuple(f"{name}{number}" for number in range(len(sequence.windows)) for name in WINDOW_FIGURES)
@@ -164,9 +179,8 @@ def window_energies(sweep, corner, leakage):
     for number, part in enumerate(point.extra["windows"]):
         values = {name: figures[f"{name}{number}"] for name in WINDOW_FIGURES}
         _check_levels(values, part, vdd, f"{sweep.label} {part.name}")
-        values["leak"] = -leakage(part.levels, part.storage) / vdd
         duration = part.end - point.extra["max_step"] - part.start
-        energy = internal_energy(values, vdd, duration, part.charges_load)
+        energy = internal_energy(values, vdd, duration, part.charges_load, leakage(part.levels, part.storage))
         energies[part.name] = energy / energy_unit(corner.header)
     return energies
 
