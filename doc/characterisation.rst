@@ -178,12 +178,31 @@ index. For the study domain the largest net is 500 um of 0.16 um wire at
 (measured in run char-tt-20261220T202617Z). The load index therefore ends at
 368.64 fF with ten points.
 
+Constraint and pulse-width tables use the kit's slew index in both axes, 7 by
+7 points. On the earlier 3 by 3 grid (5, 40 and 320 ps) of run
+char-tt-20261220T202617Z, ``irlpi check constraints`` found 118 of its 284
+setup, hold and pulse-width points between grid points beyond 5 percent or
+2 ps, by up to 9.3 ps (ICGx1 low pulse width at 120 ps) and 8.3 ps (SDFHx1 SE
+setup), in run check-constraints-tt-20261221T021057Z. On the 7 by 7 grid every
+point lies within the bound (``reports/constraint_check.md``).
+
+The bus inverters (``receivers`` and ``aggressor_drivers`` of ``study.toml``)
+read far-end slews of a nanosecond and more in every timed path, so their slew
+index is doubled at its top until it covers the slowest far end of the
+domain. That far end is measured in ngspice. Each driver of the study switches
+the longest wire of every width and spacing of the domain, with the coupling
+to both neighbours grounded at the study's Miller factor, into the largest
+receiver at its largest load, and the longest 10 to 90 percent far-end time
+is taken. The ladder has 20 sections and the time step is at most 5 ps,
+because only the doubling step that covers the slew has to be right.
+
 Pin capacitance
 ---------------
 
-Pin capacitance is charge over swing. The pin is driven by a 20 ps ramp and
-the current of its source is integrated from the start of the ramp to 200 ps
-after its end. Each side state listed in the cell table is run for both edges,
+Pin capacitance is charge over swing. The pin is driven by a 20 ps ramp that
+follows an opposite edge of the same pin 200 ps earlier (see Internal power),
+and the current of its source is integrated from the start of the ramp to
+200 ps after its end. Each side state listed in the cell table is run for both edges,
 and the largest value is written as ``rise_capacitance`` or
 ``fall_capacitance``. ``capacitance`` is the larger of the two.
 
@@ -213,11 +232,17 @@ contents of every included file and of ``bsimcmg.osdi``.
 The setup, hold and pulse-width searches of every cell advance together, one
 trial of each search in every round, so that a round keeps every worker busy.
 
-The committed library of the release cells was written by
+The committed library was written by
 ``irlpi --work build/irlpi char --all --corner tt --lib lib`` in run
-char-tt-20261220T202617Z, from an empty cache: 11114 ngspice points on
-8 workers, 13930 s of ngspice CPU time and 1812 s of wall time, of which the
-582 constraint searches took 1599 s. Each file's banner names its run.
+char-tt-20261221T024234Z, which read every point but 3 from the cache of
+earlier runs of the same decks in the same work folder. The 2814 constraint
+searches of the 7 by 7 grids were simulated by a first attempt, which stopped
+in round 9 on the SDFHx1 trials described under Setup and hold after about
+1 h 45 min on 6 workers, and by run char-tt-20261221T023454Z, which resumed
+from the cache (10375 points, 10926 s of ngspice CPU time, 1586 s of wall
+time on 7 workers). The delay, power, capacitance and leakage points were
+simulated again by run char-tt-20261221T024131Z (3061 points) after the
+energy changes under Internal power. Each file's banner names its run.
 
 Setup and hold
 --------------
@@ -279,11 +304,14 @@ is still deciding passes a runt pulse onto GCLK, the latch still ends at the
 right value, and a bisection that looks only at the stored value accepts the
 offset (reports/icg_runt.md).
 
-The grid is 3 by 3 over the constrained and related slews 5, 40 and 320 ps.
-The written value is the passing end of the final bracket, so it lies on the
+The grid is 7 by 7 over the constrained and related slews of the kit's slew
+index. The written value is the passing end of the final bracket, so it lies on the
 safe side of the boundary by at most 1/4096 of the bracket (0.05 to 0.2 ps).
 A bracket whose failing end passes, or whose passing end does not store the
-value, stops the run with an error.
+value, stops the run with an error. A trial that stops the solver (a timestep
+too small where the data edge meets a corner of the clock ramp) runs once more
+at half the maximum step, and a second failure stops the run. In run
+char-tt-20261221T023454Z three SDFHx1 trials of SE and SI ran again this way.
 
 Pulse width
 -----------
@@ -323,16 +351,61 @@ Internal power
 --------------
 
 The energy of the CLK to QN arc comes from the delay runs themselves. It is
-the charge from VDD times the supply over the window, less the leakage
-current at the start of the window times its length, and less VDD times the
-charge into the load when QN rises. The load hangs behind a 0 V source, so
-its charge is measured directly and is not taken as CV². Energies are
-written in fJ (capacitance unit times voltage unit squared).
+the charge from VDD times the supply over the window, less the cell's own DC
+leakage in the state before the edge (the ``leakage_power`` of that state)
+times the window's length, and less VDD times the charge into the load when QN
+rises. The load hangs behind a 0 V source, so its charge is measured directly
+and is not taken as CV². Energies are written in fJ (capacitance unit times
+voltage unit squared).
+
+The supply current of the transient is not used for the leakage. At the first
+point of a window it jumps with the input, and in the input-energy runs it
+still carries the tail of the preceding edge. Taking the DC leakage in its
+place moved the input energies by up to 0.009 fJ, about 2 percent (DHLx2 CLK
+fall when !D * !Q, between runs char-tt-20261221T023454Z and
+char-tt-20261221T024131Z), and the arc energies by less.
+
+The CLK to GCLK arc of the clock gates is measured after an opposite clock
+edge, as the input energies below are, with eight rough edge times for GCLK
+to settle before the measured edge. From the ``.ic`` point its rise energy
+came out 16 percent above a clocked long run at 30 ps and 4.32 fF, and its
+fall energy 5.6 percent (run check-constraints-tt-20261221T023804Z on the
+tables of char-tt-20261221T023454Z), because the DC operating point puts the
+latch's floating nodes elsewhere than a real clock edge leaves them.
+The flip-flop and latch arcs are measured from the ``.ic`` point, where their
+energies lie within 2 percent of the long runs.
 
 The energy of each input is taken from its capacitance runs at every point of
 the slew index, in each side state of the table above, with the same
 subtraction of leakage and no load term, because QN does not switch. A
 side-state run in which QN moves by more than 10 percent of the supply fails.
-Energies below about 0.05 fJ (D with the clock high) are uncertain by some
-hundredths of a fJ, because the transient's supply current before the edge is
-not yet the operating point's.
+
+Each measured input edge follows an opposite edge of the same pin, 200 ps
+after that edge's ramp, and the window runs from the measured edge for its
+ramp and 200 ps more. An internal node that floats in the side state (in the
+master's input stage while the clock is high) keeps the charge that a real
+edge couples onto it, a little above the supply. The DC operating point under
+an ``.ic`` puts that node at the supply instead, so an edge measured from the
+``.ic`` point pays to restore it, and one measured after a real edge does not.
+
+This settles the D and SI energies of SDFHx1 with the clock high, where the
+library and signoff's second simulation disagreed by factors of 10 and 6.
+In run char-tt-20261220T202617Z, whose input edges started from the ``.ic``
+point, D of SDFHx1 when CLK * !SE * !SI * QN had 0.0949 fJ on its fall and
+-0.0594 fJ on its rise at 5 ps, a sum of 0.0355 fJ, while signoff's second
+simulation gave a sum of 0.0037 fJ. Measured after a real edge the fall is
+0.0605 fJ and the rise -0.0593 fJ, a sum of 0.0012 fJ (run
+char-tt-20261221T024234Z), and the long runs of
+check-constraints-tt-20261221T024239Z repeat both edges within 0.5 percent at
+7.5 and 240 ps. SI when CLK * !D * SE * QN went the same way, from a fall of
+0.1085 fJ and a sum of 0.0285 fJ to 0.0808 fJ and 0.0008 fJ, against
+signoff's 0.0045 fJ. The library's earlier fall energies were wrong, 57 and
+34 percent high, and signoff's sums are the nearer ones. Both sums are a few
+thousandths of a fJ, where the figure depends on the time between edges.
+
+The rise and fall energies of such an input are of opposite sign and nearly
+cancel, so their sum is a few thousandths of a fJ and depends on how long the
+node is left to leak between edges. Each edge is held to 5 percent by
+``irlpi check constraints``, which repeats it in a long run that reaches the
+state by clocking and toggles the pin twice, and signoff compares the sum of
+the two only roughly.

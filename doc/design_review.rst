@@ -123,6 +123,19 @@ simulated by their authors.
      - medium
      - SDF min is the least RC delay of the sweep.
      - Planned: the SDF triplet against the sweep's extremes.
+   * - R18
+     - Far-end slews reach a nanosecond and more on the study's long wires,
+       while the receivers' slew index ended at 320 ps, so every timed path
+       would read the receiver beyond its table.
+     - medium
+     - The slew index of the bus inverters is doubled at its top until it
+       covers the slowest far end of the domain, measured in ngspice for
+       every driver and net width at the longest length and Miller factor 2.
+     - Release run char-tt-20261221T024234Z: the slowest far end was
+       3261 ps (ICGx1 rising on 500 um of 0.16 um wire at Miller factor 2),
+       so INVx1 and INVx2 have a slew index to 5120 ps.
+       ``tests/test_domain_slew.py`` compares that far end with a linear
+       ladder behind the cell's own output resistance.
    * - C1
      - ICGx1 with ENA falling just before CLK rises: GCLK passes a runt
        pulse, the latch then settles at the right value and a setup trial that
@@ -148,8 +161,17 @@ simulated by their authors.
      - A check of setup, hold, pulse width and energy against direct
        transistor runs at unseen slews and loads, with the specification's
        5 percent or 2 ps.
-     - Not built yet (constraints come with issue 3). The check is in the
-       verification table and stands in ``signoff/pending``.
+     - ``irlpi check constraints`` (verification chapter): fresh bisections
+       and long energy runs between grid points, against ``[direct]`` of
+       ``spec/accuracy.toml``. On the 3 by 3 tables of run
+       char-tt-20261220T202617Z it found 118 of 284 constraint and
+       pulse-width points beyond the bound, by up to 9.3 ps (run
+       check-constraints-tt-20261221T021057Z). With the kit's 7 by 7 grids
+       and input energies measured after a real edge, all 472 points of the
+       release cells and bus inverters lie within it (run
+       check-constraints-tt-20261221T024239Z, ``reports/constraint_check.md``).
+       ENA energy of the clock gates while SE holds the latch is left out and
+       listed. CI checks DFFHQNx1 at the short list.
    * - C3
      - SDF interconnect delay without a defined start point loses the part of
        the coupled delay seen at the driver pin, or counts the driver twice.

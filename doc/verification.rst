@@ -20,11 +20,13 @@ Continuous integration
 #. runs the unit tests;
 #. rebuilds DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R and INVx2_ASAP7_75t_R at
    tt afresh in ``build/irlpi``;
+#. runs ``irlpi check constraints`` on the committed DFFHQNx1_ASAP7_75t_R at
+   the short point list;
 #. runs ``signoff run signoff/irlpi.toml`` whole, which also compares the
    rebuilt files with the committed ones (1 percent or 0.5 ps);
 #. prints ``signoff/pending`` and the time of each stage.
 
-CI fails when signoff fails. The other release cells are characterised by a
+CI fails when signoff fails or the constraint check misses. The other release cells are characterised by a
 release run and committed, because characterising all of them takes longer
 than a CI run on two cores may.
 
@@ -60,9 +62,50 @@ pi and Ceff delay and slew     the transistor cell on the full ladder, at the   
                                held-out loads and lengths                       (not built yet)
 surrogate delay change         fresh ngspice at unseen points                   1 ps (not built yet)
 timed paths                    ngspice on the whole path                        10 percent (not built yet)
-constraints and energy         direct transistor runs at unseen slews and       5 percent or 2 ps
-                               loads                                            (not built yet)
+constraints and energy         ``irlpi check constraints``: fresh bisections    5 percent or 2 ps
+                               and long runs between grid points (below)        (energy 5 percent)
 =============================  ===============================================  ==========================
+
+Constraints and energy between grid points
+-------------------------------------------
+
+``irlpi check constraints`` holds the constraint, pulse-width and energy
+tables of the written library to direct transistor runs at points that lie
+between the grid points of every axis. Each setup, hold and pulse-width point
+is a new bisection with the characterisation's own trials and judgement, over
+every side state, in a bracket 10 percent wider than the characterisation's,
+so that its trial offsets are its own. The worst side state is compared with
+the table's bilinear value.
+
+Each energy point is a long run that reaches its state by a clock cycle (or a
+cycle of the related pin) from the ``.ic`` point, then drives the output both
+ways through the arc or toggles the input twice, and measures the second
+toggle. The supply's energy over each window is taken less the library's own
+leakage of the state the window starts in and, where the output rises, less
+the load's charge times the supply. An arc is checked at every pair of its
+rise and fall side states, and the worst is compared.
+
+===========  ====================================  ========================
+list         constraint and pulse-width points     energy points
+             (constrained, related slew in ps)
+===========  ====================================  ========================
+short (CI)   (7.5, 240), (240, 7.5); pulse 7.5,     arc at 30 ps and
+             240                                   4.32 fF; every pin event
+                                                   at 240 ps
+full         (7.5, 7.5), (7.5, 240), (240, 7.5),   arc at (30 ps, 4.32 fF)
+(release)    (240, 240), (30, 120), (120, 30);     and (240 ps, 276.48 fF);
+             pulse 7.5, 30, 120, 240               every pin event at 7.5
+                                                   and 240 ps
+===========  ====================================  ========================
+
+The points are midpoints of the first, last and inner intervals of the kit's
+slew index and of the load index, and the check refuses a point that lies on
+a table's grid. The bound is ``[direct]`` of ``spec/accuracy.toml``: 5 percent
+of the direct value, or 2 ps for a time where that is larger. The check writes
+``WORK/check/constraints.csv``, prints the worst point of each cell and
+figure, and exits non-zero on a miss or on any run that fails. Its bisection
+repeats a written grid value of DFFHQNx1 within one step, and its long run
+repeats the written energy of both D edges within 1 percent (unit tests).
 
 Open items
 ----------

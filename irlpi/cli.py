@@ -87,7 +87,7 @@ def _check_constraints(arguments):
               f"{'' if row.index_2 is None else f', {row.index_2:g}'}: table {row.table_value:.4g} {row.unit}, "
               f"direct {row.direct:.4g} {row.unit}, error {row.error:+.4g} against {row.bound:.4g}")
     print(f"irlpi check constraints: {len(rows) - len(misses)} of {len(rows)} points within "
-          f"{bound.error_pct:g} percent or {bound.error_ps:g} ps; run {run}; wrote {path}", file=sys.stderr)
+          f"{bound.error_pct:g} percent or {bound.error_ps:g} ps; run {run[0]}; wrote {path}", file=sys.stderr)
     return 1 if misses else 0
 
 

@@ -222,3 +222,13 @@ def test_energy_rows_take_the_worst_arc_state_in_either_order(cells, corner):
         assert only.direct == pytest.approx(expected + 0.01) and only.passed
     (missed,) = energy_rows(check, [run(0, expected * 1.06)], BOUND)
     assert not missed.passed
+
+
+def test_rows_are_written_with_their_run(tmp_path):
+    import csv
+    from irlpi.check.constraints import write_rows
+    path = write_rows(tmp_path / "check" / "constraints.csv", [row(1.0), row(6.0)], ("check-x", 3, 7))
+    written = list(csv.DictReader(open(path)))
+    assert [entry["passed"] for entry in written] == ["True", "False"]
+    assert {(entry["run"], entry["simulated"], entry["cached"]) for entry in written} == {("check-x", "3", "7")}
+    assert written[0]["index_2"] == "240" and written[0]["error"] == "1"

@@ -78,20 +78,20 @@ def run_trials(engine, planner, searches, value):
 
 LIBRARIES = Path(__file__).parent.parent / "lib" / "tt"
 CASES = [
-    ("DFFHQNx1_ASAP7_75t_R", "D", "setup_rising", "rise_constraint", 1, 1),
-    ("DFFHQNx1_ASAP7_75t_R", "D", "setup_rising", "fall_constraint", 0, 2),
-    ("DFFHQNx1_ASAP7_75t_R", "D", "hold_rising", "rise_constraint", 1, 0),
-    ("DFFHQNx1_ASAP7_75t_R", "D", "hold_rising", "fall_constraint", 2, 1),
-    ("DFFHQNx1_ASAP7_75t_R", "CLK", "min_pulse_width", "rise_constraint", 0, 1),
-    ("DFFHQNx1_ASAP7_75t_R", "CLK", "min_pulse_width", "fall_constraint", 0, 2),
-    ("DHLx2_ASAP7_75t_R", "D", "setup_falling", "rise_constraint", 1, 0),
-    ("DHLx2_ASAP7_75t_R", "D", "hold_falling", "fall_constraint", 0, 1),
+    ("DFFHQNx1_ASAP7_75t_R", "D", "setup_rising", "rise_constraint", 3, 3),
+    ("DFFHQNx1_ASAP7_75t_R", "D", "setup_rising", "fall_constraint", 0, 6),
+    ("DFFHQNx1_ASAP7_75t_R", "D", "hold_rising", "rise_constraint", 3, 0),
+    ("DFFHQNx1_ASAP7_75t_R", "D", "hold_rising", "fall_constraint", 6, 3),
+    ("DFFHQNx1_ASAP7_75t_R", "CLK", "min_pulse_width", "rise_constraint", 0, 3),
+    ("DFFHQNx1_ASAP7_75t_R", "CLK", "min_pulse_width", "fall_constraint", 0, 6),
+    ("DHLx2_ASAP7_75t_R", "D", "setup_falling", "rise_constraint", 3, 0),
+    ("DHLx2_ASAP7_75t_R", "D", "hold_falling", "fall_constraint", 0, 3),
     ("DHLx2_ASAP7_75t_R", "CLK", "min_pulse_width", "rise_constraint", 0, 0),
-    ("SDFHx1_ASAP7_75t_R", "SE", "setup_rising", "rise_constraint", 1, 1),
-    ("SDFHx1_ASAP7_75t_R", "SI", "hold_rising", "fall_constraint", 0, 1),
-    ("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "fall_constraint", 1, 1),
-    ("ICGx1_ASAP7_75t_R", "ENA", "hold_rising", "rise_constraint", 1, 0),
-    ("ICGx1_ASAP7_75t_R", "CLK", "min_pulse_width", "rise_constraint", 0, 1),
+    ("SDFHx1_ASAP7_75t_R", "SE", "setup_rising", "rise_constraint", 3, 3),
+    ("SDFHx1_ASAP7_75t_R", "SI", "hold_rising", "fall_constraint", 0, 3),
+    ("ICGx1_ASAP7_75t_R", "ENA", "setup_rising", "fall_constraint", 3, 3),
+    ("ICGx1_ASAP7_75t_R", "ENA", "hold_rising", "rise_constraint", 3, 0),
+    ("ICGx1_ASAP7_75t_R", "CLK", "min_pulse_width", "rise_constraint", 0, 3),
 ]
 
 
@@ -99,7 +99,7 @@ CASES = [
 def test_library_value_is_just_long_enough(kit, corner, cells, subcircuits, engine, tmp_path,
                                            name, pin, kind, constraint, row, column):
     """A trial 0.5 ps inside the written value passes and one 0.5 ps outside fails."""
-    slews = (5e-12, 40e-12, 320e-12)
+    slews = tuple(slew * 1e-12 for slew in corner.header.slew_index)
     cell = cells[name]
     netlist = tmp_path / f"{name}.sp"
     netlist.write_text(prepare_cell(subcircuits, name, kit.cell_netlist))

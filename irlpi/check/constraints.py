@@ -272,17 +272,21 @@ def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jo
         rows += constraint_rows(check, found, bound)
         rows += energy_rows(check, cell_runs, bound)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    return rows, f"check-constraints-{corner_name}-{stamp}", bound
+    run = f"check-constraints-{corner_name}-{stamp}"
+    print(f"irlpi check: run {run}, {engine.runs} points simulated and {engine.cached} read from the cache",
+          file=sys.stderr)
+    return rows, (run, engine.runs, engine.cached), bound
 
 
 def write_rows(path, rows, run):
+    """The rows as CSV, each with the run's name and its counts of simulated and cached points."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow([item.name for item in fields(Row)] + ["run"])
+        writer.writerow([item.name for item in fields(Row)] + ["run", "simulated", "cached"])
         for row in rows:
-            writer.writerow([_cell_text(value) for value in astuple(row)] + [run])
+            writer.writerow([_cell_text(value) for value in astuple(row)] + list(run))
     return path
 
 

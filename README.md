@@ -8,8 +8,8 @@ Every number irlpi writes comes from its own ngspice runs on the kit's transisto
 
 Both commands set up a Python 3.11 environment in `build/venv` on their own.
 
-    sh tools/release.sh     # main job: irlpi char --all at tt, written to lib/tt
-    sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh, signoff run, open items
+    sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, then the constraint check
+    sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, signoff run, open items
 
 `.ci/run` runs the second. It needs no HOME of its own.
 
@@ -32,7 +32,9 @@ Both commands set up a Python 3.11 environment in `build/venv` on their own.
 
     irlpi bus --driver ICGx3_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 --return none
 
-`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib` (the work folder is `build/irlpi` unless `--work` is given). It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The method is described in `doc/characterisation.rst`. `irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim; it writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`.
+    irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R --points short
+
+`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib` (the work folder is `build/irlpi` unless `--work` is given). It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The method is described in `doc/characterisation.rst`. `irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim; it writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. `irlpi check constraints` runs fresh bisections and long energy runs between the grid points of the committed library (`--lib`, default `lib`), writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound; it is described in `doc/verification.rst`. Run it from the project root, where it reads `spec/accuracy.toml`.
 
 ## Layout
 
@@ -41,8 +43,9 @@ Both commands set up a Python 3.11 environment in `build/venv` on their own.
 | `irlpi/kit` | kit paths, netlist preparation, Liberty header, LEF and layer RC data |
 | `irlpi/spice` | deck templates, the ngspice worker pool and the result cache |
 | `irlpi/char` | the cell table (`cells.toml`), delay, transition and pin capacitance measurement, the load index |
-| `irlpi/liberty` | Liberty writer and table lookup |
+| `irlpi/liberty` | Liberty writer, reader and table lookup |
 | `irlpi/bus` | bus geometry, RC ladder, its numpy solution, and the bus decks |
+| `irlpi/check` | the project's own checks (constraints and energy between grid points) |
 | `sta` | the Yosys mapping script and its small design |
 | `study.toml` | the study domain and its held-out lengths and loads |
 | `lib/tt` | the committed library, one generated file for each cell |
