@@ -373,7 +373,8 @@ fall energy 5.6 percent (run check-constraints-tt-20261221T023804Z on the
 tables of char-tt-20261221T023454Z), because the DC operating point puts the
 latch's floating nodes elsewhere than a real clock edge leaves them.
 The flip-flop and latch arcs are measured from the ``.ic`` point, where their
-energies lie within 2 percent of the long runs.
+energies lie within 2 percent of the long runs (run
+check-constraints-tt-20261221T024239Z).
 
 The energy of each input is taken from its capacitance runs at every point of
 the slew index, in each side state of the table above, with the same
@@ -400,8 +401,7 @@ check-constraints-tt-20261221T024239Z repeat both edges within 0.5 percent at
 7.5 and 240 ps. SI when CLK * !D * SE * QN went the same way, from a fall of
 0.1085 fJ and a sum of 0.0285 fJ to 0.0808 fJ and 0.0008 fJ, against
 signoff's 0.0045 fJ. The library's earlier fall energies were wrong, 57 and
-34 percent high, and signoff's sums are the nearer ones. Both sums are a few
-thousandths of a fJ, where the figure depends on the time between edges.
+34 percent high, and signoff's sums are the nearer ones.
 
 The rise and fall energies of such an input are of opposite sign and nearly
 cancel, so their sum is a few thousandths of a fJ and depends on how long the
@@ -409,3 +409,11 @@ node is left to leak between edges. Each edge is held to 5 percent by
 ``irlpi check constraints``, which repeats it in a long run that reaches the
 state by clocking and toggles the pin twice, and signoff compares the sum of
 the two only roughly.
+
+ENA of the clock gates while SE holds the latch (``!CLK * SE * !GCLK``) moves
+a few 1e-5 fJ an edge, which a transient at these tolerances does not
+resolve. Its table and the long run differed by up to 5.0e-5 fJ on a direct
+1.1e-5 fJ (run check-constraints-tt-20261221T024148Z), far outside
+5 percent, so that state is measured for capacitance only
+(``power = false`` in the cell table), no ``internal_power`` group is
+written for it, and it stands in ``signoff/pending``.

@@ -194,8 +194,8 @@ def _cell_model(kit, corner, cell, plan, loads):
             model.power = pin_power(pin_sweeps[pin], cell, pin, corner, slews, static)
         else:
             model.max_capacitance = float(loads[-1])
-        model.timing = [arc_tables(sweep, arc, slews, loads, header, static) for arc, sweep in plan["arcs"]
-                        if arc.pin == pin]
+        model.timing = [arc_tables(sweep, arc, slews, loads, header, static)
+                        for arc, sweep in plan["arcs"] if arc.pin == pin]
         if tables and pin in cell.data_pins:
             model.constraints = [
                 ConstraintTable(cell.clock, f"{kind}_{EDGE_NAMES[cell.closing]}", constraint_index, constraint_index,

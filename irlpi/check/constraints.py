@@ -10,6 +10,7 @@ from irlpi.char.circuit import Corner
 from irlpi.char.constraint import STEPS, Planner, run_searches
 from irlpi.char.delay import window, worst
 from irlpi.char.pins import CHARGE_STEP, PIN_LOAD
+from irlpi.char.run import EDGE_NAMES
 from irlpi.check.energy import arc_sequence, pin_sequence, sequence_sweep, window_energies
 from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
@@ -36,7 +37,6 @@ POINTS = {
 # the check's brackets reach this share further than the characterisation's,
 # so that its trials are offsets of their own
 WIDEN = 0.1
-CLOSING_NAMES = {"rise": "rising", "fall": "falling"}
 SPEC = Path("spec/accuracy.toml")
 
 
@@ -165,7 +165,7 @@ def constraint_rows(check, searches, bound):
         else:
             point = (constrained / time, related / time)
             table_name = f"{direction}_constraint"
-            figure = f"{kind}_{CLOSING_NAMES[cell.closing]}"
+            figure = f"{kind}_{EDGE_NAMES[cell.closing]}"
             table = check.library.timing_table(cell.name, pin, cell.clock, figure, table_name)
         label = f"{cell.name} {pin} {figure} {table_name}"
         off_grid(table, point, label)

@@ -2,7 +2,7 @@ import itertools
 from dataclasses import dataclass
 
 from irlpi.char.cells import output_level
-from irlpi.char.circuit import START, circuit, ramp, require_side_state
+from irlpi.char.circuit import RAMP_POINTS, START, circuit, ramp, require_side_state
 from irlpi.char.delay import END_FRACTION, SETTLE, edge_estimate, energy_unit, internal_energy, related_edge
 from irlpi.char.logic import evaluate
 from irlpi.char.pins import CHARGE_SETTLE, QUIET_FRACTION
@@ -65,13 +65,13 @@ class Sequence:
         return self.storage
 
     def source(self, pin, vdd):
-        """A piecewise-linear source through every edge of pin, eight pieces to a ramp."""
+        """A piecewise-linear source through every edge of pin, RAMP_POINTS pieces to a ramp."""
         points = [f"0 {vdd * self.initial[pin]:.6g}"]
-        for start, low, high, length in self.edges[pin]:
-            points.append(f"{seconds(start)} {vdd * low:.6g}")
-            for step in range(1, 9):
-                share = step / 8
-                points.append(f"{seconds(start + length * share)} {vdd * (low + (high - low) * share):.6g}")
+        for start, before, after, length in self.edges[pin]:
+            points.append(f"{seconds(start)} {vdd * before:.6g}")
+            for step in range(1, RAMP_POINTS + 1):
+                share = step / RAMP_POINTS
+                points.append(f"{seconds(start + length * share)} {vdd * (before + (after - before) * share):.6g}")
         return {}, f"v{pin} {pin} 0 pwl({' '.join(points)})"
 
 
