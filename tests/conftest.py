@@ -8,7 +8,8 @@ from irlpi.char.circuit import Corner
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import prepare_cell, read_subcircuits
 from irlpi.kit.paths import kit_from_environment
-from irlpi.spice.runner import Engine
+from irlpi.errors import SimulationError
+from irlpi.spice.runner import Engine, Point
 
 
 @pytest.fixture(scope="session")
@@ -48,3 +49,38 @@ def prepared(kit, subcircuits, tmp_path_factory):
 def engine(kit, tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     return Engine(tmp_path / "work", kit.osdi, jobs=2, progress=False)
+
+
+class Trials:
+    """A planner stand-in whose trial blocks carry their maximum step."""
+    circuits = {"D": "deck"}
+    clock = "CLK"
+    output = "QN"
+    max_step = 1e-12
+
+    def trial(self, search, value, max_step=None):
+        return Point((search.kind, value), f"step {max_step or self.max_step}", ())
+
+    def outcome(self, point, figures, label):
+        return point.value[-1] >= 0, figures["delay"]
+
+
+class Solver:
+    """Runs every point but those whose block matches a failing step, which stop the run."""
+
+    def __init__(self, failing_steps):
+        self.failing_steps = failing_steps
+        self.progress = False
+        self.blocks = []
+
+    def run(self, sweeps):
+        failed = False
+        for sweep in sweeps:
+            for index, point in enumerate(sweep.points):
+                self.blocks.append(point.block)
+                if any(point.block == f"step {step}" for step in self.failing_steps) and index == 0:
+                    failed = True
+                    continue
+                sweep.results[index] = {"stored": True, "delay": 50e-12}
+        if failed:
+            raise SimulationError("Timestep too small")

@@ -9,6 +9,7 @@ from irlpi.check.constraints import (
 from irlpi.errors import InputError, IrlpiError, SimulationError
 from irlpi.liberty.reader import read_library
 from irlpi.liberty.table import Table
+from conftest import Solver, Trials
 
 BOUND = Bound(5.0, 2.0)
 ROOT = Path(__file__).parents[1]
@@ -150,26 +151,9 @@ def test_unfinished_search_fails(cells):
 
 
 def test_failed_trial_fails_the_searches():
-    class Failing:
-        progress = False
-
-        def run(self, sweeps):
-            raise SimulationError("ngspice exited with status 1")
-
-    class Planner:
-        circuits = {"D": "deck"}
-        clock = "CLK"
-        output = "QN"
-
-        max_step = 1e-12
-
-        def trial(self, search, value, max_step=None):
-            from irlpi.spice.runner import Point
-            return Point((search.kind, value), "", ())
-
     search = Search("setup", "D", "rise", 5e-12, 5e-12, 0, {}, -100e-12, 100e-12)
-    with pytest.raises(SimulationError, match="status 1"):
-        run_searches(Failing(), [("X", Planner(), [search])])
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        run_searches(Solver([1e-12, 5e-13]), [("X", Trials(), [search])])
 
 
 def test_leakage_of_a_state_is_read_by_its_when(cells, corner):

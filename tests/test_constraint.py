@@ -6,6 +6,7 @@ import pytest
 from irlpi.char.constraint import STEPS, BracketError, Planner, Search, bisect, judge
 from irlpi.kit.netlist import prepare_cell
 from irlpi.spice.runner import Sweep
+from conftest import Solver, Trials
 
 
 
@@ -178,43 +179,6 @@ def test_still_trial_fails_on_a_glitch_just_past_ten_percent(corner, cells, subc
     base = {"tref": 1e-10, "vstart": 0.0, "vend": 0.0, "vmin": 0.0}
     assert planner.outcome(point, base | {"vmax": 0.0699}, "x") == (True, 0.0)
     assert planner.outcome(point, base | {"vmax": 0.0701}, "x") == (False, None)
-
-
-class Trials:
-    """A planner stand-in whose trial blocks carry their maximum step."""
-    circuits = {"D": "deck"}
-    clock = "CLK"
-    output = "QN"
-    max_step = 1e-12
-
-    def trial(self, search, value, max_step=None):
-        from irlpi.spice.runner import Point
-        return Point((search.kind, value), f"step {max_step or self.max_step}", ())
-
-    def outcome(self, point, figures, label):
-        return point.value[-1] >= 0, figures["delay"]
-
-
-class Solver:
-    """Runs every point but those whose block matches a failing step, which stop the run."""
-
-    def __init__(self, failing_steps):
-        self.failing_steps = failing_steps
-        self.progress = False
-        self.blocks = []
-
-    def run(self, sweeps):
-        from irlpi.errors import SimulationError
-        failed = False
-        for sweep in sweeps:
-            for index, point in enumerate(sweep.points):
-                self.blocks.append(point.block)
-                if any(point.block == f"step {step}" for step in self.failing_steps) and index == 0:
-                    failed = True
-                    continue
-                sweep.results[index] = {"stored": True, "delay": 50e-12}
-        if failed:
-            raise SimulationError("Timestep too small")
 
 
 def test_trial_that_stops_the_solver_runs_again_at_half_the_step():
