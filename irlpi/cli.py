@@ -7,16 +7,22 @@ from irlpi import __version__
 from irlpi.errors import IrlpiError
 
 
-def _char(arguments):
+def _cell_names(arguments):
     from irlpi.char.cells import load_cells
-    from irlpi.char.run import characterise, release_cells
-    from irlpi.kit.paths import kit_from_environment
-    from irlpi.study import read_study
+    from irlpi.char.run import release_cells
 
     if bool(arguments.cells) == arguments.all:
         raise IrlpiError("give either --cells CELL... or --all")
+    return release_cells(load_cells()) if arguments.all else arguments.cells
+
+
+def _char(arguments):
+    from irlpi.char.run import characterise
+    from irlpi.kit.paths import kit_from_environment
+    from irlpi.study import read_study
+
+    names = _cell_names(arguments)
     kit = kit_from_environment(arguments.kit)
-    names = release_cells(load_cells()) if arguments.all else arguments.cells
     study = read_study(arguments.study)
     work = Path(arguments.work)
     lib = Path(arguments.lib) if arguments.lib else work / "lib"
@@ -67,15 +73,11 @@ def _bus(arguments):
 
 
 def _check_constraints(arguments):
-    from irlpi.char.cells import load_cells
-    from irlpi.char.run import release_cells
     from irlpi.check.constraints import check_constraints, summary, write_rows
     from irlpi.kit.paths import kit_from_environment
 
-    if bool(arguments.cells) == arguments.all:
-        raise IrlpiError("give either --cells CELL... or --all")
+    names = _cell_names(arguments)
     kit = kit_from_environment(arguments.kit)
-    names = release_cells(load_cells()) if arguments.all else arguments.cells
     rows, run, bound = check_constraints(kit, arguments.corner, names, arguments.points, arguments.lib,
                                          arguments.work, arguments.jobs)
     path = write_rows(Path(arguments.work) / "check" / "constraints.csv", rows, run)

@@ -97,3 +97,14 @@ def test_kit_without_asap7_is_refused(tmp_path):
 def test_unknown_corner_is_refused(kit):
     with pytest.raises(InputError, match="unknown corner 'xx'"):
         kit.models("xx")
+
+
+def test_prepared_netlist_is_rewritten_only_when_it_changes(kit, subcircuits, tmp_path):
+    from irlpi.kit.netlist import write_prepared
+    target = write_prepared(tmp_path / "INVx1.sp", subcircuits, "INVx1_ASAP7_75t_R", kit.cell_netlist)
+    stamp = target.stat().st_mtime_ns
+    write_prepared(target, subcircuits, "INVx1_ASAP7_75t_R", kit.cell_netlist)
+    assert target.stat().st_mtime_ns == stamp
+    target.write_text("* stale\n")
+    write_prepared(target, subcircuits, "INVx1_ASAP7_75t_R", kit.cell_netlist)
+    assert target.read_text().startswith("* INVx1_ASAP7_75t_R prepared by irlpi")

@@ -16,7 +16,7 @@ from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_sweep
 from irlpi.errors import IrlpiError
 from irlpi.kit.lef import read_tech_lef
 from irlpi.kit.liberty_header import read_header
-from irlpi.kit.netlist import prepare_cell, read_subcircuits
+from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.spice.runner import Engine
 
 FIRST_SEGMENTS = 10
@@ -53,10 +53,7 @@ class BusRun:
         folder.mkdir(parents=True, exist_ok=True)
         parts = {}
         for cell in select(self.cells, [driver, aggressor, receiver, LOAD_CELL]):
-            path = folder / f"{cell.name}.sp"
-            text = prepare_cell(subcircuits, cell.name, kit.cell_netlist)
-            if not path.is_file() or path.read_text() != text:
-                path.write_text(text)
+            path = write_prepared(folder / f"{cell.name}.sp", subcircuits, cell.name, kit.cell_netlist)
             parts[cell.name] = Part(cell, subcircuits[cell.name].ports, path)
         self.victim, self.aggressor, self.receiver = parts[driver], parts[aggressor], parts[receiver]
         if not self.victim.cell.storage:

@@ -5,6 +5,7 @@ from irlpi.errors import InputError
 from irlpi.spice.deck import fill, seconds
 
 START = 20e-12
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from irlpi.char.circuit import (
-    START, circuit, edge_pair_source, ramp, ramp_parameters, ramp_source, require_side_state, side_state)
+    OPPOSITE, START, circuit, edge_pair_source, ramp, ramp_parameters, ramp_source, require_side_state,
+    side_state)
 from irlpi.errors import InputError, SimulationError
 from irlpi.spice.deck import alter, farads, fill, seconds
 from irlpi.spice.runner import Point, Sweep
@@ -16,7 +17,6 @@ MIN_STEP = 0.1e-12
 EDGE_FIGURES = ("tin", "tout", "tlower", "tupper", "vstart", "vend", "supply", "loaded")
 # rough edge times that the output gets to settle after a preceding edge
 PRIOR_EDGES = 8
-OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass

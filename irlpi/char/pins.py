@@ -3,7 +3,8 @@ from dataclasses import dataclass
 
 from irlpi.char.cells import when
 from irlpi.char.circuit import (
-    START, bias_source, circuit, edge_pair_source, ramp, ramp_parameters, require_side_state, side_state)
+    OPPOSITE, START, bias_source, circuit, edge_pair_source, ramp, ramp_parameters, require_side_state,
+    side_state)
 from irlpi.char.delay import energy_unit, internal_energy, worst
 from irlpi.errors import SimulationError
 from irlpi.spice.deck import alter, farads, fill, seconds
@@ -15,7 +16,6 @@ CHARGE_STEP = 1e-12
 BIAS_FREQUENCY = 1e6
 PIN_LOAD = 1.44e-15
 QUIET_FRACTION = 0.1
-OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass

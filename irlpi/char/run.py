@@ -14,7 +14,7 @@ from irlpi.char.leakage import cell_leakage, leakage_powers, leakage_sweep, stat
 from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_power, pin_sweep
 from irlpi.kit.lef import cell_size
 from irlpi.kit.liberty_header import read_header
-from irlpi.kit.netlist import prepare_cell, read_subcircuits
+from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.liberty.writer import CellModel, ConstraintTable, PinModel, PulseTable, write_library
 from irlpi.spice.runner import Engine
 
@@ -61,12 +61,12 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
     for cell in chosen + receivers:
         if cell.name in netlists:
             continue
-        netlists[cell.name] = _write(run_folder / f"{cell.name}.sp",
-                                     prepare_cell(subcircuits, cell.name, kit.cell_netlist))
+        netlists[cell.name] = write_prepared(run_folder / f"{cell.name}.sp", subcircuits, cell.name,
+                                             kit.cell_netlist)
         held[cell.name] = netlists[cell.name]
         if cell.storage:
-            held[cell.name] = _write(run_folder / f"{cell.name}.held.sp",
-                                     prepare_cell(subcircuits, cell.name, kit.cell_netlist, (cell.storage,)))
+            held[cell.name] = write_prepared(run_folder / f"{cell.name}.held.sp", subcircuits, cell.name,
+                                             kit.cell_netlist, (cell.storage,))
     stages.mark("netlist preparation")
 
     # load index from the study domain
@@ -157,12 +157,6 @@ def _slew_indices(kit, corner, study, chosen, work, jobs):
     print(f"irlpi char: slowest far end {far_slew * 1e12:.4g} ps ({driver} {edge}, {width:g} um wide at "
           f"{spacing:g} um); bus inverter slew index {', '.join(f'{slew:g}' for slew in slews)}", file=sys.stderr)
     return {name: slews for name in inverters}
-
-
-def _write(path, text):
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
 
 
 def _cell_model(kit, corner, cell, plan, loads):

@@ -14,7 +14,7 @@ from irlpi.char.run import EDGE_NAMES
 from irlpi.check.energy import arc_sequence, pin_sequence, sequence_sweep, window_energies
 from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
-from irlpi.kit.netlist import prepare_cell, read_subcircuits
+from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.liberty.reader import read_library
 from irlpi.spice.runner import Engine
 
@@ -157,14 +157,13 @@ def constraint_rows(check, searches, bound):
         grouped.setdefault(key, []).append((search.state, search.result))
     rows = []
     for (kind, pin, direction, constrained, related), values in grouped.items():
+        table_name = f"{direction}_constraint"
         if kind == "pulse":
             point = (constrained / time,)
-            table_name = f"{direction}_constraint"
             table = check.library.timing_table(cell.name, pin, pin, "min_pulse_width", table_name)
             figure = "min_pulse_width"
         else:
             point = (constrained / time, related / time)
-            table_name = f"{direction}_constraint"
             figure = f"{kind}_{EDGE_NAMES[cell.closing]}"
             table = check.library.timing_table(cell.name, pin, cell.clock, figure, table_name)
         label = f"{cell.name} {pin} {figure} {table_name}"
@@ -247,10 +246,7 @@ def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jo
     checks = []
     for cell in select(load_cells(), names):
         library = read_library(Path(lib_folder) / corner_name / f"{cell.name}.lib")
-        netlist = folder / f"{cell.name}.sp"
-        text = prepare_cell(subcircuits, cell.name, kit.cell_netlist)
-        if not netlist.is_file() or netlist.read_text() != text:
-            netlist.write_text(text)
+        netlist = write_prepared(folder / f"{cell.name}.sp", subcircuits, cell.name, kit.cell_netlist)
         checks.append(CellCheck(corner, cell, subcircuits[cell.name].ports, netlist, library))
 
     # constraint and pulse-width bisections

@@ -97,6 +97,15 @@ def prepare_cell(subcircuits, cell, path="netlist", expose=()):
     return "\n".join(out) + "\n"
 
 
+def write_prepared(target, subcircuits, cell, path, expose=()):
+    """The prepared cell written to target, which is left alone where it already holds the same text."""
+    text = prepare_cell(subcircuits, cell, path, expose)
+    target = Path(target)
+    if not target.is_file() or target.read_text() != text:
+        target.write_text(text)
+    return target
+
+
 def _edit_device(text, path, number):
     if text[0] not in "Mm":
         return text
