@@ -27,6 +27,7 @@ option                  meaning                                          default
 ``--aggressor-driver``  inverter on each aggressor                       by drive strength
 ``--receiver``          inverter at each far end                         INVx2_ASAP7_75t_R
 ``--receiver-load``     receiver output load in INVx1 inputs             1
+``--context``           layers below and above, ``BELOW/ABOVE``          M6/M8
 ``--segments``          a fixed segment count in place of refinement     refined
 ======================  ===============================================  ==========================
 
@@ -44,13 +45,75 @@ Width, pitch and the spacing table come from the platform's tech LEF.
 Resistance per micron comes from ``setRC.tcl`` (kohm per micron in the units
 of the platform's Liberty) and scales as the minimum width over the width.
 Ground and coupling capacitance per micron come from ``rcx_patterns.rules``,
-from the table of the layer over the layer below and under the layer above,
-interpolated linearly in spacing. OpenRCX stores, for each spacing, the
-coupling to one neighbour and half of the ground capacitance, so the ground
-column is doubled. The rules hold one width only (the minimum), so for a wider
-wire the whole ground capacitance is scaled by the width ratio, which
-overstates the fringe part, and the coupling is kept, because the thickness
-is the same for every width.
+the rules of the platform's own extraction (OpenRCX), from the table of the
+routing layer in the coupling context, interpolated linearly in spacing.
+OpenRCX stores, for each spacing, the coupling to one neighbour and half of
+the ground capacitance, so the ground column is doubled.
+
+The context names the layer below and the layer above the wire as
+``BELOW/ABOVE``, and ``none`` leaves a side open. ``M6/M8`` takes the table
+of M7 over M6 and under M8, ``M6/none`` the table over M6 only and
+``none/M8`` the table under M8 only. Level 0 of the rules, the substrate, is
+named ``substrate``. The default is M6/M8. The reference paper's bus lies on
+M5 of its process with orthogonal lines on M6 above and on M2 to M4 below
+(Ogasahara et al., "Measurement of Inductive Coupling Effect on Timing in
+90nm Global Interconnects", section III.B and its Fig. 7), and M6 and M8 are
+the orthogonal layers nearest to an M7 bus. A context that does not lie
+below and above the layer, a name that cannot be read, and a context whose
+table is missing or empty are refused before any run, and the message lists
+the contexts that have rows for the layer. A layer is known only when it has a
+``set_layer_rc`` line and rows in the context, so in M6/M8 only M7 can be
+built.
+
+Capacitance of wide wires
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rules hold one width for each layer, the minimum. For a wider wire the
+ground capacitance is split into an area part, which grows with width, and a
+fringe part, which does not, by the Sakurai and Tamaru formula for a single
+line over a plane:
+
+.. math::
+
+   C / \varepsilon = 1.15 \, W / H + 2.80 \, (T / H)^{0.222}
+
+The permittivity is fitted so that the formula gives the rules' figure at the
+minimum width and the same spacing, so the ground capacitance at width
+:math:`W` is the rules' figure times :math:`C(W) / C(W_{min})`. The metal
+thickness :math:`T` is the aspect ratio times the minimum width (default 2,
+the same parameter as the inductance). The tech LEF and the rules give
+neither the thickness nor the dielectric height, so the height :math:`H` is
+taken equal to the thickness. Coupling to a neighbour is a sidewall effect
+and keeps the rules' figure for the spacing at every width.
+
+For the 0.16 um M7 wire at 0.072 um the rules give 0.1077 fF/um of ground at
+the minimum width, and the formula takes it to 0.2003, 0.1811 and
+0.1685 fF/um at aspect ratios 1.5, 2 and 2.5. A first version scaled the
+whole ground capacitance with width and gave 0.5385 fF/um. ``bus.json``
+carries the context, the aspect ratio and the ground capacitance at each of
+the three aspect ratios. The load index of ``irlpi char`` is sized with the
+same model.
+
+Coupling folded into ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some rules tables end their coupling column in zeros before the largest
+spacing, while the fringe column grows there by about the last coupling. The
+rules' generator has moved the neighbour's share into ground in those rows.
+M7 over M6 and under M8 has no coupling from 0.144 um on, and the narrow wire
+at the wide pitch sits at 0.2 um. Each such row gets its coupling back from a
+least-squares fit of the logarithm of the coupling over the last three
+non-zero rows, and its fringe gives up the same amount, so that the row's
+total stays the file's. For M7 over M6 and under M8 the rows at 0.096 to
+0.12 um fall by a factor of 0.824 per 12 nm, and at 0.2 um the narrow wire
+gets 0.00467 fF/um to each neighbour while its ground falls from 0.1539 to
+0.1445 fF/um.
+
+The restoration is refused, naming the table and its line, when fewer than
+two rows with positive coupling lie before the zeros, when those rows do not
+fall, or when a fringe would become negative. A bus with neighbours whose
+coupling is still zero or negative at its spacing is refused, because an RC
+ladder without coupling would make every RLC departure look inductive.
 
 ======================  ==========  ============  =====================
 M7 case                 default     wide          narrow at wide pitch
@@ -59,17 +122,25 @@ width (um)              0.032       0.16          0.032
 spacing (um)            0.032       0.072         0.2
 pitch (um)              0.064       0.232         0.232
 R (ohm/um)              12.53       2.506         12.53
-ground C (fF/um)        0.0562      0.539         0.154
-coupling C (fF/um)      0.105       0.0371        0
-quiet total, 300 um     79.93 fF    183.8 fF      46.16 fF
+ground C (fF/um)        0.0562      0.1811        0.1445
+coupling C (fF/um)      0.1051      0.0371        0.00467
+quiet total, 300 um     79.93 fF    76.59 fF      46.16 fF
 ======================  ==========  ============  =====================
 
-The quiet total is the ground capacitance plus both couplings. ``setRC.tcl``
-gives 0.147 fF/um for M7, 44.1 fF over 300 um, which is 55 percent of the
-default bus's quiet total, and ``bus.json`` reports both. Note that the rules
-have no coupling at all from 0.144 um of spacing outward, where they move the
-neighbour's share into the ground column, so the narrow wire at the wide
-pitch sees no Miller effect.
+The per-micron figures are those of ``python tools/wire_report.py
+reports/wire_capacitance.md``, in the M6/M8 context at aspect ratio 2. The
+quiet total is the ground capacitance plus both couplings. ``setRC.tcl``
+gives 0.147 fF/um for M7 at every width, 44.1 fF over 300 um, which is
+55 percent of the default bus's quiet total, and ``bus.json`` reports both.
+In every other context that has rows for M7 the default wire's coupling is
+0.110 to 0.123 fF/um, against 0.105 fF/um in M6/M8.
+
+The platform's own sign-off extraction treats every width of a layer as the
+minimum. At design review OpenRCX gave 3755 ohm and 54.6 fF for 300 um of
+0.16 um M7. That figure was measured at design review and has not been
+rerun by irlpi. For the same wire irlpi gives 751.9 ohm and 76.59 fF (72.81
+to 82.35 fF over aspect ratios 2.5 to 1.5), so the flow's SPEF gives this
+wire five times irlpi's resistance and 25 to 34 percent less capacitance.
 
 The resistance is the DC value. The reference paper extracts R and L at
 17 GHz; that is not reproduced.
@@ -129,6 +200,6 @@ crossing, so the first crossing is not the delay. The direction of a run is
 that of the far end; the receiver's output moves the other way.
 
 ``bus.json`` in ``WORK/bus/NAME`` holds the configuration, the bus geometry
-and per-micron figures, the segment count and its refinement, the ladder
+and per-micron figures with the context and aspect ratio, the segment count and its refinement, the ladder
 totals, the quiet total beside the ``setRC.tcl`` figure, and the quiet victim
 figures of both directions. ``rc.sp`` holds the deck of the quiet run.

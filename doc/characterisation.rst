@@ -167,16 +167,16 @@ it covers the largest net of the study domain in ``study.toml``. That net is
 taken at the longest length (held-out lengths included), with both neighbours
 at Miller factor 2, plus the input capacitance of the largest receiver.
 
-The wire's ground and coupling capacitance per micron come from the platform's
-``rcx_patterns.rules`` (M7 over M6 and under M8), interpolated in spacing.
-OpenRCX stores half of the ground capacitance in each row, so the ground
-column is doubled. For a width above the minimum the whole ground capacitance
-is scaled by the width ratio, which overstates the fringe part. This bound
-only sizes the load index, and ``irlpi reduce`` will refuse any net beyond the
-index. For the study domain the largest net is 500 um of 0.16 um wire at
-0.072 um spacing, 343.5 fF by this bound, and the receiver INVx2 adds 1.17 fF
-(measured in run char-tt-20261220T202617Z). The load index therefore ends at
-368.64 fF with ten points.
+The wire's ground and coupling capacitance per micron are those of
+``irlpi bus`` in its default context (M7 over M6 and under M8), with the
+ground capacitance of a wide wire from the Sakurai and Tamaru split at aspect
+ratio 2 (see the bus page). This bound only sizes the load index, and
+``irlpi reduce`` will refuse any net beyond the index. For the study domain
+the largest net is 500 um of 0.032 um wire at 0.032 um spacing, 238.3 fF by
+this bound, and the receiver INVx2 adds 1.17 fF (239.5 fF in run
+char-tt-20261221T044610Z). The load index therefore ends at 368.64 fF with
+ten points. The 0.16 um wire came to 343.5 fF while its whole ground
+capacitance was scaled with width, and the index was the same.
 
 Constraint and pulse-width tables use the kit's slew index in both axes, 7 by
 7 points. On the earlier 3 by 3 grid (5, 40 and 320 ps) of run
@@ -195,6 +195,9 @@ to both neighbours grounded at the study's Miller factor, into the largest
 receiver at its largest load, and the longest 10 to 90 percent far-end time
 is taken. The ladder has 20 sections and the time step is at most 5 ps,
 because only the doubling step that covers the slew has to be right.
+In run char-tt-20261221T044610Z the slowest far end was 3002 ps (ICGx1
+rising on 500 um of 0.032 um wire at 0.032 um), so the bus inverters' slew
+index ends at 5120 ps.
 
 Pin capacitance
 ---------------
@@ -225,9 +228,20 @@ Each point of a table is one ``tran`` inside an ngspice ``.control`` block
 with ``alterparam`` and ``reset``, so the models load once for each ngspice
 session. The points of a table are cut into chunks of at most four, with at
 least as many chunks as workers, and each worker owns a run folder
-(``WORK/run/workerN``). Each point is cached as soon as its chunk returns. The
-cache key hashes the deck, the swept value, the ngspice version and the
-contents of every included file and of ``bsimcmg.osdi``.
+(``WORK/run/workerN``). A command holds a lock on its work folder
+(``WORK/lock``, with its process id and command line) for as long as it runs,
+and a second command on the same folder is refused. Each point is cached as
+soon as its chunk returns. The cache key hashes the deck with every included
+path replaced by the digest of that file's contents, the swept value, the
+ngspice version and the digest of ``bsimcmg.osdi``, so the key does not depend
+on where the work folder or the kit lies. Each point's marker in the deck
+carries its key, and the log of a chunk is read only when every marker is that
+of its own deck. A cache entry holds its key, its point and a SHA-256 digest of
+its figures. An entry that cannot be read, has the wrong shape, holds a
+non-finite figure or does not match its key, point or digest stops the
+command with the file named. On Ctrl-C the waiting chunks are dropped, every
+running ngspice process is ended by its id, and the finished points stay in
+the cache.
 
 The setup, hold and pulse-width searches of every cell advance together, one
 trial of each search in every round, so that a round keeps every worker busy.

@@ -123,6 +123,24 @@ simulated by their authors.
      - medium
      - SDF min is the least RC delay of the sweep.
      - Planned: the SDF triplet against the sweep's extremes.
+   * - R16
+     - The narrow wire at the wide baseline's pitch (0.032 um at 0.2 um) has
+       no coupling, because the M7 over M6 and under M8 rules are zero from
+       0.144 um on, so every RC delay change is zero and every RLC departure
+       would read as inductive.
+     - high
+     - A row whose coupling the rules folded into ground gets it back from a
+       log-linear fit over the last three non-zero rows, and its fringe gives
+       up the same amount. A bus with neighbours whose coupling is still zero
+       is refused. The narrow wire now has 0.00467 fF/um to each neighbour.
+     - ``tests/test_wire_capacitance.py``: the narrow wire's coupling and the
+       file's total by hand (``test_narrow_wire_gets_its_coupling_back``,
+       ``test_narrow_wire_keeps_the_file_total``), and the refusals with a
+       case just inside each (``test_fringe_just_negative_is_refused``,
+       ``test_too_few_rows_for_a_trend_refused``,
+       ``test_flat_trend_refused``,
+       ``test_neighbours_without_coupling_refused``). The narrow wire's RC
+       delay change curve has not been run.
    * - R18
      - Far-end slews reach a nanosecond and more on the study's long wires,
        while the receivers' slew index ended at 320 ps, so every timed path
@@ -131,9 +149,11 @@ simulated by their authors.
      - The slew index of the bus inverters is doubled at its top until it
        covers the slowest far end of the domain, measured in ngspice for
        every driver and net width at the longest length and Miller factor 2.
-     - Release run char-tt-20261221T024234Z: the slowest far end was
-       3261 ps (ICGx1 rising on 500 um of 0.16 um wire at Miller factor 2),
-       so INVx1 and INVx2 have a slew index to 5120 ps.
+     - Run char-tt-20261221T044610Z: the slowest far end was 3002 ps
+       (ICGx1 rising on 500 um of 0.032 um wire at 0.032 um spacing, Miller
+       factor 2), so INVx1 and INVx2 have a slew index to 5120 ps. The
+       release run char-tt-20261221T024234Z had found 3261 ps on the 0.16 um
+       wire while its ground was scaled with width, with the same index.
        ``tests/test_domain_slew.py`` compares that far end with a linear
        ladder behind the cell's own output resistance.
    * - C1

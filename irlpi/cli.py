@@ -1,42 +1,99 @@
 import argparse
+import math
 import shlex
 import sys
 from pathlib import Path
 
 from irlpi import __version__
 from irlpi.errors import IrlpiError
+from irlpi.kit.paths import BUILT_CORNERS
+
+
+def _command_line(arguments):
+    return "irlpi " + " ".join(shlex.quote(word) for word in arguments.words)
+
+
+def _folder(option, text):
+    """The folder an option names; it may be made later, but no part of its path may be a file."""
+    path = Path(text)
+    for part in (path, *path.parents):
+        if part.exists():
+            if not part.is_dir():
+                raise IrlpiError(f"{option} {text}: {part} is a file, not a folder")
+            break
+    return path
+
+
+def _common(arguments):
+    """Checks every command makes: worker count, corner and work folder."""
+    from irlpi.kit.paths import built_corner
+
+    if arguments.jobs is not None and arguments.jobs < 1:
+        raise IrlpiError(f"--jobs {arguments.jobs}: give a positive count of ngspice workers")
+    try:
+        built_corner(arguments.corner)
+    except IrlpiError as error:
+        raise IrlpiError(f"--corner {arguments.corner}: {error}") from None
+    return _folder("--work", arguments.work)
 
 
 def _cell_names(arguments):
-    from irlpi.char.cells import load_cells
+    from irlpi.char.cells import load_cells, select
     from irlpi.char.run import release_cells
 
     if bool(arguments.cells) == arguments.all:
         raise IrlpiError("give either --cells CELL... or --all")
-    return release_cells(load_cells()) if arguments.all else arguments.cells
+    cells = load_cells()
+    if arguments.all:
+        return release_cells(cells)
+    select(cells, arguments.cells)
+    return arguments.cells
+
+
+def _study(arguments):
+    from irlpi.project import default_input
+    from irlpi.study import read_study
+
+    return read_study(arguments.study if arguments.study is not None else default_input("study.toml", "--study"))
+
+
+def _kit(arguments, study=None):
+    from irlpi.kit.paths import kit_from_environment
+    from irlpi.study import check_layer
+
+    kit = kit_from_environment(arguments.kit)
+    if study is not None:
+        check_layer(study, kit)
+    return kit
+
+
+def _hold(work):
+    # taken once every argument has passed, before the first write into the work folder
+    from irlpi.spice.workfolder import hold_work_folder
+
+    hold_work_folder(work)
 
 
 def _char(arguments):
     from irlpi.char.run import characterise
-    from irlpi.kit.paths import kit_from_environment
-    from irlpi.study import read_study
 
+    work = _common(arguments)
+    lib = _folder("--lib", arguments.lib) if arguments.lib else work / "lib"
     names = _cell_names(arguments)
-    kit = kit_from_environment(arguments.kit)
-    study = read_study(arguments.study)
-    work = Path(arguments.work)
-    lib = Path(arguments.lib) if arguments.lib else work / "lib"
-    command = "irlpi " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    _, stages = characterise(kit, arguments.corner, names, study, work, lib, arguments.jobs, command)
+    study = _study(arguments)
+    kit = _kit(arguments, study)
+    _hold(work)
+
+    _, stages = characterise(kit, arguments.corner, names, study, work, lib, arguments.jobs,
+                             _command_line(arguments))
     total = sum(seconds for _, seconds in stages.rows)
     print(f"irlpi char: done in {total:.1f} s", file=sys.stderr)
     return 0
 
 
-def _bus(arguments):
-    from irlpi.bus.run import build_and_run
-    from irlpi.kit.paths import kit_from_environment
-    from irlpi.study import read_study
+def _bus_arguments(arguments):
+    """Checks of the bus options that need no study; the wire sizes in micrometres."""
+    from irlpi.bus.options import aggressor_count, aggressor_indices
     from irlpi.units import parse_quantity
 
     if arguments.return_lines != "none":
@@ -45,42 +102,115 @@ def _bus(arguments):
     if arguments.spacing and arguments.keep_pitch_of:
         raise IrlpiError("give --spacing or --keep-pitch-of, not both")
     if arguments.segments is not None and arguments.segments < 1:
-        raise IrlpiError("--segments must be a positive count")
-    if arguments.receiver_load <= 0:
-        raise IrlpiError("--receiver-load must be a positive count of INVx1 inputs")
-    study = read_study(arguments.study)
-    kit = kit_from_environment(arguments.kit)
+        raise IrlpiError(f"--segments {arguments.segments}: give a positive count")
+    if not math.isfinite(arguments.receiver_load):
+        raise IrlpiError(f"--receiver-load {arguments.receiver_load}: give a finite count of INVx1 inputs")
+    name = arguments.name
+    if name is not None and (name in ("", ".", "..") or Path(name).name != name or "\0" in name):
+        raise IrlpiError(f"--name {name}: give one plain folder name, which is placed in WORK/bus")
+    aggressor_count(arguments.aggressors)
+    if arguments.active is not None:
+        # the quiet bus holds every aggressor still, so a switching set is refused even when it is valid
+        aggressor_indices(arguments.aggressors, arguments.active)
+        raise IrlpiError("--active: irlpi bus runs the quiet victim with every aggressor held still; "
+                         "switching aggressors are not run yet")
 
-    def micrometres(text):
+    def micrometres(option):
+        text = getattr(arguments, option)
         return None if text is None else parse_quantity(text, "m") * 1e6
 
+    return {option: micrometres(option) for option in ("length", "width", "spacing", "keep_pitch_of")}
+
+
+def _bus_domain(arguments, study, length_um):
+    """Refuse bus options outside the study domain, naming its keys."""
+
+    def span(option, text, value, values, keys, unit=""):
+        low, high = min(values), max(values)
+        if not low <= value <= high:
+            raise IrlpiError(f"{option} {text} lies outside the study's span of {low:g} to {high:g}{unit} "
+                             f"({keys} in {study.path})")
+
+    def member(option, name, key):
+        allowed = getattr(study, key)
+        if name is not None and name not in allowed:
+            raise IrlpiError(f"{option} {name} is not in domain.{key} of {study.path} "
+                             f"(allowed: {', '.join(allowed)})")
+
+    span("--length", f"{arguments.length} ({length_um:g} um)", length_um, study.all_lengths_um,
+         "domain.lengths_um and held_out.lengths_um", " um")
+    span("--receiver-load", f"{arguments.receiver_load:g}", arguments.receiver_load, study.all_receiver_loads,
+         "domain.receiver_loads and held_out.receiver_loads")
+    member("--driver", arguments.driver, "drivers")
+    member("--receiver", arguments.receiver, "receivers")
+    member("--aggressor-driver", arguments.aggressor_driver, "aggressor_drivers")
+    if arguments.layer is not None and arguments.layer != study.layer:
+        raise IrlpiError(f"--layer {arguments.layer} is not the study layer ({study.layer}, domain.layer of "
+                         f"{study.path})")
+
+
+def _bus(arguments):
+    from irlpi.bus.run import build_and_run
+
+    work = _common(arguments)
+    sizes = _bus_arguments(arguments)
+    study = _study(arguments)
+    _bus_domain(arguments, study, sizes["length"])
+    kit = _kit(arguments, study)
+    _hold(work)
+
     options = argparse.Namespace(
-        driver=arguments.driver, layer=arguments.layer, length_um=micrometres(arguments.length),
-        width_um=micrometres(arguments.width), spacing_um=micrometres(arguments.spacing),
-        keep_pitch_of_um=micrometres(arguments.keep_pitch_of), aggressors=arguments.aggressors,
-        active=arguments.active, return_lines=arguments.return_lines,
+        driver=arguments.driver, layer=study.layer, length_um=sizes["length"], width_um=sizes["width"],
+        spacing_um=sizes["spacing"], keep_pitch_of_um=sizes["keep_pitch_of"], aggressors=arguments.aggressors,
+        active=None, return_lines=arguments.return_lines, context=arguments.context,
         aggressor_driver=arguments.aggressor_driver, aggressor_candidates=study.aggressor_drivers,
         receiver=arguments.receiver, receiver_load=arguments.receiver_load, segments=arguments.segments,
         name=arguments.name)
-    command = "irlpi " + " ".join(shlex.quote(word) for word in sys.argv[1:])
-    folder, record = build_and_run(kit, arguments.corner, Path(arguments.work), arguments.jobs, options, command)
+    folder, record = build_and_run(kit, arguments.corner, work, arguments.jobs, options, _command_line(arguments))
     for direction, figures in record["quiet"].items():
         print(f"irlpi bus: quiet victim {direction}: delay {figures['delay']:.2f} ps, far end "
               f"{figures['far_delay']:.2f} ps, far-end slew {figures['far_slew']:.2f} ps, "
               f"{figures['crossings']} crossing(s)", file=sys.stderr)
+    bus = record["bus"]
+    grounds = ", ".join(f"{ground:.4g} at {ratio}"
+                        for ratio, ground in bus["ground_ff_per_um_by_aspect_ratio"].items())
+    print(f"irlpi bus: ground {grounds} fF/um by aspect ratio, coupling {bus['coupling_ff_per_um']:.4g} fF/um "
+          f"to each neighbour in context {bus['context']}", file=sys.stderr)
     print(f"irlpi bus: {record['segments']} segments; wrote {folder / 'bus.json'}", file=sys.stderr)
     return 0
 
 
-def _check_constraints(arguments):
-    from irlpi.check.constraints import check_constraints, summary, write_rows
-    from irlpi.kit.paths import kit_from_environment
+def _checked_lib(arguments, names):
+    """The library folder to check, holding a library of every named cell at the corner."""
+    from irlpi.project import default_input
 
+    if arguments.lib is None:
+        lib = default_input("lib", "--lib", folder=True)
+    else:
+        lib = Path(arguments.lib)
+        if not lib.is_dir():
+            raise IrlpiError(f"--lib {arguments.lib} is not a folder")
+    for name in names:
+        path = lib / arguments.corner / f"{name}.lib"
+        if not path.is_file():
+            raise IrlpiError(f"--lib {lib} holds no library of {name} at {arguments.corner} ({path})")
+    return lib
+
+
+def _check_constraints(arguments):
+    from irlpi.check.constraints import check_constraints, read_bound, summary, write_rows
+
+    work = _common(arguments)
     names = _cell_names(arguments)
-    kit = kit_from_environment(arguments.kit)
-    rows, run, bound = check_constraints(kit, arguments.corner, names, arguments.points, arguments.lib,
-                                         arguments.work, arguments.jobs)
-    path = write_rows(Path(arguments.work) / "check" / "constraints.csv", rows, run)
+    lib = _checked_lib(arguments, names)
+    # a missing or garbled bounds file is refused here, before the check reads it again
+    read_bound()
+    kit = _kit(arguments)
+    _hold(work)
+
+    rows, run, bound = check_constraints(kit, arguments.corner, names, arguments.points, lib, work,
+                                         arguments.jobs)
+    path = write_rows(work / "check" / "constraints.csv", rows, run)
     for line in summary(rows):
         print(line)
     misses = [row for row in rows if not row.passed]
@@ -93,46 +223,64 @@ def _check_constraints(arguments):
     return 1 if misses else 0
 
 
+def _work_option(parser):
+    # suppressed when absent, so that the form irlpi --work DIR COMMAND keeps its value
+    parser.add_argument("--work", default=argparse.SUPPRESS,
+                        help="work folder (default build/irlpi under the current folder)")
+
+
+def _run_options(parser, study=True):
+    built = ", ".join(BUILT_CORNERS)
+    parser.add_argument("--corner", default="tt", help=f"kit corner, built so far: {built} (default tt)")
+    parser.add_argument("--kit", default="asap7", help="process kit (default asap7)")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    if study:
+        parser.add_argument("--study", default=None,
+                            help="study domain (default study.toml of the project root)")
+    _work_option(parser)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="irlpi", description="ASAP7 cell and bus wire models from ngspice")
     top.add_argument("--version", action="version", version=f"irlpi {__version__}")
-    top.add_argument("--work", default="build/irlpi", help="work folder (default build/irlpi)")
+    top.add_argument("--work", default="build/irlpi", help="work folder (default build/irlpi under the current "
+                     "folder); it may also follow the command")
     commands = top.add_subparsers(dest="command", required=True)
 
     char = commands.add_parser("char", help="characterise cells into Liberty")
     char.add_argument("--cells", nargs="+", metavar="CELL", help="cells of the cell table")
     char.add_argument("--all", action="store_true", help="every cell of the table that has timing arcs")
-    char.add_argument("--corner", default="tt", help="kit corner (default tt)")
-    char.add_argument("--kit", default="asap7", help="process kit (default asap7)")
-    char.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
-    char.add_argument("--study", default="study.toml", help="study domain (default study.toml)")
     char.add_argument("--lib", default=None, help="library folder (default WORK/lib)")
+    _run_options(char)
     char.set_defaults(run=_char)
 
     bus = commands.add_parser("bus", help="build the RC bus and run its quiet victim")
-    bus.add_argument("--driver", required=True, metavar="CELL", help="release cell driving the victim")
-    bus.add_argument("--layer", default="M7", help="routing layer (default M7)")
-    bus.add_argument("--length", required=True, help="wire length with its unit, such as 300um")
+    bus.add_argument("--driver", required=True, metavar="CELL", help="release cell driving the victim, one of "
+                     "domain.drivers of the study")
+    bus.add_argument("--layer", default=None, help="routing layer (default domain.layer of the study)")
+    bus.add_argument("--length", required=True, help="wire length with its unit, such as 300um, within the "
+                     "study's lengths")
     bus.add_argument("--width", default=None, help="wire width, one of the layer's width table (default minimum)")
     bus.add_argument("--spacing", default=None, help="edge spacing (default: the spacing table's for the width)")
     bus.add_argument("--keep-pitch-of", default=None, metavar="WIDTH",
                      help="keep the centre pitch of a bus of this width (the narrow-wire case)")
+    bus.add_argument("--context", default="M6/M8",
+                     help="coupling context, layer below/layer above, none for an open side (default M6/M8)")
     bus.add_argument("--aggressors", type=int, default=8, help="aggressor wires, an even count (default 8)")
-    bus.add_argument("--active", type=int, nargs="*", default=None, help="aggressors that switch, by index")
+    bus.add_argument("--active", type=int, nargs="*", default=None,
+                     help="aggressors that switch, by wire index; refused until switching runs are built")
     bus.add_argument("--return", dest="return_lines", default="none", choices=("none", "sides", "grid"),
                      help="return conductors (default none)")
     bus.add_argument("--aggressor-driver", default=None, metavar="CELL", help="inverter on each aggressor")
     bus.add_argument("--receiver", default="INVx2_ASAP7_75t_R", metavar="CELL", help="inverter at each far end")
     bus.add_argument("--receiver-load", type=float, default=1.0, help="receiver load in INVx1 inputs (default 1)")
     bus.add_argument("--segments", type=int, default=None, help="fixed segment count, in place of refinement")
-    bus.add_argument("--name", default=None, help="name of the bus folder")
-    bus.add_argument("--corner", default="tt", help="kit corner (default tt)")
-    bus.add_argument("--kit", default="asap7", help="process kit (default asap7)")
-    bus.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
-    bus.add_argument("--study", default="study.toml", help="study domain (default study.toml)")
+    bus.add_argument("--name", default=None, help="name of the bus folder in WORK/bus")
+    _run_options(bus)
     bus.set_defaults(run=_bus)
 
     check = commands.add_parser("check", help="the project's own checks")
+    _work_option(check)
     checks = check.add_subparsers(dest="check", required=True)
     constraints = checks.add_parser("constraints", help="constraint, pulse-width and energy tables against "
                                     "direct runs between grid points")
@@ -140,16 +288,16 @@ def parser():
     constraints.add_argument("--all", action="store_true", help="every cell of the table that has timing arcs")
     constraints.add_argument("--points", default="full", choices=("short", "full"),
                              help="checked point list (default full)")
-    constraints.add_argument("--lib", default="lib", help="library folder holding CORNER/CELL.lib (default lib)")
-    constraints.add_argument("--corner", default="tt", help="kit corner (default tt)")
-    constraints.add_argument("--kit", default="asap7", help="process kit (default asap7)")
-    constraints.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: one per core)")
+    constraints.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
+                             "(default lib of the project root)")
+    _run_options(constraints, study=False)
     constraints.set_defaults(run=_check_constraints)
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    arguments.words = sys.argv[1:] if argv is None else list(argv)
     try:
         return arguments.run(arguments)
     except IrlpiError as error:

@@ -1,7 +1,9 @@
+import argparse
 import json
 
 import pytest
 
+from irlpi.bus import run
 from irlpi.bus.geometry import build_bus
 from irlpi.errors import InputError, IrlpiError
 from irlpi.units import parse_quantity, parse_range
@@ -13,6 +15,13 @@ GROUND_FF_PER_UM = 2 * (2.06289e-5 + (4.3084e-5 - 2.06289e-5) / 3) * 1000
 # setRC.tcl M7 line in ohm and fF per um
 SETRC_OHM_PER_UM = 12.5311
 SETRC_FF_PER_UM = 0.14703
+
+# M7 OVER 6 UNDER 8 row at 0.072 um: coupling, and the per-side fringe doubled, fF per um
+WIDE_COUPLING_FF_PER_UM = 0.0370967
+WIDE_MINIMUM_GROUND_FF_PER_UM = 2 * 0.053854
+
+# sakurai and tamaru with thickness = height = 2 * 0.032 um: 1.15 W / H + 2.80
+WIDE_GROUND_FF_PER_UM = WIDE_MINIMUM_GROUND_FF_PER_UM * (1.15 * 0.16 / 0.064 + 2.80) / (1.15 * 0.032 / 0.064 + 2.80)
 
 
 # units
@@ -93,6 +102,12 @@ def test_default_bus(kit):
     assert bus.ground_ff_per_um == pytest.approx(GROUND_FF_PER_UM, rel=1e-12)
     assert bus.coupling_ff_per_um == pytest.approx(0.1051023, rel=1e-9)
     assert bus.ground_ff_per_um == pytest.approx(0.0562278667, rel=1e-9)
+    assert (bus.context, bus.aspect_ratio) == ("M6/M8", 2.0)
+
+    # at the minimum width every aspect ratio gives the rules' figure
+    assert [ratio for ratio, _ in bus.ground_ff_per_um_by_aspect_ratio] == [1.5, 2.0, 2.5]
+    assert all(ground == pytest.approx(GROUND_FF_PER_UM, rel=1e-12)
+               for _, ground in bus.ground_ff_per_um_by_aspect_ratio)
 
 
 def test_bus_json(kit):
@@ -104,7 +119,17 @@ def test_bus_json(kit):
     assert set(record) == {
         "layer", "layer_number", "width_um", "spacing_um", "pitch_um", "length_um", "wires", "victim",
         "resistance_ohm_per_um", "ground_ff_per_um", "coupling_ff_per_um", "setrc_capacitance_ff_per_um",
+        "context", "aspect_ratio", "ground_ff_per_um_by_aspect_ratio",
     }
+    assert (record["context"], record["aspect_ratio"]) == ("M6/M8", 2.0)
+
+
+def test_wide_bus_json_gives_three_aspect_ratios(kit):
+    record = json.loads(json.dumps(build_bus(kit, width_um=0.16).to_json()))
+    grounds = record["ground_ff_per_um_by_aspect_ratio"]
+    assert sorted(grounds) == ["1.5", "2", "2.5"]
+    assert grounds["2"] == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12)
+    assert grounds["1.5"] > grounds["2"] > grounds["2.5"]
 
 
 @pytest.mark.parametrize("aggressors, wires, victim", [(0, 1, 0), (2, 3, 1), (6, 7, 3)])
@@ -130,8 +155,75 @@ def test_unknown_layer_refused(kit):
     with pytest.raises(InputError) as caught:
         build_bus(kit, layer="M10")
     assert "M10" in str(caught.value)
+    assert caught.value.path == str(kit.tech_lef)
     with pytest.raises(InputError):
         build_bus(kit, layer="V6")
+
+
+@pytest.mark.parametrize("layer, path, reason", [
+    ("M1", "rcx_rules", "--context M6/M8: M6 is not below M1; contexts with rows for M1: substrate/none, none/M2"),
+    ("M9", "set_rc", "--layer M9 has no set_layer_rc entry"),
+])
+def test_known_layers_are_those_the_context_can_build(kit, layer, path, reason):
+    # M1 has set_layer_rc but no M6/M8 context; M9 has rules rows but no set_layer_rc
+    with pytest.raises(InputError) as caught:
+        build_bus(kit, layer=layer)
+    message = str(caught.value)
+    assert caught.value.path == str(getattr(kit, path))
+    assert reason in message
+    assert message.endswith("(layers with set_layer_rc and rules rows in --context M6/M8: M7)")
+
+
+# coupling context
+
+def test_open_side_contexts_take_one_sided_tables(kit):
+    # M7 OVER 6 and M7 UNDER 8 rows at 0.024 and 0.048 um, a third of the way to 0.032; fF per nm
+    over = build_bus(kit, context="M6/none")
+    assert over.coupling_ff_per_um == pytest.approx((1.32733e-4 + (7.13044e-5 - 1.32733e-4) / 3) * 1000)
+    assert over.ground_ff_per_um == pytest.approx(2 * (1.90807e-5 + (2.69863e-5 - 1.90807e-5) / 3) * 1000)
+    under = build_bus(kit, context="none/M8")
+    assert under.coupling_ff_per_um == pytest.approx((1.37339e-4 + (7.56925e-5 - 1.37339e-4) / 3) * 1000)
+    assert under.ground_ff_per_um == pytest.approx(2 * (1.96967e-5 + (2.10208e-5 - 1.96967e-5) / 3) * 1000)
+    assert (over.context, under.context) == ("M6/none", "none/M8")
+
+
+@pytest.mark.parametrize("context, reason", [
+    ("M7/M8", "M7 is not below M7"),
+    ("M6/M7", "M7 is not above M7"),
+    ("M8/M9", "M8 is not below M7"),
+    ("M6/M10", "Metal 7 OVER 6 UNDER 10 has no rows"),
+    ("M6/M11", "the rules have no table for M7 in it"),
+    ("M6-M8", "is not BELOW/ABOVE"),
+    ("M6/M8/M9", "is not BELOW/ABOVE"),
+    ("m6/M8", "'m6' is not a layer name"),
+    ("M06/M8", "'M06' is not a layer name"),
+    ("M0/M8", "'M0' is not a layer name"),
+    ("none/none", "leaves both sides open"),
+    ("", "is not BELOW/ABOVE"),
+])
+def test_context_refused_before_anything_runs(kit, context, reason):
+    with pytest.raises(InputError) as caught:
+        build_bus(kit, context=context)
+    message = str(caught.value)
+    assert caught.value.path == str(kit.rcx_rules)
+    assert f"--context {context}" in message or f"--context {context!r}" in message
+    assert reason in message
+    assert "contexts with rows for M7: substrate/none, M1/M8, M1/M9, M1/none" in message
+    assert "M6/M8, M6/M9, M6/none, none/M8, none/M9" in message
+
+
+def test_context_refusal_comes_before_the_runs(kit, monkeypatch, tmp_path):
+    def no_run(*arguments):
+        raise AssertionError("BusRun started before the context was checked")
+
+    monkeypatch.setattr(run, "BusRun", no_run)
+    options = argparse.Namespace(
+        driver="DFFHQNx1_ASAP7_75t_R", layer="M7", length_um=300.0, width_um=None, spacing_um=None,
+        keep_pitch_of_um=None, aggressors=8, active=None, return_lines="none",
+        aggressor_driver="INVx1_ASAP7_75t_R", aggressor_candidates=("INVx1_ASAP7_75t_R",),
+        receiver="INVx2_ASAP7_75t_R", receiver_load=1.0, segments=None, name=None, context="M6/M10")
+    with pytest.raises(InputError, match="--context M6/M10"):
+        run.build_and_run(kit, "tt", tmp_path, 1, options, "irlpi bus")
 
 
 # wide and narrow wires
@@ -142,9 +234,10 @@ def test_wide_bus_takes_table_spacing(kit):
     assert bus.pitch_um == pytest.approx(0.232)
     assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM * 0.032 / 0.16)
 
-    # row at 0.072 um; ground five times the minimum-width figure
-    assert bus.coupling_ff_per_um == pytest.approx(0.0370967)
-    assert bus.ground_ff_per_um == pytest.approx(2 * 0.053854 * 5)
+    # row at 0.072 um; 0.107708 fF/um at the minimum width times 5.675 / 3.375
+    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING_FF_PER_UM)
+    assert bus.ground_ff_per_um == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12)
+    assert bus.ground_ff_per_um == pytest.approx(0.18111, abs=1e-5)
 
 
 @pytest.mark.parametrize("spacing", [0.071, 0.05])
@@ -174,9 +267,9 @@ def test_keep_pitch(kit):
     assert bus.pitch_um == pytest.approx(0.232, abs=1e-12)
     assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM)
 
-    # past 0.144 um the rules carry no coupling; rows at 0.192 and 0.24 um, a sixth of the way
-    assert bus.coupling_ff_per_um == 0.0
-    assert bus.ground_ff_per_um == pytest.approx(2 * (7.64592e-5 + (7.92861e-5 - 7.64592e-5) / 6) * 1000)
+    # past 0.144 um the rules fold the coupling into ground; tests/test_wire_capacitance.py
+    # works the restored figures by hand
+    assert bus.coupling_ff_per_um > 0
 
 
 def test_keep_pitch_refusals(kit):

@@ -46,11 +46,19 @@ def test_domain_nets_keep_the_baseline_pitch(kit):
     assert (0.032, pytest.approx(0.2)) in nets
 
 
+# 500 um of M7 in M6/M8 at Miller factor 2, fF; the narrow wire at its own spacing is the largest
+# narrow: ground 0.0562279 fF/um and coupling 0.1051023 fF/um at 0.032 um
+NARROW_FF = 500 * (0.0562279 + 4 * 0.1051023)
+# wide: 0.107708 fF/um at the minimum width times (1.15 * 2.5 + 2.80) / (1.15 * 0.5 + 2.80) with
+# thickness and height twice the minimum width, and coupling 0.0370967 fF/um at 0.072 um
+WIDE_FF = 500 * (0.107708 * 5.675 / 3.375 + 4 * 0.0370967)
+
+
 def test_study_domain_fits_the_index_it_sizes(kit):
     study = read_study("study.toml")
     largest = domain_capacitance(kit, study)
-    # 500 um of 0.16 um M7 at 0.072 um: ground 0.107708 fF/um scaled by 5, coupling 0.037097 fF/um
-    assert largest == pytest.approx(500 * (0.107708 * 5 + 4 * 0.037097), rel=1e-4)
+    assert largest == pytest.approx(NARROW_FF, rel=1e-6)
+    assert largest == pytest.approx(238.3185, abs=1e-3)
     index = extend_index(KIT_INDEX, largest)
     assert index[-1] == 368.64
 
@@ -59,6 +67,9 @@ def test_largest_net_in_either_order_of_widths(kit):
     study = read_study("study.toml")
     forward = dataclasses.replace(study, widths_um=(0.032, 0.16))
     backward = dataclasses.replace(study, widths_um=(0.16, 0.032))
-    wide = 500 * (0.107708 * 5 + 4 * 0.037097)
-    assert domain_capacitance(kit, forward) == pytest.approx(wide, rel=1e-4)
-    assert domain_capacitance(kit, backward) == pytest.approx(wide, rel=1e-4)
+    assert domain_capacitance(kit, forward) == pytest.approx(NARROW_FF, rel=1e-6)
+    assert domain_capacitance(kit, backward) == pytest.approx(NARROW_FF, rel=1e-6)
+
+    wide_only = dataclasses.replace(study, widths_um=(0.16,))
+    assert domain_capacitance(kit, wide_only) == pytest.approx(WIDE_FF, rel=1e-6)
+    assert WIDE_FF == pytest.approx(164.75, abs=0.01)

@@ -5,7 +5,7 @@ import pytest
 from irlpi.errors import InputError
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import prepare_cell, read_subcircuits
-from irlpi.kit.paths import kit_from_environment
+from irlpi.kit.paths import ROOT_DEFAULTS, built_corner, kit_from_environment
 
 CASES = Path(__file__).parent / "cases" / "kit"
 
@@ -84,9 +84,22 @@ def test_unknown_kit_is_refused():
         kit_from_environment("nokit", environ={"PDK_ROOT": "/", "FLOW_HOME": "/"})
 
 
-def test_unset_kit_root_is_named():
-    with pytest.raises(InputError, match=r"\$PDK_ROOT is not set"):
-        kit_from_environment(environ={"FLOW_HOME": "/"})
+def test_unset_or_empty_kit_roots_take_their_defaults():
+    for environ in ({}, {"PDK_ROOT": "", "FLOW_HOME": ""}):
+        kit = kit_from_environment(environ=environ)
+        assert (kit.pdk_root, kit.flow_home) == (Path("/opt/pdk"), Path("/opt/orfs/flow"))
+
+
+@pytest.mark.parametrize("name", ["PDK_ROOT", "FLOW_HOME"])
+def test_missing_default_kit_root_is_named(tmp_path, monkeypatch, name):
+    monkeypatch.setitem(ROOT_DEFAULTS, name, tmp_path / "absent")
+    with pytest.raises(InputError, match=rf"\${name} is not set and its default .*absent is not a folder"):
+        kit_from_environment(environ={name: ""})
+
+
+def test_kit_root_that_is_no_folder_is_named(tmp_path):
+    with pytest.raises(InputError, match=r"\$PDK_ROOT names no folder"):
+        kit_from_environment(environ={"PDK_ROOT": str(tmp_path / "absent")})
 
 
 def test_kit_without_asap7_is_refused(tmp_path):
@@ -97,6 +110,15 @@ def test_kit_without_asap7_is_refused(tmp_path):
 def test_unknown_corner_is_refused(kit):
     with pytest.raises(InputError, match="unknown corner 'xx'"):
         kit.models("xx")
+    with pytest.raises(InputError, match="unknown corner 'xx'"):
+        built_corner("xx")
+
+
+def test_corner_not_built_is_refused():
+    assert built_corner("tt") == "tt"
+    for corner in ("ss", "ff"):
+        with pytest.raises(InputError, match=f"corner '{corner}' is not built yet"):
+            built_corner(corner)
 
 
 def test_prepared_netlist_is_rewritten_only_when_it_changes(kit, subcircuits, tmp_path):

@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -125,7 +126,8 @@ def test_subcircuit_shape(bus):
 
 
 def test_subcircuit_without_coupling(kit):
-    bus = build_bus(kit, keep_pitch_of_um=0.16)
+    # build_bus refuses zero coupling (design review R16), so the ladder writer is fed one directly
+    bus = dataclasses.replace(build_bus(kit), coupling_ff_per_um=0.0)
     rows = elements(ladder_subcircuit(bus, 4))
     capacitors = [(name, value) for name, _, _, value in rows if name.startswith("c")]
     assert all(name.startswith("cg") for name, _ in capacitors)

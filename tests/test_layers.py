@@ -251,14 +251,16 @@ def test_interpolation_ends(case_rcx, kit_rcx):
     assert coupling == pytest.approx(0.12 - 0.04 * 0.0001 / 0.02)
     assert ground == pytest.approx(2 * (0.01 + 0.01 * 0.0001 / 0.02))
 
+    # the 0.16 um row's coupling is restored from the ground column, which keeps the total
     ground, coupling = wire_capacitance(case_rcx, 2, 0.1599, 1, 3)
-    assert coupling == pytest.approx(0.04 * 0.0001 / 0.08)
-    assert ground == pytest.approx(2 * (0.05 - 0.02 * 0.0001 / 0.08))
+    assert 0 < coupling < 0.04
+    assert ground + 2 * coupling == pytest.approx(2 * (0.07 - 0.02 * 0.0799 / 0.08))
 
     assert wire_capacitance(kit_rcx, 7, 0.0241, 6, 8)[1] == pytest.approx(
         (0.00012738 - (0.00012738 - 6.05469e-05) * 0.0001 / 0.024) * 1000
     )
-    assert wire_capacitance(kit_rcx, 7, 0.2879, 6, 8)[0] == pytest.approx(
+    ground, coupling = wire_capacitance(kit_rcx, 7, 0.2879, 6, 8)
+    assert ground + 2 * coupling == pytest.approx(
         2 * (7.57507e-05 + (7.92861e-05 - 7.57507e-05) * 0.0001 / 0.048) * 1000
     )
 
@@ -292,11 +294,12 @@ def test_net_capacitance_bound_kit(kit_layers, kit_rcx):
 
 
 def test_net_capacitance_bound_case(case_layers, case_rcx):
-    # width 0.1 is five minimum widths; rows at 0.04 and 0.08 um, halfway to 0.06
-    expected = 100 * (2 * 2.5e-05 * 1000 * 0.1 / 0.02 + 2 * 1.5 * 6e-05 * 1000)
-    bound = net_capacitance_bound(case_layers["M2"], case_rcx, 2, 0.1, 0.06, 100, 1.5)
+    # rows at 0.04 and 0.08 um, halfway to 0.06; width 0.1 um with thickness and height
+    # 2 * 0.02 um takes the ground by (1.15 * 2.5 + 2.80) / (1.15 * 0.5 + 2.80)
+    expected = 100 * (2 * 2.5e-05 * 1000 * 5.675 / 3.375 + 2 * 1.5 * 6e-05 * 1000)
+    bound = net_capacitance_bound(case_layers["M2"], case_rcx, 2, 0.1, 0.06, 100, 1.5, "M1/M3")
     assert bound == pytest.approx(expected)
-    assert bound == pytest.approx(43.0)
+    assert bound == pytest.approx(26.4074, abs=1e-4)
 
 
 def test_net_capacitance_bound_refusals(kit_layers, kit_rcx):

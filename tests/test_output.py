@@ -102,3 +102,18 @@ def test_singular_matrix_before_a_recovered_step_is_dropped():
             "Note: Dynamic gmin stepping completed\n")
     assert not problems(text)
     assert problems("Warning: singular matrix:  check node xdut.n_8_28\nNo. of Data Rows : 147\n")
+
+
+def test_marker_must_carry_the_key_of_the_deck():
+    text = "irlpi point 0 ab12\ntout = 1e-11\nirlpi point 1 cd34\ntout = 2e-11\n"
+    assert parse_points(text, {0: ("tout",), 1: ("tout",)}, keys={0: "ab12", 1: "cd34"})[1] == {"tout": 2e-11}
+    with pytest.raises(SimulationError, match="point 1: the log's marker carries key cd34, not the key ef56"):
+        parse_points(text, {0: ("tout",), 1: ("tout",)}, keys={0: "ab12", 1: "ef56"})
+    with pytest.raises(SimulationError, match="point 0: the log's marker carries no key"):
+        parse_points("irlpi point 0\ntout = 1e-11\n", {0: ("tout",)}, keys={0: "ab12"})
+
+
+def test_repeated_marker_fails():
+    text = "irlpi point 0 ab12\ntout = 1e-11\nirlpi point 0 ab12\ntout = 2e-11\n"
+    with pytest.raises(SimulationError, match="point 0: its marker appears twice"):
+        parse_points(text, {0: ("tout",)}, keys={0: "ab12"})

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
-from irlpi.errors import SimulationError
+from irlpi.errors import IrlpiError, SimulationError
 from irlpi.spice.runner import Engine, Point, Sweep, _chunk, _deck
+
+FAKE = Path(__file__).parent / "cases" / "engine" / "ngspice"
 
 
 def test_chunks_cover_every_worker():
@@ -22,9 +26,9 @@ def test_long_sweeps_are_cut_into_small_chunks():
 def test_deck_drops_each_plot():
     sweep = Sweep("s", "* title\nr1 a 0 1", [Point(0, "tran 1p 2p", ("x",)), Point(1, "tran 1p 3p", ("x",))],
                   save=("v(a)",))
-    text = _deck(sweep, [(0, ""), (1, "")])
+    text = _deck(sweep, [(0, "k0"), (1, "k1")])
     assert text.count("destroy all") == 2
-    assert text.index("save v(a)") < text.index('echo "irlpi point 0"') < text.index('echo "irlpi point 1"')
+    assert text.index("save v(a)") < text.index('echo "irlpi point 0 k0"') < text.index('echo "irlpi point 1 k1"')
 
 
 def test_failed_run_is_kept_and_raises(kit, tmp_path):
@@ -36,3 +40,43 @@ def test_failed_run_is_kept_and_raises(kit, tmp_path):
     assert 0 not in broken.results
     kept = list((tmp_path / "work" / "failed").glob("broken_*"))
     assert sorted(path.suffix for path in kept) == [".log", ".sp"]
+
+
+def fake_sweep(circuit="* fake\n"):
+    return Sweep("fake", circuit, [Point(value, f"* fake figure tout = {value}e-11", ("tout",)) for value in (1, 2)])
+
+
+@pytest.fixture
+def osdi(tmp_path):
+    path = tmp_path / "bsimcmg.osdi"
+    path.write_text("fake")
+    return path
+
+
+def test_points_are_read_and_cached(tmp_path, osdi):
+    engine = Engine(tmp_path / "work", osdi, jobs=2, program=str(FAKE), progress=False)
+    sweep = fake_sweep()
+    engine.run([sweep])
+    assert sweep.results == {0: {"tout": 1e-11}, 1: {"tout": 2e-11}}
+    assert engine.runs == 2 and len(list((tmp_path / "work" / "cache").glob("*/*.json"))) == 2
+
+
+def test_log_of_another_deck_is_refused(tmp_path, osdi):
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE), progress=False)
+    sweep = fake_sweep("* fake\n* fake foreign\n")
+    with pytest.raises(SimulationError, match="not the key .* of the deck that was run"):
+        engine.run([sweep])
+    assert not sweep.results
+    assert not list((tmp_path / "work" / "cache").glob("*/*.json"))
+
+
+@pytest.mark.parametrize("jobs", [0, -1])
+def test_fewer_than_one_job_is_refused(tmp_path, osdi, jobs):
+    with pytest.raises(IrlpiError, match=f"--jobs must be at least 1, not {jobs}"):
+        Engine(tmp_path / "work", osdi, jobs=jobs, program=str(FAKE), progress=False)
+
+
+def test_relative_include_is_refused(tmp_path, osdi):
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE), progress=False)
+    with pytest.raises(IrlpiError, match="relative path"):
+        engine.run([fake_sweep('* fake\n.include "cell.sp"\n')])

@@ -4,7 +4,7 @@ import pytest
 
 from irlpi.char.cells import load_cells, select
 from irlpi.errors import InputError
-from irlpi.study import read_study
+from irlpi.study import check_layer, read_study
 
 ROOT = Path(__file__).parent.parent
 
@@ -100,3 +100,42 @@ def test_cell_table_sequential_pin_must_be_an_input(tmp_path):
 def test_cell_table_garbled_function_is_refused(tmp_path):
     with pytest.raises(InputError, match="unbalanced parenthesis"):
         load_cells(write(tmp_path, BASE.replace('output = "S"', 'output = "(S"'), "cells.toml"))
+
+
+STUDIES = Path(__file__).parent / "cases" / "study"
+
+
+def test_study_spans_take_both_lists():
+    study = read_study(STUDIES / "reversed.toml")
+    assert study.all_lengths_um == (100, 200, 300, 400, 500)
+    assert study.all_receiver_loads == (1, 2, 4, 32)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("binary.toml", "not UTF-8 text"),
+    ("table_misspelt.toml", r"unknown table \[domian\]"),
+    ("key_misspelt.toml", "unknown key domain.lenghts_um"),
+    ("cell_unknown.toml", "domain.drivers holds NOCELL, which is not in the cell table"),
+    ("driver_combinational.toml", "domain.drivers holds INVx1_ASAP7_75t_R, which is not a sequential cell"),
+])
+def test_bad_study_names_its_key(case, message):
+    with pytest.raises(InputError, match=rf"{case}: {message}"):
+        read_study(STUDIES / case)
+
+
+def test_study_that_is_a_folder_is_refused(tmp_path):
+    with pytest.raises(InputError, match="cannot be read"):
+        read_study(tmp_path)
+
+
+def test_study_baseline_must_be_a_table(tmp_path):
+    text = (ROOT / "study.toml").read_text().replace("[domain.baseline]\nwidth_um = 0.16\n", "")
+    text = text.replace("miller = 2.0", "miller = 2.0\nbaseline = 0.16")
+    with pytest.raises(InputError, match="domain.baseline must be a table"):
+        read_study(write(tmp_path, text))
+
+
+def test_study_layer_must_be_a_kit_layer(kit):
+    check_layer(read_study(ROOT / "study.toml"), kit)
+    with pytest.raises(InputError, match=r"layer_unknown\.toml: domain.layer M10 is not a routing layer"):
+        check_layer(read_study(STUDIES / "layer_unknown.toml"), kit)

@@ -3,9 +3,21 @@ set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 
-python=${PYTHON:-python3}
-if ! "$python" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null; then
-    echo "setup: irlpi needs Python 3.11; set PYTHON to one" >&2
+is_311() {
+    "$1" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' 2>/dev/null
+}
+if [ -n "${PYTHON:-}" ]; then
+    python=$PYTHON
+    if ! is_311 "$python"; then
+        echo "setup: PYTHON=$python is not Python 3.11" >&2
+        exit 1
+    fi
+elif is_311 python3; then
+    python=python3
+elif is_311 python3.11; then
+    python=python3.11
+else
+    echo "setup: irlpi needs Python 3.11, and neither python3 nor python3.11 is one; set PYTHON to one" >&2
     exit 1
 fi
 for tool in ngspice signoff; do

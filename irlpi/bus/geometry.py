@@ -4,7 +4,8 @@ import re
 from dataclasses import dataclass
 
 from irlpi.errors import InputError, IrlpiError
-from irlpi.kit.layers import context_capacitance, read_rcx, read_setrc
+from irlpi.kit.layers import (ASPECT_RATIO, DEFAULT_CONTEXT, REPORTED_ASPECT_RATIOS, context_fault,
+                               minimum_width_capacitance, read_rcx, read_setrc, wide_ground)
 from irlpi.kit.lef import TOLERANCE_UM, check_width, read_tech_lef
 
 MAX_AGGRESSORS = 8
@@ -29,32 +30,38 @@ class Bus:
     ground_ff_per_um: float
     coupling_ff_per_um: float
     setrc_capacitance_ff_per_um: float
+    context: str
+    aspect_ratio: float
+    # (aspect ratio, ground fF/um) for each reported ratio
+    ground_ff_per_um_by_aspect_ratio: tuple
 
     @property
     def neighbours(self):
         return 2 if self.wires > 1 else 0
 
     def to_json(self):
-        return dataclasses.asdict(self)
+        record = dataclasses.asdict(self)
+        record["ground_ff_per_um_by_aspect_ratio"] = {
+            f"{ratio:g}": ground for ratio, ground in self.ground_ff_per_um_by_aspect_ratio}
+        return record
 
 
 def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, aggressors=8,
-              keep_pitch_of_um=None):
+              keep_pitch_of_um=None, context=DEFAULT_CONTEXT, aspect_ratio=ASPECT_RATIO):
     if not (isinstance(length_um, (int, float)) and math.isfinite(length_um) and length_um > 0):
         raise IrlpiError(f"bus length must be positive, not {length_um}")
     if not isinstance(aggressors, int) or aggressors % 2 or not 0 <= aggressors <= MAX_AGGRESSORS:
         raise IrlpiError(f"aggressors must be an even number from 0 to {MAX_AGGRESSORS}, not {aggressors}")
     if spacing_um is not None and keep_pitch_of_um is not None:
         raise IrlpiError("give a spacing or a pitch to keep, not both")
+    if not (isinstance(aspect_ratio, (int, float)) and math.isfinite(aspect_ratio) and aspect_ratio > 0):
+        raise IrlpiError(f"aspect ratio must be positive, not {aspect_ratio}")
 
-    # layer
+    # layer and context
     layers = read_tech_lef(kit.tech_lef)
-    routing = layers.get(layer)
-    match = _LAYER_NAME.fullmatch(layer)
-    if routing is None or match is None:
-        known = " ".join(name for name in layers if _LAYER_NAME.fullmatch(name))
-        raise InputError(f"{layer} is not a metal routing layer (known: {known})", str(kit.tech_lef))
-    number = int(match.group(1))
+    setrc = read_setrc(kit.set_rc)
+    rules = read_rcx(kit.rcx_rules)
+    routing, number = _routing_layer(kit, layers, setrc, rules, layer, context)
 
     # width and spacing
     width = routing.width if width_um is None else check_width(routing, width_um)
@@ -71,14 +78,14 @@ def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, ag
         )
 
     # resistance
-    setrc = read_setrc(kit.set_rc)
-    if layer not in setrc:
-        raise InputError(f"no set_layer_rc for {layer}", str(kit.set_rc))
     resistance, setrc_capacitance = setrc[layer]
+    scale = width / routing.width
 
     # capacitance
-    ground, coupling = context_capacitance(routing, read_rcx(kit.rcx_rules), number, width, spacing)
-    scale = width / routing.width
+    ground_minimum, coupling = minimum_width_capacitance(routing, rules, number, spacing, context,
+                                                         neighbours=aggressors > 0)
+    grounds = tuple((ratio, wide_ground(ground_minimum, routing.width, width, ratio))
+                    for ratio in REPORTED_ASPECT_RATIOS)
 
     return Bus(
         layer=layer,
@@ -90,7 +97,30 @@ def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, ag
         wires=aggressors + 1,
         victim=aggressors // 2,
         resistance_ohm_per_um=resistance / scale,
-        ground_ff_per_um=ground,
+        ground_ff_per_um=wide_ground(ground_minimum, routing.width, width, aspect_ratio),
         coupling_ff_per_um=coupling,
         setrc_capacitance_ff_per_um=setrc_capacitance,
+        context=context,
+        aspect_ratio=float(aspect_ratio),
+        ground_ff_per_um_by_aspect_ratio=grounds,
     )
+
+
+def _routing_layer(kit, layers, setrc, rules, layer, context):
+    """The LEF layer and its number, refused unless it has set_layer_rc and rules rows in the context."""
+    match = _LAYER_NAME.fullmatch(layer)
+    line = None
+    if layer not in layers or match is None:
+        reason, path = f"--layer {layer} is not a metal routing layer of the tech LEF", str(kit.tech_lef)
+    elif layer not in setrc:
+        reason, path = f"--layer {layer} has no set_layer_rc entry", str(kit.set_rc)
+    else:
+        fault = context_fault(rules, int(match.group(1)), context)
+        if fault is None:
+            return layers[layer], int(match.group(1))
+        reason, path, line = fault
+
+    known = [name for name in layers if _LAYER_NAME.fullmatch(name) and name in setrc
+             and context_fault(rules, int(name[1:]), context) is None]
+    raise InputError(f"{reason} (layers with set_layer_rc and rules rows in --context {context}: "
+                     f"{' '.join(known) or 'none'})", path, line)

@@ -120,7 +120,7 @@ def build_and_run(kit, corner_name, work, jobs, options, command):
     driver = select(cells, [options.driver])[0]
     aggressor = options.aggressor_driver or aggressor_default(cells, driver, study_candidates)
     bus = build_bus(kit, options.layer, options.length_um, options.width_um, options.spacing_um,
-                    options.aggressors, options.keep_pitch_of_um)
+                    options.aggressors, options.keep_pitch_of_um, options.context)
     run = BusRun(kit, corner_name, work, jobs, options.driver, aggressor, options.receiver,
                  options.receiver_load)
 
@@ -152,7 +152,6 @@ def build_and_run(kit, corner_name, work, jobs, options, command):
         "receiver_load_inputs": options.receiver_load,
         "receiver_load_f": options.receiver_load * run.load_input,
         "return": options.return_lines,
-        "active": options.active,
         "segments": segments,
         "refinement": [{"from": a, "to": b, "change_ps": change * 1e12} for a, b, change in history],
         "totals": totals,

@@ -16,6 +16,7 @@ from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.liberty.reader import read_library
+from irlpi.project import project_path
 from irlpi.spice.runner import Engine
 
 # checked points in library units: interval midpoints of the kit's slew index (5 to 320 ps)
@@ -37,7 +38,7 @@ POINTS = {
 # the check's brackets reach this share further than the characterisation's,
 # so that its trials are offsets of their own
 WIDEN = 0.1
-SPEC = Path("spec/accuracy.toml")
+SPEC = project_path("spec/accuracy.toml")
 
 
 @dataclass

@@ -1,9 +1,10 @@
+import dataclasses
 import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from irlpi.errors import InputError
+from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.lef import TOLERANCE_UM, _number, _read_lines, check_width
 
 # set_layer_rc carries no units of its own: it takes those of the first liberty read,
@@ -15,6 +16,24 @@ SETRC_CAPACITANCE_FF = 1.0
 RCX_PER_UM = 1000.0
 
 CAPACITANCE_KINDS = ("OVER", "UNDER", "OVERUNDER")
+
+# coupling context: the layer below and the layer above, either side may be open
+DEFAULT_CONTEXT = "M6/M8"
+OPEN_SIDE = "none"
+# level 0 of the rules is the substrate
+SUBSTRATE = "substrate"
+
+# metal thickness over the layer's minimum width; the inductance takes the same figure
+ASPECT_RATIO = 2.0
+REPORTED_ASPECT_RATIOS = (1.5, 2.0, 2.5)
+
+# sakurai and tamaru single line over a plane: C / eps = 1.15 (W / H) + 2.80 (T / H) ** 0.222
+AREA_FACTOR = 1.15
+FRINGE_FACTOR = 2.80
+FRINGE_EXPONENT = 0.222
+
+# non-zero coupling rows fitted to restore the rows the rules folded into ground
+TREND_ROWS = 3
 
 _HEADER_KEYWORDS = {"Extraction", "Version", "DIAGMODEL", "LayerCount", "DensityRate", "Corners", "COMMENT"}
 _LAYER_NAME = re.compile(r"M(\d+)")
@@ -32,6 +51,7 @@ class RcxTable:
     fringe: tuple
     res: tuple
     line: int | None = field(default=None, compare=False)
+    first_row: int | None = field(default=None, compare=False)
 
     @property
     def label(self):
@@ -163,17 +183,23 @@ def rcx_table(rules, layer_number, over, under):
 
 
 def wire_capacitance(rules, layer_number, spacing_um, over, under):
-    table = rcx_table(rules, layer_number, over, under)
+    return table_capacitance(rules.path, rcx_table(rules, layer_number, over, under), spacing_um)
+
+
+def table_capacitance(path, table, spacing_um):
+    """Ground and one neighbour's coupling per micron at the table's width."""
     if not table.dist:
-        raise InputError(f"{table.label} has no rows", rules.path, table.line)
+        raise InputError(f"{table.label} has no rows", path, table.line)
 
     first, last = table.dist[0], table.dist[-1]
     if spacing_um < first - TOLERANCE_UM or spacing_um > last + TOLERANCE_UM:
         raise InputError(
             f"spacing {spacing_um:g} um is outside the {table.label} rows ({first:g} to {last:g} um)",
-            rules.path,
+            path,
             table.line,
         )
+
+    table = restore_coupling(path, table)
 
     # each row is one side of the victim: coupling to one neighbour and half the ground
     # capacitance, as openrcx's rule generator splits them, so ground is doubled here
@@ -182,7 +208,70 @@ def wire_capacitance(rules, layer_number, spacing_um, over, under):
     return ground, coupling
 
 
-def net_capacitance_bound(lef_layer, rcx, layer_number, width, spacing, length_um, miller):
+def restore_coupling(path, table):
+    """The table with coupling put back into the rows where the rules folded it into ground.
+
+    Some tables end their coupling column in zeros while the fringe grows by about
+    the last coupling, so those rows get the trend of the last non-zero rows (log-linear
+    least squares) and their fringe gives up the same amount, keeping each row's total.
+    """
+    coupling = list(table.coupling)
+    start = len(coupling)
+    while start and coupling[start - 1] == 0:
+        start -= 1
+    if start == len(coupling):
+        return table
+
+    # trend rows
+    fitted = []
+    for index in range(start - 1, max(start - TREND_ROWS, 0) - 1, -1):
+        if coupling[index] <= 0:
+            break
+        fitted.insert(0, index)
+    if len(fitted) < 2:
+        raise InputError(f"{table.label} has {len(fitted)} positive coupling rows before the zeros that end "
+                         f"its coupling column, and restoring those needs a trend of at least 2", path, table.line)
+    distances = [table.dist[index] for index in fitted]
+    if any(coupling[later] >= coupling[earlier] for earlier, later in zip(fitted, fitted[1:])):
+        raise InputError(f"{table.label} coupling does not fall over its last non-zero rows "
+                         f"({distances[0]:g} to {distances[-1]:g} um), so its zero rows cannot be restored",
+                         path, table.line)
+    slope, intercept = np.polyfit(distances, np.log([coupling[index] for index in fitted]), 1)
+
+    # restored rows
+    fringe = list(table.fringe)
+    for index in range(start, len(coupling)):
+        coupling[index] = float(np.exp(intercept + slope * table.dist[index]))
+        fringe[index] -= coupling[index]
+        if fringe[index] < 0:
+            raise InputError(f"{table.label} row at {table.dist[index]:g} um: restoring coupling "
+                             f"{coupling[index]:.6g} would leave a negative fringe {fringe[index]:.6g}",
+                             path, _row_line(table, index))
+    return dataclasses.replace(table, coupling=tuple(coupling), fringe=tuple(fringe))
+
+
+def sakurai_tamaru(width, thickness, height):
+    """Single-line capacitance over a plane, in units of the permittivity."""
+    return AREA_FACTOR * width / height + FRINGE_FACTOR * (thickness / height) ** FRINGE_EXPONENT
+
+
+def wide_ground(ground_minimum, minimum_width, width, aspect_ratio=ASPECT_RATIO):
+    """Ground capacitance per micron of a wider wire, from the figure at the minimum width.
+
+    The permittivity is fitted so that the formula gives the rules' figure at the
+    minimum width. The kit gives neither thickness nor dielectric height, so the
+    thickness is the aspect ratio times the minimum width and the height equals it.
+    """
+    if not aspect_ratio > 0:
+        raise ValueError(f"aspect ratio must be positive, not {aspect_ratio}")
+    thickness = aspect_ratio * minimum_width
+    height = thickness
+    return ground_minimum * (sakurai_tamaru(width, thickness, height)
+                             / sakurai_tamaru(minimum_width, thickness, height))
+
+
+def net_capacitance_bound(lef_layer, rcx, layer_number, width, spacing, length_um, miller,
+                          context=DEFAULT_CONTEXT, aspect_ratio=ASPECT_RATIO):
     match = _LAYER_NAME.fullmatch(lef_layer.name)
     if match and int(match.group(1)) != layer_number:
         raise ValueError(f"layer {lef_layer.name} is not Metal {layer_number}")
@@ -198,27 +287,116 @@ def net_capacitance_bound(lef_layer, rcx, layer_number, width, spacing, length_u
             lef_layer.line,
         )
 
-    ground, coupling = context_capacitance(lef_layer, rcx, layer_number, width, spacing)
+    ground, coupling = context_capacitance(lef_layer, rcx, layer_number, width, spacing, context, aspect_ratio)
     return length_um * (ground + 2.0 * miller * coupling)
 
 
-def context_capacitance(lef_layer, rcx, layer_number, width, spacing):
-    """Ground and one neighbour's coupling per micron, between the layers below and above.
+def context_capacitance(lef_layer, rcx, layer_number, width, spacing, context=DEFAULT_CONTEXT,
+                        aspect_ratio=ASPECT_RATIO, neighbours=True):
+    """Ground and one neighbour's coupling per micron of a wire of the given width.
 
-    The rules hold the minimum width only, so the whole ground term is scaled
-    with width, which overstates the fringe part; coupling stays, because the
-    thickness is the same for every width.
+    Coupling to a neighbour is a sidewall effect and keeps the rules' figure for
+    the spacing at every width.
     """
-    over, under = layer_number - 1, layer_number + 1
-    table = rcx_table(rcx, layer_number, over, under)
+    ground, coupling = minimum_width_capacitance(lef_layer, rcx, layer_number, spacing, context, neighbours)
+    return wide_ground(ground, lef_layer.width, width, aspect_ratio), coupling
+
+
+def minimum_width_capacitance(lef_layer, rcx, layer_number, spacing, context=DEFAULT_CONTEXT, neighbours=True):
+    table = context_table(rcx, layer_number, context)
     if abs(table.width - lef_layer.width) > TOLERANCE_UM:
         raise InputError(
             f"{table.label} is for width {table.width:g} um, not the minimum width {lef_layer.width:g} um",
             rcx.path,
             table.line,
         )
-    ground, coupling = wire_capacitance(rcx, layer_number, spacing, over, under)
-    return ground * width / lef_layer.width, coupling
+    ground, coupling = table_capacitance(rcx.path, table, spacing)
+
+    # without coupling, every rlc departure from the rc ladder would read as inductive
+    if neighbours and not coupling > 0:
+        raise InputError(f"{table.label} gives coupling {coupling:g} fF/um at {spacing:g} um spacing, "
+                         f"and a wire with neighbours needs a positive one", rcx.path, table.line)
+    return ground, coupling
+
+
+def parse_context(text):
+    """Levels below and above from a BELOW/ABOVE name such as M6/M8; None for an open side."""
+    sides = text.split("/") if isinstance(text, str) else []
+    if len(sides) != 2:
+        raise IrlpiError(f"--context {text!r} is not BELOW/ABOVE, such as {DEFAULT_CONTEXT}, M6/none or none/M8")
+    levels = tuple(_context_level(side, text) for side in sides)
+    if levels == (None, None):
+        raise IrlpiError(f"--context {text} leaves both sides open")
+    return levels
+
+
+def context_name(below, above):
+    return f"{_level_name(below)}/{_level_name(above)}"
+
+
+def contexts_with_rows(rules, layer_number):
+    """Names of the contexts whose capacitance table for the layer has rows."""
+    found = [(table.over, table.under) for (layer, kind, _, _), table in rules.items()
+             if layer == layer_number and kind in CAPACITANCE_KINDS and table.dist]
+    found.sort(key=lambda pair: (pair[0] is None, pair[0] or 0, pair[1] is None, pair[1] or 0))
+    return [context_name(below, above) for below, above in found]
+
+
+def context_table(rules, layer_number, context):
+    fault = context_fault(rules, layer_number, context)
+    if fault is not None:
+        raise InputError(*fault)
+    below, above = parse_context(context)
+    return rcx_table(rules, layer_number, below, above)
+
+
+def context_fault(rules, layer_number, context):
+    """Why a context cannot be used for the layer, as InputError arguments; None when it can."""
+    try:
+        below, above = parse_context(context)
+    except IrlpiError as error:
+        reason, line = str(error), None
+    else:
+        reason, line = _context_reason(rules, layer_number, below, above, context)
+    if reason is None:
+        return None
+    usable = ", ".join(contexts_with_rows(rules, layer_number)) or "none"
+    return f"{reason}; contexts with rows for M{layer_number}: {usable}", rules.path, line
+
+
+def _context_reason(rules, layer_number, below, above, context):
+    if below is not None and below >= layer_number:
+        return f"--context {context}: {_level_name(below)} is not below M{layer_number}", None
+    if above is not None and above <= layer_number:
+        return f"--context {context}: {_level_name(above)} is not above M{layer_number}", None
+    try:
+        table = rcx_table(rules, layer_number, below, above)
+    except InputError:
+        return f"--context {context}: the rules have no table for M{layer_number} in it", None
+    if not table.dist:
+        return f"--context {context}: {table.label} has no rows", table.line
+    return None, None
+
+
+def _context_level(side, text):
+    if side == OPEN_SIDE:
+        return None
+    if side == SUBSTRATE:
+        return 0
+    match = _LAYER_NAME.fullmatch(side)
+    if match is None or side != f"M{int(match.group(1))}" or int(match.group(1)) == 0:
+        raise IrlpiError(f"--context {text}: {side!r} is not a layer name such as M6, {SUBSTRATE} or {OPEN_SIDE}")
+    return int(match.group(1))
+
+
+def _level_name(level):
+    if level is None:
+        return OPEN_SIDE
+    return SUBSTRATE if level == 0 else f"M{level}"
+
+
+def _row_line(table, index):
+    return None if table.first_row is None else table.first_row + index
 
 
 def _pattern(layer, words, section, path, number):
@@ -268,7 +446,7 @@ def _dist_block(lines, index, pattern, path):
         raise InputError(f"DIST count {count} but {len(rows)} rows", path, number)
 
     columns = tuple(zip(*rows)) if rows else ((), (), (), ())
-    table = RcxTable(layer, kind, over, under, width, *columns, line=line)
+    table = RcxTable(layer, kind, over, under, width, *columns, line=line, first_row=number + 1)
     return table, index
 
 

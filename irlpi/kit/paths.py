@@ -6,7 +6,11 @@ from irlpi.errors import InputError
 
 KIT = "asap7"
 CORNERS = {"tt": "TT", "ss": "SS", "ff": "FF"}
+# corners whose runs and checks have been made; the kit has files for the others too
+BUILT_CORNERS = ("tt",)
 THRESHOLD_FLAVOURS = {"R": "RVT"}
+# an unset or empty variable falls back to the machine's install folder
+ROOT_DEFAULTS = {"PDK_ROOT": Path("/opt/pdk"), "FLOW_HOME": Path("/opt/orfs/flow")}
 
 
 @dataclass(frozen=True)
@@ -62,18 +66,26 @@ def _corner(corner):
         raise InputError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})") from None
 
 
+def built_corner(corner):
+    """Refuse a corner the kit lacks or one that has not been built yet."""
+    _corner(corner)
+    if corner not in BUILT_CORNERS:
+        raise InputError(f"corner '{corner}' is not built yet (built: {', '.join(BUILT_CORNERS)})")
+    return corner
+
+
 def kit_from_environment(kit=KIT, environ=None):
     if kit != KIT:
         raise InputError(f"unknown kit '{kit}': irlpi models {KIT} only")
     environ = os.environ if environ is None else environ
     roots = {}
-    for name in ("PDK_ROOT", "FLOW_HOME"):
+    for name, default in ROOT_DEFAULTS.items():
         value = environ.get(name)
-        if not value:
-            raise InputError(f"${name} is not set")
-        path = Path(value)
+        path = Path(value) if value else default
         if not path.is_dir():
-            raise InputError(f"${name} names no folder", path)
+            if value:
+                raise InputError(f"${name} names no folder", path)
+            raise InputError(f"${name} is not set and its default {default} is not a folder")
         roots[name] = path
     if not (roots["PDK_ROOT"] / KIT).is_dir():
         raise InputError(f"no {KIT} kit under $PDK_ROOT", roots["PDK_ROOT"])

@@ -4,7 +4,7 @@ import re
 from irlpi.errors import SimulationError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-MARKER = re.compile(r"^irlpi point (\d+)\s*$")
+MARKER = re.compile(r"^irlpi point (\d+)(?:\s+(\S+))?\s*$")
 FAILURE = re.compile(
     r"\berror\b|\bfailed\b|too small|aborted|singular matrix|no convergence|not found|"
     r"unknown (?:subckt|model|parameter)|could not",
@@ -56,29 +56,27 @@ def problems(text, optional=()):
     return found + recovering
 
 
-def parse_points(text, wanted, optional=None):
+def parse_points(text, wanted, optional=None, keys=None):
     """Split ngspice output at the point markers and read each point's figures.
 
     wanted maps a point number to the names it must print, and optional to the
-    names that may fail to measure. A point with a failure line, a missing name
-    or a value that is not a finite number raises SimulationError naming the point.
+    names that may fail to measure. keys maps a point number to the cache key
+    that its marker must carry, so a log of another deck is never read as this
+    one. A point with a failure line, a missing name, a foreign or repeated
+    marker or a value that is not a finite number raises SimulationError
+    naming the point.
     """
     optional = optional or {}
-    sections = {}
-    current = None
-    for line in text.splitlines():
-        marker = MARKER.match(line.strip())
-        if marker:
-            current = int(marker.group(1))
-            sections[current] = []
-            continue
-        if current is not None:
-            sections[current].append(line)
-
+    keys = keys or {}
+    sections, marked = _sections(text)
     results = {}
     for point, names in wanted.items():
         if point not in sections:
             raise SimulationError(f"point {point}: ngspice never reached it")
+        if point in keys and marked[point] != keys[point]:
+            found = f"key {marked[point]}" if marked[point] else "no key"
+            raise SimulationError(f"point {point}: the log's marker carries {found}, "
+                                  f"not the key {keys[point]} of the deck that was run")
         body = "\n".join(sections[point])
         allowed = {name.lower() for name in optional.get(point, ())}
         trouble = problems(body, allowed)
@@ -99,6 +97,25 @@ def parse_points(text, wanted, optional=None):
             raise SimulationError(f"point {point}: no value printed for {', '.join(missing)}")
         results[point] = values
     return results
+
+
+def _sections(text):
+    """Lines after each point marker, and the key that each marker carries."""
+    sections = {}
+    marked = {}
+    current = None
+    for line in text.splitlines():
+        marker = MARKER.match(line.strip())
+        if marker:
+            current = int(marker.group(1))
+            if current in sections:
+                raise SimulationError(f"point {current}: its marker appears twice in the log")
+            sections[current] = []
+            marked[current] = marker.group(2)
+            continue
+        if current is not None:
+            sections[current].append(line)
+    return sections, marked
 
 
 def _number(text, point, name):

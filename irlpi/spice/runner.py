@@ -1,5 +1,6 @@
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -11,8 +12,11 @@ from pathlib import Path
 from irlpi.errors import IrlpiError, SimulationError
 from irlpi.spice.cache import Cache, file_digest, included_files, point_key
 from irlpi.spice.output import parse_points, problems
+from irlpi.spice.workfolder import hold_work_folder
 
 MAX_CHUNK = 4
+# seconds that an ngspice run gets to end after SIGTERM before it is killed
+END_WAIT = 1.0
 
 
 @dataclass
@@ -34,14 +38,62 @@ class Sweep:
     results: dict = field(default_factory=dict)
 
 
+class Stopped(Exception):
+    """A chunk whose ngspice run was ended because its Engine.run stopped."""
+
+
+class Children:
+    """The live ngspice runs of one Engine.run call, so that a stop can end every one."""
+
+    def __init__(self):
+        self.stop = threading.Event()
+        self._lock = threading.Lock()
+        self._live = {}
+
+    def start(self, arguments, folder):
+        # the stop check and the start share the lock with end_all, so no run starts after a stop.
+        # ngspice in batch mode runs on after SIGINT, so it gets a session of its own, away from
+        # the terminal's Ctrl-C, and end_all ends it instead
+        with self._lock:
+            if self.stop.is_set():
+                raise Stopped()
+            process = subprocess.Popen(arguments, cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
+                                       errors="replace", start_new_session=True)
+            self._live[process.pid] = process
+        return process
+
+    def finish(self, process):
+        """Wait for the run and give its standard error; a run ended by a stop raises Stopped."""
+        _, errors = process.communicate()
+        with self._lock:
+            self._live.pop(process.pid, None)
+            if self.stop.is_set():
+                raise Stopped()
+        return errors
+
+    def end_all(self):
+        with self._lock:
+            self.stop.set()
+            live = list(self._live.values())
+        for process in live:
+            process.send_signal(signal.SIGTERM)
+        deadline = time.monotonic() + END_WAIT
+        for process in live:
+            try:
+                process.wait(max(0.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                process.send_signal(signal.SIGKILL)
+                process.wait()
+
+
 _version_lock = threading.Lock()
-_version = None
+_versions = {}
 
 
 def ngspice_version(program="ngspice"):
-    global _version
     with _version_lock:
-        if _version is None:
+        if program not in _versions:
             if shutil.which(program) is None:
                 raise IrlpiError(f"{program} is not on PATH")
             done = subprocess.run([program, "-v"], capture_output=True, text=True, check=False)
@@ -49,15 +101,17 @@ def ngspice_version(program="ngspice"):
             named = [line for line in lines if line.lower().startswith("ngspice-")]
             if done.returncode != 0 or not named:
                 raise IrlpiError(f"{program} -v printed no version")
-            _version = named[0].split()[0]
-        return _version
+            _versions[program] = named[0].split()[0]
+        return _versions[program]
 
 
 class Engine:
     def __init__(self, work, osdi, jobs=None, program="ngspice", progress=True):
-        self.work = Path(work)
+        if jobs is not None and jobs < 1:
+            raise IrlpiError(f"--jobs must be at least 1, not {jobs}")
+        self.work = hold_work_folder(work)
         self.osdi = Path(osdi)
-        self.jobs = max(1, jobs or len(os.sched_getaffinity(0)))
+        self.jobs = jobs or len(os.sched_getaffinity(0))
         self.program = program
         self.progress = progress
         self.cache = Cache(self.work / "cache")
@@ -78,50 +132,73 @@ class Engine:
         return folder
 
     def run(self, sweeps):
-        """Fill every sweep's results, from the cache or from ngspice."""
+        """Fill every sweep's results, from the cache or from ngspice.
+
+        On any exception, Ctrl-C included, every live ngspice run is ended and
+        the exception is raised again once the workers are back. Points that
+        finished before it stay in the cache.
+        """
+        chunks = self._pending(sweeps)
+        if not chunks:
+            return
+        children = Children()
+        executor = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
+            failures = self._collect(executor, chunks, children)
+        except BaseException:
+            _stop(executor, children)
+            raise
+        executor.shutdown(wait=True)
+        if failures:
+            raise SimulationError("; ".join(failures[:5]) + (" ..." if len(failures) > 5 else ""))
+
+    def cpu_seconds(self):
+        return _children_cpu() - self._cpu_start
+
+    def _pending(self, sweeps):
+        """Chunks of the points that the cache does not hold; cached points go into results."""
         chunks = []
         digests = {}
+        osdi_digest = file_digest(self.osdi)
         for sweep in sweeps:
             includes = {}
-            for path in included_files(sweep.circuit) + [self.osdi]:
+            for path in included_files(sweep.circuit):
+                if not path.is_absolute():
+                    raise IrlpiError(f"sweep {sweep.label} includes {path} by a relative path; ngspice reads "
+                                     f"it from its worker folder, so the deck must name it absolutely")
                 if str(path) not in digests:
                     digests[str(path)] = file_digest(path)
                 includes[str(path)] = digests[str(path)]
             pending = []
             for index, point in enumerate(sweep.points):
-                key = point_key(sweep.circuit + point.block, point.value, self.version, includes)
-                figures = self.cache.get(key)
+                key = point_key(sweep.circuit + point.block, point.value, self.version, includes, osdi_digest)
+                figures = self.cache.get(key, point.value)
                 if figures is not None and all(name in figures for name in point.names):
                     sweep.results[index] = figures
                     self.cached += 1
                 else:
                     pending.append((index, key))
             chunks.extend(_chunk(sweep, pending, self.jobs))
+        return chunks
 
-        total = sum(len(chunk[1]) for chunk in chunks)
-        if not chunks:
-            return
+    def _collect(self, executor, chunks, children):
+        total = sum(len(members) for _, members in chunks)
         done = 0
         started = time.monotonic()
         failures = []
-        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
-            futures = {executor.submit(self._run_chunk, sweep, members): (sweep, members)
-                       for sweep, members in chunks}
-            for future in as_completed(futures):
-                sweep, members = futures[future]
-                try:
-                    future.result()
-                except SimulationError as error:
-                    failures.append(f"{sweep.label}: {error}")
-                done += len(members)
-                if self.progress:
-                    elapsed = time.monotonic() - started
-                    print(f"  {done}/{total} points simulated, {elapsed:.0f} s", file=sys.stderr)
-        if failures:
-            raise SimulationError("; ".join(failures[:5]) + (" ..." if len(failures) > 5 else ""))
-
-    def cpu_seconds(self):
-        return _children_cpu() - self._cpu_start
+        futures = {executor.submit(self._run_chunk, sweep, members, children): (sweep, members)
+                   for sweep, members in chunks}
+        for future in as_completed(futures):
+            sweep, members = futures[future]
+            try:
+                future.result()
+            except SimulationError as error:
+                failures.append(f"{sweep.label}: {error}")
+            done += len(members)
+            if self.progress:
+                elapsed = time.monotonic() - started
+                print(f"  {done}/{total} points simulated, {elapsed:.0f} s", file=sys.stderr)
+        return failures
 
     def _claim(self):
         with self._slot_lock:
@@ -131,39 +208,29 @@ class Engine:
         with self._slot_lock:
             self._slots.append(slot)
 
-    def _run_chunk(self, sweep, members):
+    def _run_chunk(self, sweep, members, children):
         slot = self._claim()
         try:
             folder = self.folder(slot)
             deck = _deck(sweep, members)
-            path = folder / "deck.sp"
-            path.write_text(deck)
+            (folder / "deck.sp").write_text(deck)
             log_path = folder / "deck.log"
             log_path.unlink(missing_ok=True)
             # -o keeps ngspice's notes, warnings and results in one file, in order
-            done = subprocess.run([self.program, "-b", "-o", log_path.name, path.name], cwd=folder,
-                                  capture_output=True, text=True, check=False)
+            process = children.start([self.program, "-b", "-o", log_path.name, "deck.sp"], folder)
+            errors = children.finish(process)
             with self._slot_lock:
                 self.runs += len(members)
-            log = (log_path.read_text(errors="replace") if log_path.is_file() else "") + done.stderr
+            log = (log_path.read_text(errors="replace") if log_path.is_file() else "") + errors
             try:
-                if done.returncode != 0:
-                    raise SimulationError(f"ngspice exited with status {done.returncode}")
-                preamble = log.split("irlpi point", 1)[0]
-                trouble = problems(preamble)
-                if trouble:
-                    raise SimulationError(trouble[0])
-                wanted = {position: sweep.points[index].names
-                          for position, (index, _) in enumerate(members)}
-                optional = {position: sweep.points[index].optional
-                            for position, (index, _) in enumerate(members)}
-                parsed = parse_points(log, wanted, optional)
+                parsed = _read_log(sweep, members, process.returncode, log)
             except SimulationError as error:
                 kept = self._keep_failure(sweep, deck, log, members[0][1])
                 raise SimulationError(f"{error} (deck and log in {kept})") from None
             for position, (index, key) in enumerate(members):
+                point = sweep.points[index]
+                self.cache.put(key, point.value, parsed[position], note=f"{sweep.label} {point.value}")
                 sweep.results[index] = parsed[position]
-                self.cache.put(key, parsed[position], note=f"{sweep.label} {sweep.points[index].value}")
         finally:
             self._release(slot)
 
@@ -175,6 +242,41 @@ class Engine:
         (folder / f"{stem}.sp").write_text(deck)
         (folder / f"{stem}.log").write_text(log)
         return folder / f"{stem}.sp"
+
+
+def _read_log(sweep, members, status, log):
+    """Figures of each point of a chunk, by position, from the log of the deck that was run."""
+    if status != 0:
+        raise SimulationError(f"ngspice exited with status {status}")
+    preamble = log.split("irlpi point", 1)[0]
+    trouble = problems(preamble)
+    if trouble:
+        raise SimulationError(trouble[0])
+    wanted = {position: sweep.points[index].names for position, (index, _) in enumerate(members)}
+    optional = {position: sweep.points[index].optional for position, (index, _) in enumerate(members)}
+    keys = {position: key for position, (_, key) in enumerate(members)}
+    return parse_points(log, wanted, optional, keys)
+
+
+def _stop(executor, children):
+    # a second Ctrl-C must not cut the cleanup short and leave ngspice running
+    restore = _hold_interrupts()
+    try:
+        executor.shutdown(wait=False, cancel_futures=True)
+        children.end_all()
+        executor.shutdown(wait=True)
+    finally:
+        restore()
+
+
+def _hold_interrupts():
+    if threading.current_thread() is not threading.main_thread():
+        return lambda: None
+    previous = signal.getsignal(signal.SIGINT)
+    if previous is None:
+        return lambda: None
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    return lambda: signal.signal(signal.SIGINT, previous)
 
 
 def _children_cpu():
@@ -193,8 +295,8 @@ def _deck(sweep, members):
     lines = [sweep.circuit.rstrip(), ".control"]
     if sweep.save:
         lines.append("save " + " ".join(sweep.save))
-    for position, (index, _) in enumerate(members):
-        lines.append(f"echo \"irlpi point {position}\"")
+    for position, (index, key) in enumerate(members):
+        lines.append(f"echo \"irlpi point {position} {key}\"")
         lines.append(sweep.points[index].block.rstrip())
         lines.append("destroy all")
     lines += [".endc", ".end", ""]

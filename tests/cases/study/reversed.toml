@@ -1,0 +1,27 @@
+# the project study's spans with each end in the held-out lists and the lists in falling order
+
+[domain]
+layer = "M7"
+lengths_um = [400, 300, 200]
+widths_um = [0.032, 0.16]
+drivers = [
+    "DFFHQNx1_ASAP7_75t_R",
+    "DFFHQNx3_ASAP7_75t_R",
+    "DHLx2_ASAP7_75t_R",
+    "SDFHx1_ASAP7_75t_R",
+    "ICGx1_ASAP7_75t_R",
+    "ICGx3_ASAP7_75t_R",
+]
+receivers = ["INVx2_ASAP7_75t_R"]
+aggressor_drivers = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
+receiver_loads = [4, 2]
+aggressors = 8
+miller = 2.0
+
+# the narrow-wire case keeps the centre pitch of this wide baseline
+[domain.baseline]
+width_um = 0.16
+
+[held_out]
+lengths_um = [500, 100]
+receiver_loads = [32, 1]

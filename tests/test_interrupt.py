@@ -1,0 +1,87 @@
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from irlpi.spice.runner import Engine, Point, Sweep
+
+FAKE = Path(__file__).parent / "cases" / "engine" / "ngspice"
+# one fast point, two slow chunks that sleep far longer than the test, and two chunks that wait
+RUN = """
+import sys
+from irlpi.spice.runner import Engine, Point, Sweep
+work, osdi, program, stubborn = sys.argv[1:5]
+engine = Engine(work, osdi, jobs=2, program=program, progress=False)
+block = "* fake sleep 120\\n* fake figure tout = 2e-11"
+fast = Sweep("fast", "* fast\\n", [Point(1, "* fake figure tout = 1e-11", ("tout",))])
+slow = Sweep("slow", "* slow\\n" + stubborn, [Point(value, block, ("tout",)) for value in range(4)])
+waiting = Sweep("waiting", "* waiting\\n", [Point(value, block, ("tout",)) for value in range(2)])
+try:
+    engine.run([fast, slow, waiting])
+except KeyboardInterrupt:
+    sys.exit(130)
+"""
+
+
+def fast_sweep():
+    return Sweep("fast", "* fast\n", [Point(1, "* fake figure tout = 1e-11", ("tout",))])
+
+
+def alive(pid):
+    try:
+        with open(f"/proc/{pid}/stat") as stream:
+            state = stream.read().rsplit(")", 1)[1].split()[0]
+    except FileNotFoundError:
+        return False
+    return state != "Z"
+
+
+def wait_for(condition, seconds):
+    deadline = time.monotonic() + seconds
+    while not condition():
+        assert time.monotonic() < deadline, "the run never reached the state to interrupt"
+        time.sleep(0.05)
+
+
+@pytest.mark.parametrize("stubborn, interrupts", [("", 1), ("* fake stubborn\n", 2)],
+                         ids=["one Ctrl-C", "two Ctrl-C and SIGTERM ignored"])
+def test_ctrl_c_ends_every_run_and_keeps_finished_points(tmp_path, stubborn, interrupts):
+    work = tmp_path / "work"
+    osdi = tmp_path / "bsimcmg.osdi"
+    osdi.write_text("fake")
+    pids = tmp_path / "pids"
+    environment = dict(os.environ, FAKE_NGSPICE_PIDS=str(pids))
+    run = subprocess.Popen([sys.executable, "-c", RUN, str(work), str(osdi), str(FAKE), stubborn],
+                           env=environment, stderr=subprocess.PIPE, text=True)
+    try:
+        # the fast point is cached and both slow chunks are running
+        wait_for(lambda: pids.is_file() and len(pids.read_text().split()) == 3
+                 and list((work / "cache").glob("*/*.json")), 20)
+        started = time.monotonic()
+        for count in range(interrupts):
+            if count:
+                time.sleep(0.2)
+            run.send_signal(signal.SIGINT)
+        _, errors = run.communicate(timeout=30)
+        elapsed = time.monotonic() - started
+    finally:
+        if run.poll() is None:
+            run.kill()
+    print(f"SIGINT to exit: {elapsed:.2f} s")
+
+    assert run.returncode == 130, errors
+    assert elapsed < 5
+    assert len(pids.read_text().split()) == 3
+    assert not [pid for pid in pids.read_text().split() if alive(int(pid))]
+    assert len(list((work / "cache").glob("*/*.json"))) == 1
+    assert not (work / "failed").exists()
+
+    engine = Engine(work, osdi, jobs=1, program=str(FAKE), progress=False)
+    sweep = fast_sweep()
+    engine.run([sweep])
+    assert engine.cached == 1 and engine.runs == 0
+    assert sweep.results[0] == {"tout": 1e-11}

@@ -1,0 +1,201 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from irlpi.bus.geometry import build_bus
+from irlpi.errors import InputError, IrlpiError
+from irlpi.kit.layers import (context_capacitance, context_name, contexts_with_rows, net_capacitance_bound,
+                              parse_context, read_rcx, sakurai_tamaru, wide_ground, wire_capacitance)
+from irlpi.kit.lef import read_tech_lef
+
+CASES = Path(__file__).parent / "cases" / "coupling"
+CASE_LEF = Path(__file__).parent / "cases" / "layers" / "tech.lef"
+
+# M7 OVER 6 UNDER 8 at 0.072 um: the per-side fringe doubled, and the coupling, fF per um
+MINIMUM_GROUND = 2 * 5.3854e-5 * 1000
+WIDE_COUPLING = 3.70967e-5 * 1000
+
+
+def line_of(path, text):
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if text in line:
+            return number
+    raise AssertionError(f"{text} not in {path}")
+
+
+def case_capacitance(name, spacing):
+    return wire_capacitance(read_rcx(CASES / name), 2, spacing, 1, 3)
+
+
+# wide wire
+
+def test_sakurai_tamaru_hand_figures():
+    # thickness and height 2 * 0.032 um: 1.15 W / 0.064 + 2.80
+    assert sakurai_tamaru(0.032, 0.064, 0.064) == pytest.approx(3.375)
+    assert sakurai_tamaru(0.16, 0.064, 0.064) == pytest.approx(5.675)
+    assert sakurai_tamaru(0.16, 0.064, 0.032) == pytest.approx(1.15 * 5 + 2.80 * 2 ** 0.222)
+
+
+@pytest.mark.parametrize("aspect_ratio, area_part, ground", [
+    (1.5, 1.15 / 0.048, 0.20032),
+    (2.0, 1.15 / 0.064, 0.18111),
+    (2.5, 1.15 / 0.080, 0.16850),
+])
+def test_wide_wire_ground_for_each_aspect_ratio(kit, aspect_ratio, area_part, ground):
+    # thickness = height = aspect ratio * 0.032 um, fitted to the rules at 0.032 um
+    expected = MINIMUM_GROUND * (area_part * 0.16 + 2.80) / (area_part * 0.032 + 2.80)
+    assert expected == pytest.approx(ground, abs=1e-5)
+
+    bus = build_bus(kit, width_um=0.16, aspect_ratio=aspect_ratio)
+    assert bus.ground_ff_per_um == pytest.approx(expected, rel=1e-9)
+    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING, rel=1e-9)
+    assert dict(bus.ground_ff_per_um_by_aspect_ratio)[aspect_ratio] == pytest.approx(expected, rel=1e-9)
+
+
+def test_wide_wire_is_lighter_than_whole_width_scaling(kit):
+    bus = build_bus(kit, width_um=0.16)
+    assert MINIMUM_GROUND * 5 == pytest.approx(0.53854)
+    assert bus.ground_ff_per_um < 0.35 * MINIMUM_GROUND * 5
+
+
+def test_minimum_width_keeps_the_rules_figure():
+    assert wide_ground(0.1, 0.032, 0.032, 1.5) == pytest.approx(0.1, rel=1e-15)
+    assert wide_ground(0.1, 0.032, 0.032, 2.5) == pytest.approx(0.1, rel=1e-15)
+
+
+@pytest.mark.parametrize("aspect_ratio", [0, -2.0, float("nan"), float("inf")])
+def test_aspect_ratio_refused(kit, aspect_ratio):
+    with pytest.raises(IrlpiError, match="aspect ratio must be positive"):
+        build_bus(kit, width_um=0.16, aspect_ratio=aspect_ratio)
+
+
+def test_just_positive_aspect_ratio_builds(kit):
+    assert build_bus(kit, width_um=0.16, aspect_ratio=1e-3).ground_ff_per_um > 0
+
+
+def test_bound_uses_the_bus_model(kit):
+    bus = build_bus(kit, length_um=500, width_um=0.16)
+    layer = read_tech_lef(kit.tech_lef)["M7"]
+    bound = net_capacitance_bound(layer, read_rcx(kit.rcx_rules), 7, 0.16, 0.072, 500, 2.0)
+    assert bound == pytest.approx(500 * (bus.ground_ff_per_um + 4 * bus.coupling_ff_per_um), rel=1e-12)
+    assert bound == pytest.approx(500 * (0.18111 + 4 * 0.0370967), abs=0.01)
+
+
+# coupling context
+
+@pytest.mark.parametrize("text, levels", [
+    ("M6/M8", (6, 8)), ("M6/none", (6, None)), ("none/M8", (None, 8)), ("substrate/none", (0, None)),
+])
+def test_parse_context(text, levels):
+    assert parse_context(text) == levels
+    assert context_name(*levels) == text
+
+
+@pytest.mark.parametrize("text", ["M6", "M6/M8/M9", "M6:M8", "M6/", "/M8", "M6/M8 ", "none/none", "M6/m8", None])
+def test_garbled_context_refused(text):
+    with pytest.raises(IrlpiError, match="--context"):
+        parse_context(text)
+
+
+def test_default_context_is_the_lightest_coupling_at_minimum_spacing(kit):
+    rules = read_rcx(kit.rcx_rules)
+    layer = read_tech_lef(kit.tech_lef)["M7"]
+    couplings = {name: context_capacitance(layer, rules, 7, 0.032, 0.032, name)[1]
+                 for name in contexts_with_rows(rules, 7)}
+    assert len(couplings) == 21
+    assert couplings["M6/M8"] == pytest.approx(0.1051023, rel=1e-6)
+    others = [value for name, value in couplings.items() if name != "M6/M8"]
+    assert min(others) == pytest.approx(couplings["M5/M8"]) == pytest.approx(0.10964, abs=1e-5)
+    assert max(others) == pytest.approx(couplings["substrate/none"]) == pytest.approx(0.12311, abs=1e-5)
+
+
+# coupling the rules folded into ground (R16)
+
+def test_narrow_wire_gets_its_coupling_back(kit):
+    bus = build_bus(kit, width_um=0.032, keep_pitch_of_um=0.16)
+
+    # least squares of ln(coupling) over the rows at 0.096, 0.108 and 0.12 um (fF per nm): with
+    # three equally spaced rows the slope joins the outer two and the line passes through the mean
+    slope = math.log(1.6404e-5 / 2.41626e-5) / 0.024
+    mean = (math.log(2.41626e-5) + math.log(1.98518e-5) + math.log(1.6404e-5)) / 3
+    assert math.exp(slope * 0.012) == pytest.approx(0.824, abs=1e-3)
+
+    def trend(distance):
+        return math.exp(mean + slope * (distance - 0.108)) * 1000
+
+    # rows at 0.192 and 0.24 um, a sixth of the way to 0.2
+    coupling = trend(0.192) + (trend(0.24) - trend(0.192)) / 6
+    assert bus.coupling_ff_per_um == pytest.approx(coupling, rel=1e-9)
+    assert bus.coupling_ff_per_um == pytest.approx(0.0045, abs=2.5e-4)
+
+
+def test_narrow_wire_keeps_the_file_total(kit):
+    bus = build_bus(kit, width_um=0.032, keep_pitch_of_um=0.16)
+
+    # the file's coupling is zero at 0.192 and 0.24 um, so its total there is twice the fringe
+    total = 2 * (7.64592e-5 + (7.92861e-5 - 7.64592e-5) / 6) * 1000
+    assert bus.ground_ff_per_um + 2 * bus.coupling_ff_per_um == pytest.approx(total, rel=1e-12)
+    assert bus.ground_ff_per_um < total
+
+
+def test_rows_before_the_zeros_are_untouched(kit):
+    rules = read_rcx(kit.rcx_rules)
+    ground, coupling = wire_capacitance(rules, 7, 0.12, 6, 8)
+    assert (ground, coupling) == pytest.approx((2 * 6.21436e-5 * 1000, 1.6404e-5 * 1000))
+
+
+def test_fringe_just_positive_is_restored():
+    # rows halve per 0.02 um, so the 0.06 um row gets 2e-5 and keeps 1e-9 of fringe (fF per nm)
+    ground, coupling = case_capacitance("fringe_just_positive.rules", 0.06)
+    assert coupling == pytest.approx(2e-5 * 1000, rel=1e-9)
+    assert ground == pytest.approx(2 * 1e-9 * 1000, rel=1e-5)
+
+
+def test_fringe_just_negative_is_refused():
+    path = CASES / "fringe_just_negative.rules"
+    with pytest.raises(InputError, match="negative fringe") as caught:
+        case_capacitance(path.name, 0.04)
+    assert caught.value.path == str(path)
+    assert caught.value.line == line_of(path, "0.06 0 1.9999e-05")
+    assert "Metal 2 OVER 1 UNDER 3" in str(caught.value)
+
+
+@pytest.mark.parametrize("name, count", [("one_row_before_zeros.rules", 1), ("all_zero.rules", 0)])
+def test_too_few_rows_for_a_trend_refused(name, count):
+    path = CASES / name
+    with pytest.raises(InputError, match=f"has {count} positive coupling rows") as caught:
+        case_capacitance(name, 0.02)
+    assert caught.value.path == str(path)
+    assert caught.value.line == line_of(path, "Metal 2 OVER 1 UNDER 3")
+
+
+def test_flat_trend_refused():
+    with pytest.raises(InputError, match="does not fall"):
+        case_capacitance("flat_trend.rules", 0.06)
+
+
+def test_slow_fall_is_restored():
+    _, coupling = case_capacitance("slow_fall.rules", 0.06)
+    assert coupling == pytest.approx(4e-5 * 1000 * (4e-5 / 4.0001e-5), rel=1e-9)
+
+
+@pytest.mark.parametrize("spacing", [0.04, 0.05, 0.06])
+def test_neighbours_without_coupling_refused(spacing):
+    path = CASES / "inner_zero.rules"
+    layer = read_tech_lef(CASE_LEF)["M2"]
+    with pytest.raises(InputError, match=f"at {spacing:g} um spacing") as caught:
+        context_capacitance(layer, read_rcx(path), 2, 0.02, spacing, "M1/M3")
+    assert caught.value.path == str(path)
+    assert "Metal 2 OVER 1 UNDER 3" in str(caught.value)
+
+
+def test_coupling_just_inside_the_zero_row_builds():
+    layer = read_tech_lef(CASE_LEF)["M2"]
+    rules = read_rcx(CASES / "inner_zero.rules")
+    _, coupling = context_capacitance(layer, rules, 2, 0.02, 0.0399, "M1/M3")
+    assert coupling == pytest.approx(1e-4 * 0.0001 / 0.02 * 1000)
+
+    # a lone wire needs no coupling
+    _, coupling = context_capacitance(layer, rules, 2, 0.02, 0.04, "M1/M3", neighbours=False)
+    assert coupling == 0.0

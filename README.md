@@ -6,7 +6,7 @@ Every number irlpi writes comes from its own ngspice runs on the kit's transisto
 
 ## Commands
 
-Both commands set up a Python 3.11 environment in `build/venv` on their own.
+Both commands set up a Python 3.11 environment in `build/venv` on their own and install irlpi into it. The set-up takes `$PYTHON` when it is set, otherwise `python3` when that is 3.11, otherwise `python3.11`, and stops when neither is 3.11. After a first run the command is `build/venv/bin/irlpi`, or plain `irlpi` once `. build/venv/bin/activate` has been sourced.
 
     sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, then the constraint check
     sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, signoff run, open items
@@ -17,11 +17,13 @@ Both commands set up a Python 3.11 environment in `build/venv` on their own.
 
 | tool | use |
 |---|---|
-| Python 3.11 with `venv` | irlpi itself (set `PYTHON` if `python3` is another version) |
+| Python 3.11 with `venv` | irlpi itself (`python3` or `python3.11`, or the one `PYTHON` names) |
 | ngspice 45 with OSDI | every simulation |
 | `signoff` | the project's sign-off; only a run that ends in SIGNOFF PASS is signed off |
 | ASAP7 in `$PDK_ROOT` (default `/opt/pdk`) | cell netlists, BSIM-CMG models and `bsimcmg.osdi` |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) | the asap7 platform's Liberty header, LEF and layer RC data |
+
+irlpi and the scripts take the default kit folders above when `$PDK_ROOT` or `$FLOW_HOME` is unset or empty, and a kit folder that is not there is an error naming its variable.
 
 `signoff` is installed and tested on the machine, and the project does not copy or wrap it. `signoff run signoff/irlpi.toml` ends in SIGNOFF PASS, SIGNOFF OPEN (every failure is on `signoff/pending`) or SIGNOFF FAIL. Only SIGNOFF PASS is signed off, and no release is cut while `signoff/pending` holds a row.
 
@@ -30,11 +32,19 @@ Both commands set up a Python 3.11 environment in `build/venv` on their own.
     irlpi char --cells DFFHQNx1_ASAP7_75t_R --corner tt
     irlpi char --all --corner tt --lib lib --jobs 8
 
-    irlpi bus --driver ICGx3_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 --return none
+    irlpi bus --driver ICGx3_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 --context M6/M8 --return none
 
     irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R --points short
 
-`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib` (the work folder is `build/irlpi` unless `--work` is given). It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The method is described in `doc/characterisation.rst`. `irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim; it writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. `irlpi check constraints` runs fresh bisections and long energy runs between the grid points of the committed library (`--lib`, default `lib`), writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound; it is described in `doc/verification.rst`. Run it from the project root, where it reads `spec/accuracy.toml`.
+The work folder is `build/irlpi` under the current folder unless `--work DIR` is given, before or after the command (`irlpi --work DIR char ...` or `irlpi char ... --work DIR`). The study domain (`--study`, default `study.toml`), the committed library read by the check (`--lib`, default `lib`) and the accuracy bounds in `spec/accuracy.toml` are found in the project root from any folder. A path given on the command line is taken relative to the current folder. Every option is checked before the first run, and only the corner tt is built so far.
+
+One command at a time works in a work folder. A second command on the same folder is refused and told which process holds it. Ctrl-C ends the running ngspice processes at once and keeps every finished point in the cache. The cache is keyed by what each deck contains, not by where the work folder lies, so a copied or moved work folder keeps its cache. Each entry carries its key, its point and a digest of its figures, and an entry that cannot be read or does not match stops the command with the file named; removing that file simulates the point again.
+
+`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 1165 s on 2 cores in the `.ci/run` of commit 40d8280. The method is described in `doc/characterisation.rst`.
+
+`irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim. It writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. Its cells, layer, length and receiver load must lie within the study domain, held-out values included. `--context` names the layers below and above the bus as BELOW/ABOVE (default `M6/M8`), with `none` for an open side.
+
+`irlpi check constraints` runs fresh bisections and long energy runs between the grid points of the committed library, writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound. It is described in `doc/verification.rst`.
 
 ## Layout
 
