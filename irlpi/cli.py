@@ -117,12 +117,17 @@ def _bus_arguments(arguments):
 
     def micrometres(option):
         text = getattr(arguments, option)
-        return None if text is None else parse_quantity(text, "m") * 1e6
+        if text is None:
+            return None
+        try:
+            return parse_quantity(text, "m") * 1e6
+        except IrlpiError as error:
+            raise IrlpiError(f"--{option.replace('_', '-')}: {error}") from None
 
     return {option: micrometres(option) for option in ("length", "width", "spacing", "keep_pitch_of")}
 
 
-def _bus_domain(arguments, study, length_um):
+def _bus_domain(arguments, study, sizes):
     """Refuse bus options outside the study domain, naming its keys."""
 
     def span(option, text, value, values, keys, unit=""):
@@ -137,10 +142,16 @@ def _bus_domain(arguments, study, length_um):
             raise IrlpiError(f"{option} {name} is not in domain.{key} of {study.path} "
                              f"(allowed: {', '.join(allowed)})")
 
-    span("--length", f"{arguments.length} ({length_um:g} um)", length_um, study.all_lengths_um,
+    span("--length", f"{arguments.length} ({sizes['length']:g} um)", sizes["length"], study.all_lengths_um,
          "domain.lengths_um and held_out.lengths_um", " um")
     span("--receiver-load", f"{arguments.receiver_load:g}", arguments.receiver_load, study.all_receiver_loads,
          "domain.receiver_loads and held_out.receiver_loads")
+    for option, key in (("width", "--width"), ("keep_pitch_of", "--keep-pitch-of")):
+        if sizes[option] is not None and not any(math.isclose(sizes[option], width, abs_tol=1e-9)
+                                                 for width in study.widths_um):
+            raise IrlpiError(f"{key} {getattr(arguments, option)} is not one of the study's widths "
+                             f"({', '.join(f'{width:g} um' for width in study.widths_um)}, domain.widths_um in "
+                             f"{study.path})")
     member("--driver", arguments.driver, "drivers")
     member("--receiver", arguments.receiver, "receivers")
     member("--aggressor-driver", arguments.aggressor_driver, "aggressor_drivers")
@@ -155,7 +166,7 @@ def _bus(arguments):
     work = _common(arguments)
     sizes = _bus_arguments(arguments)
     study = _study(arguments)
-    _bus_domain(arguments, study, sizes["length"])
+    _bus_domain(arguments, study, sizes)
     kit = _kit(arguments, study)
     _hold(work)
 

@@ -8,6 +8,7 @@ class InputError(IrlpiError):
     def __init__(self, message, path=None, line=None):
         self.path = path
         self.line = line
+        self.reason = message
         where = ""
         if path is not None:
             where = f"{path}:{line}: " if line is not None else f"{path}: "

@@ -244,6 +244,7 @@ def test_wide_bus_takes_table_spacing(kit):
 def test_wide_bus_spacing_refused(kit, spacing):
     with pytest.raises(InputError) as caught:
         build_bus(kit, width_um=0.16, spacing_um=spacing)
+    assert "--spacing: M7 spacing" in str(caught.value)
     assert "minimum 0.072 um" in str(caught.value)
     assert caught.value.path == str(kit.tech_lef)
 
@@ -258,6 +259,7 @@ def test_narrow_bus_spacing_refused(kit):
 def test_width_off_table_refused(kit, width):
     with pytest.raises(InputError) as caught:
         build_bus(kit, width_um=width)
+    assert f"--width: M7 width {width:g} um" in str(caught.value)
     assert "LEF58_WIDTHTABLE" in str(caught.value)
 
 
@@ -280,7 +282,9 @@ def test_keep_pitch_refusals(kit):
     # a narrower baseline leaves less than the table's spacing for the wide wire
     with pytest.raises(InputError) as caught:
         build_bus(kit, width_um=0.16, keep_pitch_of_um=0.032)
+    assert "--keep-pitch-of: M7 spacing" in str(caught.value)
     assert "minimum 0.072 um" in str(caught.value)
 
-    with pytest.raises(InputError):
+    with pytest.raises(InputError) as caught:
         build_bus(kit, keep_pitch_of_um=0.1)
+    assert "--keep-pitch-of: M7 width 0.1 um" in str(caught.value)

@@ -200,3 +200,15 @@ def test_missing_default_names_the_option(capsys, elsewhere, monkeypatch):
     (elsewhere / "pyproject.toml").write_text("")
     refused(capsys, BUS, "no file study.toml", "--study")
     refused(capsys, ["check", "constraints"] + CELL, "no folder lib", "--lib")
+
+
+@pytest.mark.parametrize("option, value", [("--width", "0.288um"), ("--width", "0.1um"),
+                                           ("--keep-pitch-of", "0.544um")])
+def test_width_outside_the_study_is_refused(capsys, option, value):
+    refused(capsys, BUS + [option, value], f"{option} {value}", "domain.widths_um", "study.toml")
+
+
+@pytest.mark.parametrize("option", ["--length", "--width", "--spacing", "--keep-pitch-of"])
+def test_size_without_a_unit_names_its_option(capsys, option):
+    words = ["bus", "--driver", "DFFHQNx1_ASAP7_75t_R"] + ([] if option == "--length" else ["--length", "300um"])
+    refused(capsys, words + [option, "5"], f"{option}: '5' is not a quantity")

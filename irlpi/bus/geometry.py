@@ -64,15 +64,16 @@ def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, ag
     routing, number = _routing_layer(kit, layers, setrc, rules, layer, context)
 
     # width and spacing
-    width = routing.width if width_um is None else check_width(routing, width_um)
+    width = routing.width if width_um is None else _width("--width", routing, width_um)
     if keep_pitch_of_um is not None:
-        baseline = check_width(routing, keep_pitch_of_um)
+        baseline = _width("--keep-pitch-of", routing, keep_pitch_of_um)
         spacing_um = round(baseline + routing.min_spacing(baseline) - width, GRID_DIGITS)
     minimum = routing.min_spacing(width)
     spacing = minimum if spacing_um is None else spacing_um
     if spacing < minimum - TOLERANCE_UM:
+        option = "--keep-pitch-of" if keep_pitch_of_um is not None else "--spacing"
         raise InputError(
-            f"{layer} spacing {spacing:g} um is below the minimum {minimum:g} um at width {width:g} um",
+            f"{option}: {layer} spacing {spacing:g} um is below the minimum {minimum:g} um at width {width:g} um",
             routing.path,
             routing.line,
         )
@@ -104,6 +105,13 @@ def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, ag
         aspect_ratio=float(aspect_ratio),
         ground_ff_per_um_by_aspect_ratio=grounds,
     )
+
+
+def _width(option, routing, width_um):
+    try:
+        return check_width(routing, width_um)
+    except InputError as error:
+        raise InputError(f"{option}: {error.reason}", error.path, error.line) from None
 
 
 def _routing_layer(kit, layers, setrc, rules, layer, context):
