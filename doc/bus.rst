@@ -89,7 +89,11 @@ and keeps the rules' figure for the spacing at every width.
 For the 0.16 um M7 wire at 0.072 um the rules give 0.1077 fF/um of ground at
 the minimum width, and the formula takes it to 0.2003, 0.1811 and
 0.1685 fF/um at aspect ratios 1.5, 2 and 2.5. A first version scaled the
-whole ground capacitance with width and gave 0.5385 fF/um. ``bus.json``
+whole ground capacitance with width and gave 0.5385 fF/um. With SDFHx1
+driving 300 um of 0.16 um M7, the quiet far end lies at 383.4 ps rising and
+336.8 ps falling (run bus-tt-20261221T051714Z). The code of that first
+version (commit 40d8280) put it at 840.9 and 722.9 ps on the same bus (run
+bus-tt-20261221T051657Z). ``bus.json``
 carries the context, the aspect ratio and the ground capacitance at each of
 the three aspect ratios. The load index of ``irlpi char`` is sized with the
 same model.
