@@ -239,9 +239,10 @@ carries its key, and the log of a chunk is read only when every marker is that
 of its own deck. A cache entry holds its key, its point and a SHA-256 digest of
 its figures. An entry that cannot be read, has the wrong shape, holds a
 non-finite figure or does not match its key, point or digest stops the
-command with the file named. On Ctrl-C the waiting chunks are dropped, every
-running ngspice process is ended by its id, and the finished points stay in
-the cache.
+command with the file named. On Ctrl-C or SIGTERM the waiting chunks are
+dropped, every running ngspice process is ended by its id, and the finished
+points stay in the cache. The ngspice processes stay in irlpi's process group,
+so a kill of the whole group ends them too.
 
 The setup, hold and pulse-width searches of every cell advance together, one
 trial of each search in every round, so that a round keeps every worker busy.

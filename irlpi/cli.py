@@ -307,8 +307,11 @@ def parser():
 
 
 def main(argv=None):
+    from irlpi.spice.runner import Terminated, end_runs_on_sigterm
+
     arguments = parser().parse_args(argv)
     arguments.words = sys.argv[1:] if argv is None else list(argv)
+    restore = end_runs_on_sigterm()
     try:
         return arguments.run(arguments)
     except IrlpiError as error:
@@ -317,3 +320,9 @@ def main(argv=None):
     except KeyboardInterrupt:
         print(f"irlpi {arguments.command}: stopped; finished points are kept in the cache", file=sys.stderr)
         return 130
+    except Terminated:
+        print(f"irlpi {arguments.command}: stopped by SIGTERM; finished points are kept in the cache",
+              file=sys.stderr)
+        return 143
+    finally:
+        restore()

@@ -13,17 +13,20 @@ FAKE = Path(__file__).parent / "cases" / "engine" / "ngspice"
 # one fast point, two slow chunks that sleep far longer than the test, and two chunks that wait
 RUN = """
 import sys
-from irlpi.spice.runner import Engine, Point, Sweep
+from irlpi.spice.runner import Engine, Point, Sweep, Terminated, end_runs_on_sigterm
 work, osdi, program, stubborn = sys.argv[1:5]
 engine = Engine(work, osdi, jobs=2, program=program, progress=False)
 block = "* fake sleep 120\\n* fake figure tout = 2e-11"
 fast = Sweep("fast", "* fast\\n", [Point(1, "* fake figure tout = 1e-11", ("tout",))])
 slow = Sweep("slow", "* slow\\n" + stubborn, [Point(value, block, ("tout",)) for value in range(4)])
 waiting = Sweep("waiting", "* waiting\\n", [Point(value, block, ("tout",)) for value in range(2)])
+end_runs_on_sigterm()
 try:
     engine.run([fast, slow, waiting])
 except KeyboardInterrupt:
     sys.exit(130)
+except Terminated:
+    sys.exit(143)
 """
 
 
@@ -85,3 +88,29 @@ def test_ctrl_c_ends_every_run_and_keeps_finished_points(tmp_path, stubborn, int
     engine.run([sweep])
     assert engine.cached == 1 and engine.runs == 0
     assert sweep.results[0] == {"tout": 1e-11}
+
+
+@pytest.mark.parametrize("group, number, status", [(False, signal.SIGTERM, 143), (True, signal.SIGKILL, -9)],
+                         ids=["SIGTERM to irlpi", "SIGKILL to its process group"])
+def test_a_kill_ends_every_run(tmp_path, group, number, status):
+    work = tmp_path / "work"
+    osdi = tmp_path / "bsimcmg.osdi"
+    osdi.write_text("fake")
+    pids = tmp_path / "pids"
+    environment = dict(os.environ, FAKE_NGSPICE_PIDS=str(pids))
+    run = subprocess.Popen([sys.executable, "-c", RUN, str(work), str(osdi), str(FAKE), ""],
+                           env=environment, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    try:
+        wait_for(lambda: pids.is_file() and len(pids.read_text().split()) == 3, 20)
+        if group:
+            os.killpg(run.pid, number)
+        else:
+            run.send_signal(number)
+        _, errors = run.communicate(timeout=30)
+        # runs that irlpi could not end itself must have gone with its group
+        wait_for(lambda: not [pid for pid in pids.read_text().split() if alive(int(pid))], 5)
+    finally:
+        if run.poll() is None:
+            run.kill()
+
+    assert run.returncode == status, errors

@@ -52,14 +52,14 @@ class Children:
 
     def start(self, arguments, folder):
         # the stop check and the start share the lock with end_all, so no run starts after a stop.
-        # ngspice in batch mode runs on after SIGINT, so it gets a session of its own, away from
-        # the terminal's Ctrl-C, and end_all ends it instead
+        # ngspice in batch mode runs on after SIGINT, so end_all ends it; it stays in irlpi's
+        # process group, so that a kill of the whole group still reaches it
         with self._lock:
             if self.stop.is_set():
                 raise Stopped()
             process = subprocess.Popen(arguments, cwd=folder, stdin=subprocess.DEVNULL,
                                        stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True,
-                                       errors="replace", start_new_session=True)
+                                       errors="replace")
             self._live[process.pid] = process
         return process
 
@@ -85,6 +85,20 @@ class Children:
             except subprocess.TimeoutExpired:
                 process.send_signal(signal.SIGKILL)
                 process.wait()
+
+
+class Terminated(BaseException):
+    """SIGTERM, raised in the main thread so that Engine.run ends its ngspice runs as on Ctrl-C."""
+
+
+def end_runs_on_sigterm():
+    """Raise Terminated on SIGTERM; returns a function that puts the previous handler back."""
+
+    def terminate(number, frame):
+        raise Terminated()
+
+    previous = signal.signal(signal.SIGTERM, terminate)
+    return lambda: signal.signal(signal.SIGTERM, previous)
 
 
 _version_lock = threading.Lock()

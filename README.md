@@ -38,7 +38,7 @@ irlpi and the scripts take the default kit folders above when `$PDK_ROOT` or `$F
 
 The work folder is `build/irlpi` under the current folder unless `--work DIR` is given, before or after the command (`irlpi --work DIR char ...` or `irlpi char ... --work DIR`). The study domain (`--study`, default `study.toml`), the committed library read by the check (`--lib`, default `lib`) and the accuracy bounds in `spec/accuracy.toml` are found in the project root from any folder. A path given on the command line is taken relative to the current folder. Every option is checked before the first run, and only the corner tt is built so far.
 
-One command at a time works in a work folder. A second command on the same folder is refused and told which process holds it. Ctrl-C ends the running ngspice processes at once and keeps every finished point in the cache. The cache is keyed by what each deck contains, not by where the work folder lies, so a copied or moved work folder keeps its cache. Each entry carries its key, its point and a digest of its figures, and an entry that cannot be read or does not match stops the command with the file named; removing that file simulates the point again.
+One command at a time works in a work folder. A second command on the same folder is refused and told which process holds it. Ctrl-C or SIGTERM ends the running ngspice processes at once and keeps every finished point in the cache. The cache is keyed by what each deck contains, not by where the work folder lies, so a copied or moved work folder keeps its cache. Each entry carries its key, its point and a digest of its figures, and an entry that cannot be read or does not match stops the command with the file named; removing that file simulates the point again.
 
 `irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 1198 s on 2 cores in the `.ci/run` of commit 103ad7a, 1097 s of it in the constraint searches. The method is described in `doc/characterisation.rst`.
 
