@@ -161,6 +161,7 @@ def _bus_domain(arguments, study, sizes):
 
 
 def _bus(arguments):
+    from irlpi.bus.geometry import build_bus
     from irlpi.bus.run import build_and_run
 
     work = _common(arguments)
@@ -168,16 +169,18 @@ def _bus(arguments):
     study = _study(arguments)
     _bus_domain(arguments, study, sizes)
     kit = _kit(arguments, study)
+    # width, spacing and context are checked against the kit's rules before the work folder is taken
+    bus = build_bus(kit, study.layer, sizes["length"], sizes["width"], sizes["spacing"], arguments.aggressors,
+                    sizes["keep_pitch_of"], arguments.context)
     _hold(work)
 
     options = argparse.Namespace(
-        driver=arguments.driver, layer=study.layer, length_um=sizes["length"], width_um=sizes["width"],
-        spacing_um=sizes["spacing"], keep_pitch_of_um=sizes["keep_pitch_of"], aggressors=arguments.aggressors,
-        active=None, return_lines=arguments.return_lines, context=arguments.context,
+        driver=arguments.driver, return_lines=arguments.return_lines,
         aggressor_driver=arguments.aggressor_driver, aggressor_candidates=study.aggressor_drivers,
         receiver=arguments.receiver, receiver_load=arguments.receiver_load, segments=arguments.segments,
         name=arguments.name)
-    folder, record = build_and_run(kit, arguments.corner, work, arguments.jobs, options, _command_line(arguments))
+    folder, record = build_and_run(kit, arguments.corner, work, arguments.jobs, bus, options,
+                                   _command_line(arguments))
     for direction, figures in record["quiet"].items():
         print(f"irlpi bus: quiet victim {direction}: delay {figures['delay']:.2f} ps, far end "
               f"{figures['far_delay']:.2f} ps, far-end slew {figures['far_slew']:.2f} ps, "
@@ -214,13 +217,13 @@ def _check_constraints(arguments):
     work = _common(arguments)
     names = _cell_names(arguments)
     lib = _checked_lib(arguments, names)
-    # a missing or garbled bounds file is refused here, before the check reads it again
-    read_bound()
+    # a missing or garbled bounds file is refused before the work folder is taken
+    bound = read_bound()
     kit = _kit(arguments)
     _hold(work)
 
     rows, run, bound = check_constraints(kit, arguments.corner, names, arguments.points, lib, work,
-                                         arguments.jobs)
+                                         arguments.jobs, bound)
     path = write_rows(work / "check" / "constraints.csv", rows, run)
     for line in summary(rows):
         print(line)

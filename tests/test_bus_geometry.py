@@ -1,9 +1,7 @@
-import argparse
 import json
 
 import pytest
 
-from irlpi.bus import run
 from irlpi.bus.geometry import build_bus
 from irlpi.errors import InputError, IrlpiError
 from irlpi.units import parse_quantity, parse_range
@@ -210,20 +208,6 @@ def test_context_refused_before_anything_runs(kit, context, reason):
     assert reason in message
     assert "contexts with rows for M7: substrate/none, M1/M8, M1/M9, M1/none" in message
     assert "M6/M8, M6/M9, M6/none, none/M8, none/M9" in message
-
-
-def test_context_refusal_comes_before_the_runs(kit, monkeypatch, tmp_path):
-    def no_run(*arguments):
-        raise AssertionError("BusRun started before the context was checked")
-
-    monkeypatch.setattr(run, "BusRun", no_run)
-    options = argparse.Namespace(
-        driver="DFFHQNx1_ASAP7_75t_R", layer="M7", length_um=300.0, width_um=None, spacing_um=None,
-        keep_pitch_of_um=None, aggressors=8, active=None, return_lines="none",
-        aggressor_driver="INVx1_ASAP7_75t_R", aggressor_candidates=("INVx1_ASAP7_75t_R",),
-        receiver="INVx2_ASAP7_75t_R", receiver_load=1.0, segments=None, name=None, context="M6/M10")
-    with pytest.raises(InputError, match="--context M6/M10"):
-        run.build_and_run(kit, "tt", tmp_path, 1, options, "irlpi bus")
 
 
 # wide and narrow wires

@@ -212,3 +212,13 @@ def test_width_outside_the_study_is_refused(capsys, option, value):
 def test_size_without_a_unit_names_its_option(capsys, option):
     words = ["bus", "--driver", "DFFHQNx1_ASAP7_75t_R"] + ([] if option == "--length" else ["--length", "300um"])
     refused(capsys, words + [option, "5"], f"{option}: '5' is not a quantity")
+
+
+@pytest.mark.parametrize("extra, part", [
+    (["--context", "M6/M10"], "--context M6/M10"),
+    (["--spacing", "0.031um"], "--spacing: M7 spacing 0.031 um"),
+    (["--width", "0.16um", "--spacing", "0.071um"], "--spacing: M7 spacing 0.071 um"),
+    (["--width", "0.16um", "--keep-pitch-of", "0.032um"], "--keep-pitch-of: M7 spacing"),
+])
+def test_kit_refusal_comes_before_the_work_folder(capsys, extra, part):
+    refused(capsys, BUS + extra, part)

@@ -114,13 +114,11 @@ def settle(run, bus, first=FIRST_SEGMENTS, doublings=DOUBLINGS):
                      f"(last change {history[-1][2] * 1e12:.3g} ps)")
 
 
-def build_and_run(kit, corner_name, work, jobs, options, command):
+def build_and_run(kit, corner_name, work, jobs, bus, options, command):
     cells = load_cells()
     study_candidates = options.aggressor_candidates
     driver = select(cells, [options.driver])[0]
     aggressor = options.aggressor_driver or aggressor_default(cells, driver, study_candidates)
-    bus = build_bus(kit, options.layer, options.length_um, options.width_um, options.spacing_um,
-                    options.aggressors, options.keep_pitch_of_um, options.context)
     run = BusRun(kit, corner_name, work, jobs, options.driver, aggressor, options.receiver,
                  options.receiver_load)
 

@@ -229,12 +229,12 @@ def energy_rows(check, runs, bound):
     return rows
 
 
-def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jobs):
+def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jobs, bound=None):
     """Direct runs at the checked points of every named cell, compared with its written library."""
     if points_name not in POINTS:
         raise IrlpiError(f"unknown point list '{points_name}' (known: {', '.join(POINTS)})")
     points = POINTS[points_name]
-    bound = read_bound()
+    bound = read_bound() if bound is None else bound
     work = Path(work).resolve()
     header = read_header(kit.liberty(corner_name))
     corner = Corner(corner_name, kit.models(corner_name), header)
