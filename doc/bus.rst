@@ -22,7 +22,6 @@ option                  meaning                                          default
 ``--spacing``           edge-to-edge spacing                             the spacing table's value
 ``--keep-pitch-of``     keep the centre pitch of a bus of this width     none
 ``--aggressors``        aggressor wires, an even count up to 8           8
-``--active``            aggressors that switch, by index                 all
 ``--return``            return conductors; only ``none`` is built        none
 ``--aggressor-driver``  inverter on each aggressor                       by drive strength
 ``--receiver``          inverter at each far end                         INVx2_ASAP7_75t_R
@@ -173,8 +172,10 @@ Victim runs
 
 The victim driver's state is set in the DC operating point by an ``.ic`` on its
 storage node, as in characterisation, and its clock gets a 20 ps ramp at
-20 ps. A run fails when the victim's near or far end is more than 0.1 percent
-of the supply from its rail when the clock edge begins, or when the far end
+20 ps. Every aggressor input is held high, so every aggressor wire sits at
+0 V, and ``--active`` is refused here because switching aggressors belong to
+``irlpi sweep``. A run fails when the victim's near or far end is more than
+0.1 percent of the supply from its rail before the earliest edge, or when the far end
 and the receiver output have not settled within 2 percent of the supply at
 the end of the window. The window ends 200 ps plus eight time constants of the
 victim net after the clock ramp.
@@ -186,8 +187,11 @@ victim delay            victim clock input's 50 percent crossing to the last
                         50 percent crossing of the victim receiver's output
 far-end delay           the same clock crossing to the far end's last 50
                         percent crossing
-far-end slew            between the far end's last 10 and 90 percent
-                        crossings
+driver-pin delay        the same clock crossing to the driver pin's last 50
+                        percent crossing
+far-end slew            from the far end's last crossing of its first slew
+                        threshold before its delay crossing to the first
+                        crossing of its second threshold after it
 crossings               the receiver output's crossings of its threshold, up
                         to six
 glitch peak             with more than one crossing, the largest excursion of

@@ -5,5 +5,6 @@ irlpi reference manual
 
    characterisation
    bus
+   sweep
    verification
    design_review

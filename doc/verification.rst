@@ -107,6 +107,30 @@ figure, and exits non-zero on a miss or on any run that fails. Its bisection
 repeats a written grid value of DFFHQNx1 within one step, and its long run
 repeats the written energy of both D edges within 1 percent (unit tests).
 
+Planted faults
+--------------
+
+Each planted fault of the specification is a patch in ``tests/faults`` whose
+first lines say that it is a deliberate test bug, and a ``[[fault]]`` entry
+of ``signoff/irlpi.toml``. ``signoff run`` applies the patch to a copy of the
+project and runs the entry's command on a clean and on a patched copy. The
+command must pass on the first and fail on the second.
+
+================  ==========================================  ===========================================
+fault             patch                                       command
+================  ==========================================  ===========================================
+skew_on_victim    the skew moves the victim clock, and the    ``tests/test_skew_fault.py``: four runs of
+                  aggressor inputs stay at the base time      the default ICGx3 net, the quiet and settled
+                                                              references, a skew 2.2 ns early and -200 ps
+================  ==========================================  ===========================================
+
+The fault test fails when the point 2.2 ns early lies more than 0.5 ps from
+the settled run, when the change at -200 ps lies more than 1 ps from the
+measured curve, or when the victim clock source differs between skews. The
+patch fails all three. The test also checks that the code it imports is the
+copy's own. The other three faults come with the RLC ladder and
+``irlpi reduce`` and stand on ``signoff/pending``.
+
 Open items
 ----------
 

@@ -113,7 +113,7 @@ def _bus_arguments(arguments):
         # the quiet bus holds every aggressor still, so a switching set is refused even when it is valid
         aggressor_indices(arguments.aggressors, arguments.active)
         raise IrlpiError("--active: irlpi bus runs the quiet victim with every aggressor held still; "
-                         "switching aggressors are not run yet")
+                         "give --active to irlpi sweep, which switches them")
 
     def micrometres(option):
         text = getattr(arguments, option)
@@ -191,6 +191,42 @@ def _bus(arguments):
     print(f"irlpi bus: ground {grounds} fF/um by aspect ratio, coupling {bus['coupling_ff_per_um']:.4g} fF/um "
           f"to each neighbour in context {bus['context']}", file=sys.stderr)
     print(f"irlpi bus: {record['segments']} segments; wrote {folder / 'bus.json'}", file=sys.stderr)
+    return 0
+
+
+def _sweep(arguments):
+    from irlpi.bus.options import aggressor_indices
+    from irlpi.sweep.curve import not_closed_note, parse_skew_range, parse_step
+    from irlpi.sweep.run import read_bus_record, sweep_cases
+
+    work = _common(arguments)
+    study = _study(arguments)
+    skew = parse_skew_range(arguments.skew, tuple(value * 1e-12 for value in study.skew_ps), study.path)
+    step = parse_step(arguments.step)
+    kit = _kit(arguments, study)
+    _, record = read_bus_record(work, arguments.bus)
+    active = None
+    if arguments.active is not None:
+        active = tuple(sorted(aggressor_indices(record["bus"]["wires"] - 1, arguments.active)))
+    _hold(work)
+
+    options = argparse.Namespace(
+        bus=arguments.bus, skew=skew, step=step, active=active,
+        directions=(arguments.direction,) if arguments.direction else ("same", "opposite"),
+        edges=(arguments.victim_edge,) if arguments.victim_edge else ("rise", "fall"))
+    name, written, engine = sweep_cases(kit, arguments.corner, work, arguments.jobs, options,
+                                        _command_line(arguments))
+    for case, path, summary in written:
+        peak_skew, peak = summary.peak
+        window = (f"window {summary.window[0] * 1e12:.1f} to {summary.window[1] * 1e12:.1f} ps"
+                  if summary.window else "no point past 1 ps")
+        print(f"irlpi sweep: {case.name}: peak delay change {peak * 1e12:+.2f} ps at {peak_skew * 1e12:g} ps, "
+              f"{window}; wrote {path}", file=sys.stderr)
+    for case, _, summary in written:
+        if not summary.closed:
+            print(f"irlpi sweep: {case.name}: {not_closed_note(summary)}", file=sys.stderr)
+    print(f"irlpi sweep: run {name}, {engine.runs} points simulated and {engine.cached} read from the cache, "
+          f"{engine.cpu_seconds():.0f} s of ngspice CPU", file=sys.stderr)
     return 0
 
 
@@ -282,7 +318,7 @@ def parser():
                      help="coupling context, layer below/layer above, none for an open side (default M6/M8)")
     bus.add_argument("--aggressors", type=int, default=8, help="aggressor wires, an even count (default 8)")
     bus.add_argument("--active", type=int, nargs="*", default=None,
-                     help="aggressors that switch, by wire index; refused until switching runs are built")
+                     help="refused: irlpi bus holds every aggressor still; irlpi sweep takes --active")
     bus.add_argument("--return", dest="return_lines", default="none", choices=("none", "sides", "grid"),
                      help="return conductors (default none)")
     bus.add_argument("--aggressor-driver", default=None, metavar="CELL", help="inverter on each aggressor")
@@ -292,6 +328,21 @@ def parser():
     bus.add_argument("--name", default=None, help="name of the bus folder in WORK/bus")
     _run_options(bus)
     bus.set_defaults(run=_bus)
+
+    sweep = commands.add_parser("sweep", help="run the bus over aggressor skew")
+    sweep.add_argument("--bus", default=None, metavar="NAME",
+                       help="bus folder in WORK/bus (default: the one irlpi bus wrote last)")
+    sweep.add_argument("--skew", required=True, help="skew range with units, low:high, such as -100ps:200ps; "
+                       "a positive skew switches the aggressors later than the victim clock")
+    sweep.add_argument("--step", default="auto", help="skew step with its unit, or auto for half the delay of "
+                       "an INVx1 into one INVx1 (default auto)")
+    sweep.add_argument("--direction", default=None, choices=("same", "opposite"),
+                       help="aggressor edge against the victim's (default both)")
+    sweep.add_argument("--victim-edge", default=None, choices=("rise", "fall"), help="victim edge (default both)")
+    sweep.add_argument("--active", type=int, nargs="+", default=None, metavar="WIRE",
+                       help="aggressors that switch, by wire index (default all); the others are held")
+    _run_options(sweep)
+    sweep.set_defaults(run=_sweep)
 
     check = commands.add_parser("check", help="the project's own checks")
     _work_option(check)
@@ -309,11 +360,26 @@ def parser():
     return top
 
 
+def _joined_ranges(words):
+    """--skew -100ps:200ps as --skew=-100ps:200ps, which argparse would read as a second option."""
+    joined = []
+    index = 0
+    while index < len(words):
+        if words[index] in ("--skew", "--step") and index + 1 < len(words) and words[index + 1].startswith("-"):
+            joined.append(f"{words[index]}={words[index + 1]}")
+            index += 2
+            continue
+        joined.append(words[index])
+        index += 1
+    return joined
+
+
 def main(argv=None):
     from irlpi.spice.runner import Terminated, end_runs_on_sigterm
 
-    arguments = parser().parse_args(argv)
-    arguments.words = sys.argv[1:] if argv is None else list(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    arguments = parser().parse_args(_joined_ranges(words))
+    arguments.words = words
     restore = end_runs_on_sigterm()
     try:
         return arguments.run(arguments)

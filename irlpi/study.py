@@ -12,7 +12,7 @@ STUDY = project_path("study.toml")
 # the tables of a study file and the keys each may hold
 KEYS = {
     "domain": ("layer", "lengths_um", "widths_um", "drivers", "receivers", "aggressor_drivers", "receiver_loads",
-               "aggressors", "miller", "baseline"),
+               "aggressors", "miller", "skew_ps", "baseline"),
     "domain.baseline": ("width_um",),
     "held_out": ("lengths_um", "receiver_loads"),
 }
@@ -32,6 +32,8 @@ class Study:
     receiver_loads: tuple
     aggressors: int
     miller: float
+    # aggressor skew span of the sweeps, low and high, in ps
+    skew_ps: tuple
     held_out_lengths_um: tuple
     held_out_receiver_loads: tuple
 
@@ -79,13 +81,19 @@ def read_study(path=STUDY):
     aggressors = domain.get("aggressors")
     if not isinstance(aggressors, int) or isinstance(aggressors, bool) or aggressors < 0:
         raise InputError("domain.aggressors must be a count", path)
+    skew = domain.get("skew_ps")
+    if (not isinstance(skew, list) or len(skew) != 2
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in skew)
+            or not -float("inf") < skew[0] < skew[1] < float("inf")):
+        raise InputError("domain.skew_ps must be two finite numbers, low and high", path)
     layer = domain.get("layer")
     if not isinstance(layer, str):
         raise InputError("domain.layer must name a routing layer", path)
 
     cells = _cells(domain, path)
     return Study(path, layer, lengths, widths, float(baseline), cells["drivers"], cells["receivers"],
-                 cells["aggressor_drivers"], loads, aggressors, float(miller), held_lengths, held_loads)
+                 cells["aggressor_drivers"], loads, aggressors, float(miller),
+                 (float(skew[0]), float(skew[1])), held_lengths, held_loads)
 
 
 def _load(path):

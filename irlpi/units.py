@@ -1,3 +1,4 @@
+import math
 import re
 from decimal import Decimal
 
@@ -17,7 +18,10 @@ def parse_quantity(text, unit):
         raise IrlpiError(f"'{text}' is not a quantity in {unit} (a number and one of {known})")
 
     # decimal scaling keeps 300um at exactly the float nearest 3e-4
-    return float(Decimal(match.group(1)).scaleb(PREFIXES[prefix]))
+    value = float(Decimal(match.group(1)).scaleb(PREFIXES[prefix]))
+    if not math.isfinite(value):
+        raise IrlpiError(f"'{text}' is too large to be a quantity in {unit}")
+    return value
 
 
 def parse_range(text, unit):

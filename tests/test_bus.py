@@ -31,7 +31,7 @@ def test_state_edge_moved_late_fails_the_rail_check(kit, bus_run):
                            sweep.circuit, flags=re.M)
     sweep.circuit = re.sub(r"^vD .*$", "vD D 0 pwl(0 0.7 12p 0.7 14p 0)", sweep.circuit, flags=re.M)
     bus_run.engine.run([sweep])
-    with pytest.raises(SimulationError, match="off its rail at the measured edge"):
+    with pytest.raises(SimulationError, match="off its rail before the earliest edge"):
         bus_run.figures(sweep)
 
 

@@ -1,5 +1,6 @@
 #!/bin/sh
-# the test command: unit tests, the CI sample rebuilt afresh, the constraint check, signoff, the open items
+# the test command: unit tests, the CI sample rebuilt afresh, the constraint check, the default bus and a
+# short sweep on it, signoff, the open items
 set -eu
 times=""
 stage_start=$(date +%s)
@@ -28,6 +29,9 @@ stage "constraint check on DFFHQNx1"
 irlpi --work build/irlpi bus --driver DFFHQNx1_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 \
     --return none --segments 20
 stage "quiet victim on the default bus"
+
+irlpi --work build/irlpi sweep --skew -100ps:200ps --step 100ps
+stage "short sweep on the default bus"
 
 verdict=0
 signoff run signoff/irlpi.toml || verdict=$?

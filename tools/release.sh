@@ -1,5 +1,6 @@
 #!/bin/sh
-# the main job: every release cell characterised at tt into lib/tt, then checked between grid points
+# the main job: every release cell characterised at tt into lib/tt and checked between grid points,
+# then the RC sweeps of the study
 set -eu
 . "$(dirname "$0")/setup.sh"
 irlpi --work build/irlpi char --all --corner tt --lib lib
@@ -9,4 +10,10 @@ checked=0
 command="irlpi --work build/irlpi check constraints --all --points full"
 $command || checked=$?
 python tools/constraint_report.py build/irlpi/check/constraints.csv reports/constraint_check.md "$command"
+
+# the RC sweep case table; its progress goes to the log that the report reads
+mkdir -p build/release
+echo "release: RC sweeps into build/release, progress in build/release/sweeps.log" >&2
+sh tools/sweep_release.sh build/release 2>build/release/sweeps.log
+python tools/sweep_report.py build/release reports/sweep_rc.md --log build/release/sweeps.log
 exit $checked

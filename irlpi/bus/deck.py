@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from irlpi.char.circuit import START, TRANSIENT_OPTIONS, ramp, ramp_parameters, ramp_source, side_state
 from irlpi.char.delay import related_edge
-from irlpi.errors import InputError, SimulationError
+from irlpi.errors import InputError, IrlpiError, SimulationError
 from irlpi.spice.deck import alter, farads, fill, seconds
 from irlpi.spice.runner import Point, Sweep
 
@@ -13,9 +13,10 @@ END_FRACTION = 0.02
 SETTLE = 200e-12
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 BUS_OPTIONS = TRANSIENT_OPTIONS
-VICTIM_FIGURES = ("tclock", "vnear", "vfar", "vfarend", "vend")
+VICTIM_FIGURES = ("tclock", "vnear", "vfar", "vnearclock", "vfarclock", "vfarend", "vend")
 # crossings that a run whose state was not set may lack; the rail checks come first
-CROSSING_FIGURES = ("tfar", "tfarlow", "tfarhigh", "treceiver", "crossing1", "extreme")
+CROSSING_FIGURES = ("tnear", "tnearfirst", "tnearsecond", "tfar", "tfarfirst", "tfarsecond", "treceiver",
+                    "crossing1", "extreme")
 
 
 @dataclass(frozen=True)
@@ -46,8 +47,12 @@ def victim_arc(cell):
     raise InputError(f"{cell.name} has no arc from its clock, so it cannot drive the victim")
 
 
-def bus_circuit(corner, bus, segments, ladder, victim, aggressor, receiver):
-    """The bus deck: the victim driver cell, inverter aggressors, the ladder and inverter receivers."""
+def bus_circuit(corner, bus, segments, ladder, victim, aggressor, receiver, active=None):
+    """The bus deck: the victim driver cell, inverter aggressors, the ladder and inverter receivers.
+
+    Aggressors whose wire is in active (every one when it is None) share the
+    AGG ramp; the others sit still at hold_AGG.
+    """
     cell = victim.cell
     vdd = corner.vdd
     parameters = {}
@@ -65,10 +70,15 @@ def bus_circuit(corner, bus, segments, ladder, victim, aggressor, receiver):
     aggressors = []
     defaults, source = ramp_source("AGG", vdd)
     parameters.update(defaults)
+    if active is not None:
+        parameters["hold_AGG"] = 1
     for wire in range(bus.wires):
         if wire == bus.victim:
             continue
-        aggressors.append(source.replace("vAGG AGG", f"vagg{wire} a{wire}", 1))
+        if active is None or wire in active:
+            aggressors.append(source.replace("vAGG AGG", f"vagg{wire} a{wire}", 1))
+        else:
+            aggressors.append(f"vagg{wire} a{wire} 0 '{vdd}*hold_AGG'")
         inputs = {aggressor.cell.inputs[0]: f"a{wire}", aggressor.cell.outputs[0]: f"n{wire}"}
         aggressors.append(f"xagg{wire} {_connect(aggressor, inputs)} {aggressor.cell.name}")
 
@@ -101,56 +111,116 @@ def settle_estimate(bus, victim_cell, receiver_load):
     return (driver_ohm + wire_ohm) * (capacitance + receiver_load)
 
 
-def quiet_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e-12):
-    """The victim switching with every aggressor held: its input low, so its wire sits at 0."""
+@dataclass(frozen=True)
+class Switching:
+    """Aggressors that switch in a bus run."""
+    cell: object
+    # edge of the aggressor wires; their inverters' inputs move the other way
+    direction: str
+    # aggressor inputs' threshold crossing less the victim clock's, in seconds
+    skew: float
+
+
+def crossing_share(header, edge):
+    """Share of a ramp at which it crosses the input threshold."""
+    if edge == "rise":
+        return header.input_threshold_rise / 100
+    return 1 - header.input_threshold_fall / 100
+
+
+def victim_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e-12, lead=0.0, switching=None,
+                 held=1, value=None, hold=None):
+    """One run of the victim switching in direction.
+
+    The victim clock starts lead after START. With switching, the aggressor
+    inputs ramp so that they cross their threshold skew after the victim clock;
+    without, every aggressor input on the AGG ramp sits at held. hold sets the
+    aggressors off the ramp, in a circuit that has them. The quiet state is
+    checked at the earliest edge and the far end's offset at the clock edge is
+    kept.
+    """
     arc = victim_arc(victim_cell)
     condition = (arc.rise if direction == "rise" else arc.fall)[0]
     header = corner.header
-    vdd = corner.vdd
     clock_edge = related_edge(arc, direction)
     clock_ramp = ramp(corner, CLOCK_SLEW, clock_edge)
-    stop = START + clock_ramp + SETTLE + 8 * settle_estimate(bus, victim_cell, receiver_load)
+    clock_start = START + lead
+    stop = clock_start + clock_ramp + SETTLE + 8 * settle_estimate(bus, victim_cell, receiver_load)
+    earliest = clock_start
 
-    parameters = ramp_parameters(victim_cell.clock, corner, CLOCK_SLEW, clock_edge, START)
+    parameters = ramp_parameters(victim_cell.clock, corner, CLOCK_SLEW, clock_edge, clock_start)
     parameters.update(side_state(condition))
-    parameters.update({"from_AGG": 1, "to_AGG": 1, "start_AGG": seconds(START), "ramp_AGG": seconds(clock_ramp)})
+    if switching is None:
+        parameters.update({"from_AGG": held, "to_AGG": held, "start_AGG": seconds(clock_start),
+                           "ramp_AGG": seconds(clock_ramp)})
+    else:
+        input_edge = "fall" if switching.direction == "rise" else "rise"
+        aggressor_ramp = ramp(corner, CLOCK_SLEW, input_edge)
+        crossing = clock_start + clock_ramp * crossing_share(header, clock_edge) + switching.skew
+        aggressor_start = crossing - aggressor_ramp * crossing_share(header, input_edge)
+        if aggressor_start < START - 1e-15:
+            raise IrlpiError(f"skew {switching.skew * 1e12:g} ps starts the aggressors "
+                             f"{(START - aggressor_start) * 1e12:.3g} ps before the run allows; "
+                             f"the lead of {lead * 1e12:g} ps is too short")
+        settle_aggressor = 8 * settle_estimate(bus, switching.cell, receiver_load)
+        stop = max(stop, aggressor_start + aggressor_ramp + SETTLE + settle_aggressor)
+        earliest = min(earliest, aggressor_start)
+        parameters.update(ramp_parameters("AGG", corner, CLOCK_SLEW, input_edge, aggressor_start))
+    if hold is not None:
+        parameters["hold_AGG"] = hold
     parameters["receiver_load"] = farads(receiver_load)
 
-    # the receiver inverts, so its output moves against the far end
-    receiver_rising = direction == "fall"
-    half = header.output_threshold_rise if receiver_rising else header.output_threshold_fall
-    lower = header.slew_lower_rise if direction == "rise" else header.slew_lower_fall
-    upper = header.slew_upper_rise if direction == "rise" else header.slew_upper_fall
-    crossings = [f"meas tran crossing{number} when v(r{bus.victim})={half / 100 * vdd:.6g} cross={number}"
-                 for number in range(1, MAX_CROSSINGS + 1)]
-    block = fill(
-        "bus_point", alter=alter(parameters), step=seconds(max_step / 2), stop=seconds(stop),
-        max_step=seconds(max_step), clock=victim_cell.clock,
-        clock_level=(header.input_threshold_rise if clock_edge == "rise" else header.input_threshold_fall)
-        / 100 * vdd, clock_edge=clock_edge, victim=bus.victim, half=f"{half / 100 * vdd:.6g}",
-        low=f"{lower / 100 * vdd:.6g}", high=f"{upper / 100 * vdd:.6g}", start=seconds(START),
-        start_seconds=f"{START:.6g}",
-        end=seconds(stop - max_step), crossings="\n".join(crossings),
-        extreme="min" if receiver_rising else "max")
-    return Point(("quiet", direction), block, VICTIM_FIGURES,
-                 {"direction": direction, "before": 0 if direction == "rise" else 1},
+    block = _point_block(corner, bus, victim_cell.clock, clock_edge, direction, parameters,
+                         (earliest, clock_start, stop), max_step)
+    extra = {"direction": direction, "before": 0 if direction == "rise" else 1,
+             "skew": None if switching is None else switching.skew}
+    return Point(("quiet", direction) if value is None else value, block, VICTIM_FIGURES, extra,
                  optional=CROSSING_FIGURES + tuple(f"crossing{number}" for number in range(2, MAX_CROSSINGS + 1)))
 
 
-def victim_figures(figures, point, vdd, derate=1.0, label="victim"):
-    """Delays, far-end slew, crossing count and glitch of one bus run, in seconds and volts.
+def _point_block(corner, bus, clock, clock_edge, direction, parameters, times, max_step):
+    header = corner.header
+    vdd = corner.vdd
+    earliest, clock_start, stop = times
 
-    The delay runs to the last threshold crossing of the receiver output, because
-    coupled noise can pull the victim back across it after the first.
+    # the receiver inverts, so its output moves against the far end
+    receiver_rising = direction == "fall"
+    victim_half = header.output_threshold_rise if direction == "rise" else header.output_threshold_fall
+    receiver_half = header.output_threshold_rise if receiver_rising else header.output_threshold_fall
+    if direction == "rise":
+        first, second = header.slew_lower_rise, header.slew_upper_rise
+    else:
+        first, second = header.slew_upper_fall, header.slew_lower_fall
+    clock_level = header.input_threshold_rise if clock_edge == "rise" else header.input_threshold_fall
+    crossings = [f"meas tran crossing{number} when v(r{bus.victim})={receiver_half / 100 * vdd:.6g} "
+                 f"cross={number}" for number in range(1, MAX_CROSSINGS + 1)]
+    return fill(
+        "bus_point", alter=alter(parameters), step=seconds(max_step / 2), stop=seconds(stop),
+        max_step=seconds(max_step), clock=clock, clock_level=clock_level / 100 * vdd, clock_edge=clock_edge,
+        victim=bus.victim, half=f"{victim_half / 100 * vdd:.6g}", receiver_half=f"{receiver_half / 100 * vdd:.6g}",
+        first=f"{first / 100 * vdd:.6g}", second=f"{second / 100 * vdd:.6g}", start=seconds(earliest),
+        clock_start=seconds(clock_start), start_seconds=f"{earliest:.6g}", end=seconds(stop - max_step),
+        crossings="\n".join(crossings), extreme="min" if receiver_rising else "max")
+
+
+def quiet_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e-12):
+    """The victim switching with every aggressor held: its input high, so its wire sits at 0."""
+    return victim_point(corner, bus, victim_cell, direction, receiver_load, max_step)
+
+
+def victim_figures(figures, point, vdd, derate=1.0, label="victim"):
+    """Delays, slews, crossing count, glitch and clock-edge disturbance of one bus run, in seconds and volts.
+
+    The delays run to the last threshold crossing, because coupled noise can
+    pull the victim back across it after the first.
     """
-    direction = point.extra["direction"]
     before = point.extra["before"] * vdd
     after = (1 - point.extra["before"]) * vdd
     for name in ("vnear", "vfar"):
         offset = abs(figures[name] - before)
         if offset > RAIL_FRACTION * vdd:
             raise SimulationError(f"{label}: the victim {'near' if name == 'vnear' else 'far'} end is "
-                                  f"{offset * 1e3:.3g} mV off its rail at the measured edge "
+                                  f"{offset * 1e3:.3g} mV off its rail before the earliest edge "
                                   f"(limit {RAIL_FRACTION * vdd * 1e3:.3g} mV); the state was not settled")
     if abs(figures["vfarend"] - after) > END_FRACTION * vdd:
         raise SimulationError(f"{label}: the victim far end had not settled at the end of the window")
@@ -162,17 +232,18 @@ def victim_figures(figures, point, vdd, derate=1.0, label="victim"):
         raise SimulationError(f"{label}: no value for {', '.join(missing)}")
 
     crossings = sum(1 for number in range(1, MAX_CROSSINGS + 1) if f"crossing{number}" in figures)
-    slew = (figures["tfarhigh"] - figures["tfarlow"] if direction == "rise"
-            else figures["tfarlow"] - figures["tfarhigh"])
     glitch = None
     if crossings > 1:
         glitch = abs(receiver_final - figures["extreme"])
     return {
         "delay": figures["treceiver"] - figures["tclock"],
+        "near_delay": figures["tnear"] - figures["tclock"],
+        "near_slew": (figures["tnearsecond"] - figures["tnearfirst"]) / derate,
         "far_delay": figures["tfar"] - figures["tclock"],
-        "far_slew": slew / derate,
+        "far_slew": (figures["tfarsecond"] - figures["tfarfirst"]) / derate,
         "crossings": crossings,
         "glitch_peak": glitch,
+        "disturbance": figures["vfarclock"] - before,
     }
 
 

@@ -55,6 +55,7 @@ class BusRun:
         for cell in select(self.cells, [driver, aggressor, receiver, LOAD_CELL]):
             path = write_prepared(folder / f"{cell.name}.sp", subcircuits, cell.name, kit.cell_netlist)
             parts[cell.name] = Part(cell, subcircuits[cell.name].ports, path)
+        self.parts = parts
         self.victim, self.aggressor, self.receiver = parts[driver], parts[aggressor], parts[receiver]
         if not self.victim.cell.storage:
             raise IrlpiError(f"{driver} is not a sequential cell of the release; the victim driver must be")

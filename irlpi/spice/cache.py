@@ -17,6 +17,8 @@ class CacheError(InputError):
     """A cache entry that cannot be trusted; it is never used and never replaced silently."""
 
     def __init__(self, path, problem, remedy="remove the file to simulate the point again"):
+        self.problem = problem
+        self.remedy = remedy
         super().__init__(f"cache entry {problem}; {remedy}", path)
 
 
@@ -81,6 +83,11 @@ class Cache:
 
     def get(self, key, value):
         """The figures cached for the point, or None when there are none."""
+        entry = self.entry(key, value)
+        return None if entry is None else entry[0]
+
+    def entry(self, key, value):
+        """The figures cached for the point and the run that made them, or None when there are none."""
         path = self.path(key)
         try:
             with open(path, encoding="utf-8") as stream:
@@ -93,15 +100,19 @@ class Cache:
             entry = json.loads(text)
         except ValueError as error:
             raise CacheError(path, f"is not valid JSON ({error})") from None
-        return _checked(path, entry, key, repr(value))
+        figures = _checked(path, entry, key, repr(value))
+        run = entry.get("run", "")
+        if not isinstance(run, str):
+            raise CacheError(path, f"names its run as {run!r}, which is not a run name")
+        return figures, run
 
-    def put(self, key, value, figures, note=""):
+    def put(self, key, value, figures, note="", run=""):
         path = self.path(key)
         problem = _figure_problem(figures)
         if problem:
             raise CacheError(path, f"not written, because it {problem}", "the run that gave it cannot be used")
         value_text = repr(value)
-        entry = {"key": key, "value": value_text, "note": note, "figures": figures,
+        entry = {"key": key, "value": value_text, "note": note, "run": run, "figures": figures,
                  "digest": entry_digest(key, value_text, figures)}
         path.parent.mkdir(parents=True, exist_ok=True)
         handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".part")

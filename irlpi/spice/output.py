@@ -56,7 +56,7 @@ def problems(text, optional=()):
     return found + recovering
 
 
-def parse_points(text, wanted, optional=None, keys=None):
+def parse_points(text, wanted, optional=None, keys=None, labels=None):
     """Split ngspice output at the point markers and read each point's figures.
 
     wanted maps a point number to the names it must print, and optional to the
@@ -64,24 +64,26 @@ def parse_points(text, wanted, optional=None, keys=None):
     that its marker must carry, so a log of another deck is never read as this
     one. A point with a failure line, a missing name, a foreign or repeated
     marker or a value that is not a finite number raises SimulationError
-    naming the point.
+    naming the point, by its entry in labels where it has one.
     """
     optional = optional or {}
     keys = keys or {}
+    labels = labels or {}
     sections, marked = _sections(text)
     results = {}
     for point, names in wanted.items():
+        label = labels.get(point, point)
         if point not in sections:
-            raise SimulationError(f"point {point}: ngspice never reached it")
+            raise SimulationError(f"point {label}: ngspice never reached it")
         if point in keys and marked[point] != keys[point]:
             found = f"key {marked[point]}" if marked[point] else "no key"
-            raise SimulationError(f"point {point}: the log's marker carries {found}, "
+            raise SimulationError(f"point {label}: the log's marker carries {found}, "
                                   f"not the key {keys[point]} of the deck that was run")
         body = "\n".join(sections[point])
         allowed = {name.lower() for name in optional.get(point, ())}
         trouble = problems(body, allowed)
         if trouble:
-            raise SimulationError(f"point {point}: {trouble[0]}")
+            raise SimulationError(f"point {label}: {trouble[0]}")
         # ngspice prints vector names in lower case
         accepted = {name.lower(): name for name in names + tuple(optional.get(point, ()))}
         values = {}
@@ -91,10 +93,10 @@ def parse_points(text, wanted, optional=None, keys=None):
                 continue
             name = accepted[match.group(1).lower()]
             if name not in values:
-                values[name] = _number(match.group(2), point, name)
+                values[name] = _number(match.group(2), label, name)
         missing = [name for name in names if name not in values]
         if missing:
-            raise SimulationError(f"point {point}: no value printed for {', '.join(missing)}")
+            raise SimulationError(f"point {label}: no value printed for {', '.join(missing)}")
         results[point] = values
     return results
 

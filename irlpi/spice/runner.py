@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from irlpi.errors import IrlpiError, SimulationError
-from irlpi.spice.cache import Cache, file_digest, included_files, point_key
+from irlpi.spice.cache import Cache, CacheError, file_digest, included_files, point_key
 from irlpi.spice.output import parse_points, problems
 from irlpi.spice.workfolder import hold_work_folder
 
@@ -36,6 +36,9 @@ class Sweep:
     points: list
     save: tuple = ()
     results: dict = field(default_factory=dict)
+    # the run that made each point, as recorded in the cache
+    run: str = ""
+    origins: dict = field(default_factory=dict)
 
 
 class Stopped(Exception):
@@ -155,10 +158,11 @@ class Engine:
         chunks = self._pending(sweeps)
         if not chunks:
             return
+        asked = sum(len(sweep.points) for sweep in sweeps)
         children = Children()
         executor = ThreadPoolExecutor(max_workers=self.jobs)
         try:
-            failures = self._collect(executor, chunks, children)
+            failures = self._collect(executor, chunks, children, asked)
         except BaseException:
             _stop(executor, children)
             raise
@@ -186,17 +190,27 @@ class Engine:
             pending = []
             for index, point in enumerate(sweep.points):
                 key = point_key(sweep.circuit + point.block, point.value, self.version, includes, osdi_digest)
-                figures = self.cache.get(key, point.value)
-                if figures is not None and all(name in figures for name in point.names):
-                    sweep.results[index] = figures
-                    self.cached += 1
-                else:
+                try:
+                    entry = self.cache.entry(key, point.value)
+                except CacheError as error:
+                    raise CacheError(error.path, f"of {sweep.label} point {point.value} {error.problem}",
+                                     error.remedy) from None
+                if entry is None:
                     pending.append((index, key))
+                    continue
+                figures, run = entry
+                missing = [name for name in point.names if name not in figures]
+                if missing:
+                    raise CacheError(self.cache.path(key), f"of {sweep.label} point {point.value} has no "
+                                     f"{', '.join(missing)}")
+                sweep.results[index] = figures
+                sweep.origins[index] = run
+                self.cached += 1
             chunks.extend(_chunk(sweep, pending, self.jobs))
         return chunks
 
-    def _collect(self, executor, chunks, children):
-        total = sum(len(members) for _, members in chunks)
+    def _collect(self, executor, chunks, children, asked):
+        cached = asked - sum(len(members) for _, members in chunks)
         done = 0
         started = time.monotonic()
         failures = []
@@ -211,7 +225,8 @@ class Engine:
             done += len(members)
             if self.progress:
                 elapsed = time.monotonic() - started
-                print(f"  {done}/{total} points simulated, {elapsed:.0f} s", file=sys.stderr)
+                print(f"  {cached + done}/{asked} points done ({cached} from the cache), {elapsed:.0f} s",
+                      file=sys.stderr)
         return failures
 
     def _claim(self):
@@ -243,8 +258,10 @@ class Engine:
                 raise SimulationError(f"{error} (deck and log in {kept})") from None
             for position, (index, key) in enumerate(members):
                 point = sweep.points[index]
-                self.cache.put(key, point.value, parsed[position], note=f"{sweep.label} {point.value}")
+                self.cache.put(key, point.value, parsed[position], note=f"{sweep.label} {point.value}",
+                               run=sweep.run)
                 sweep.results[index] = parsed[position]
+                sweep.origins[index] = sweep.run
         finally:
             self._release(slot)
 
@@ -269,7 +286,8 @@ def _read_log(sweep, members, status, log):
     wanted = {position: sweep.points[index].names for position, (index, _) in enumerate(members)}
     optional = {position: sweep.points[index].optional for position, (index, _) in enumerate(members)}
     keys = {position: key for position, (_, key) in enumerate(members)}
-    return parse_points(log, wanted, optional, keys)
+    labels = {position: f"{sweep.points[index].value}" for position, (index, _) in enumerate(members)}
+    return parse_points(log, wanted, optional, keys, labels)
 
 
 def _stop(executor, children):

@@ -17,6 +17,7 @@ aggressor_drivers = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]
 receiver_loads = [4, 2]
 aggressors = 8
 miller = 2.0
+skew_ps = [-4000, 2000]
 
 # the narrow-wire case keeps the centre pitch of this wide baseline
 [domain.baseline]

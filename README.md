@@ -8,8 +8,8 @@ Every number irlpi writes comes from its own ngspice runs on the kit's transisto
 
 Both commands set up a Python 3.11 environment in `build/venv` on their own and install irlpi into it. The set-up takes `$PYTHON` when it is set, otherwise `python3` when that is 3.11, otherwise `python3.11`, and stops when neither is 3.11. After a first run the command is `build/venv/bin/irlpi`, or plain `irlpi` once `. build/venv/bin/activate` has been sourced.
 
-    sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, then the constraint check
-    sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, signoff run, open items
+    sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, the constraint check, the RC sweeps
+    sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, a short sweep, signoff run, open items
 
 `.ci/run` runs the second. It needs no HOME of its own.
 
@@ -34,6 +34,8 @@ irlpi and the scripts take the default kit folders above when `$PDK_ROOT` or `$F
 
     irlpi bus --driver ICGx3_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 --context M6/M8 --return none
 
+    irlpi sweep --skew -100ps:200ps --step auto
+
     irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R --points short
 
 The work folder is `build/irlpi` under the current folder unless `--work DIR` is given, before or after the command (`irlpi --work DIR char ...` or `irlpi char ... --work DIR`). The study domain (`--study`, default `study.toml`), the committed library read by the check (`--lib`, default `lib`) and the accuracy bounds in `spec/accuracy.toml` are found in the project root from any folder. A path given on the command line is taken relative to the current folder. Every option is checked before the first run, and only the corner tt is built so far.
@@ -43,6 +45,8 @@ One command at a time works in a work folder. A second command on the same folde
 `irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 1198 s on 2 cores in the `.ci/run` of commit 103ad7a, 1097 s of it in the constraint searches. The method is described in `doc/characterisation.rst`.
 
 `irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim. It writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. Its cells, layer, widths, length and receiver load must lie within the study domain, held-out lengths and loads included. `--context` names the layers below and above the bus as BELOW/ABOVE (default `M6/M8`), with `none` for an open side.
+
+`irlpi sweep` runs the bus that `irlpi bus` wrote last (or `--bus NAME`) over a list of aggressor skews, for both aggressor directions and both victim edges unless `--direction` or `--victim-edge` picks one, with the aggressors that `--active` names switching. `--step auto` is half the measured delay of an INVx1 driving one INVx1. The range must lie within `domain.skew_ps` of the study. Each case is written as `WORK/sweep/BUS/CASE.csv` with its summary beside it, and a curve whose window the range cuts is reported with its value. It is described in `doc/sweep.rst`. The release run of the study's sweeps is `tools/sweep_release.sh`, part of the main job, and `reports/sweep_rc.md` gives its results.
 
 `irlpi check constraints` runs fresh bisections and long energy runs between the grid points of the committed library, writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound. It is described in `doc/verification.rst`.
 
@@ -55,6 +59,7 @@ One command at a time works in a work folder. A second command on the same folde
 | `irlpi/char` | the cell table (`cells.toml`), delay, transition and pin capacitance measurement, the load index |
 | `irlpi/liberty` | Liberty writer, reader and table lookup |
 | `irlpi/bus` | bus geometry, RC ladder, its numpy solution, and the bus decks |
+| `irlpi/sweep` | the skew list, the sweep runs and their curve summary |
 | `irlpi/check` | the project's own checks (constraints and energy between grid points) |
 | `sta` | the Yosys mapping script and its small design |
 | `study.toml` | the study domain and its held-out lengths and loads |
@@ -63,5 +68,5 @@ One command at a time works in a work folder. A second command on the same folde
 | `spec` | the locked accuracy bounds |
 | `doc` | the reference manual and the design review table |
 | `reports` | short reports, each naming the run that made it |
-| `tests` | unit tests, own inputs in `cases`, files from elsewhere in `fixtures` |
+| `tests` | unit tests, own inputs in `cases`, files from elsewhere in `fixtures`, planted faults in `faults` |
 | `shared` | the reference paper |
