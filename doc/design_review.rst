@@ -94,7 +94,10 @@ simulated by their authors.
      - medium
      - The full table for ICGx3 only, same and opposite direction for the
        others.
-     - Planned: the release-one study report.
+     - ``reports/sweep_rc.md``: the RC case table of ICGx3 and both
+       directions and edges of the other five drivers, 7646 simulated points
+       and 22191 s (6.2 hours) of ngspice CPU on six workers, about 71 minutes
+       of wall time (``tools/sweep_release.sh``).
    * - R11
      - Coupled noise pulls the victim back after its first 50 percent
        crossing, so the first crossing shows no delay change.
@@ -123,6 +126,24 @@ simulated by their authors.
      - medium
      - SDF min is the least RC delay of the sweep.
      - Planned: the SDF triplet against the sweep's extremes.
+   * - R15
+     - On the default net with ``--skew -100ps:200ps``, aggressors that
+       switch first leave the victim far end hundreds of millivolts off its
+       rail at the victim's own clock edge, against the 0.7 mV rail check of
+       that edge, so every point at or before zero skew fails and the early
+       side of the window is never measured.
+     - high
+     - The quiet state is checked before the earliest stimulus edge, victim
+       clock or aggressor input, and the far end's offset at the victim's clock
+       edge is kept as the point's disturbance.
+     - ``tests/test_sweep_runs.py``: the default DFFHQNx1 net at -100 ps
+       passes the check and records a disturbance above 100 mV. In release run
+       sweep-tt-20261221T071824Z the four cases of that net were 196 to 239 mV
+       off their rail at -100 ps and passed. The early side needed a second
+       reference as well. Aggressors held at their final level change the
+       quiet delay by 3.0 to 11.1 ps on the six drivers against those held
+       where they start (release run of ``reports/sweep_rc.md``), so a curve
+       tends to that settled change at its low end (``doc/sweep.rst``).
    * - R16
      - The narrow wire at the wide baseline's pitch (0.032 um at 0.2 um) has
        no coupling, because the M7 over M6 and under M8 rules are zero from
@@ -140,7 +161,9 @@ simulated by their authors.
        ``test_too_few_rows_for_a_trend_refused``,
        ``test_flat_trend_refused``,
        ``test_neighbours_without_coupling_refused``). The narrow wire's RC
-       delay change curve has not been run.
+       curve on ICGx3 peaks at -6.44 ps in the same direction and +7.52 ps in
+       the opposite (release run sweep-tt-20261221T070023Z,
+       ``reports/sweep_rc.md``).
    * - R18
      - Far-end slews reach a nanosecond and more on the study's long wires,
        while the receivers' slew index ended at 320 ps, so every timed path

@@ -131,5 +131,11 @@ the victim clock source is the same at every skew. The planted fault
 Results
 -------
 
-The release run is ``tools/sweep_release.sh`` and its results are in
-``reports/sweep_rc.md``.
+The release run is ``tools/sweep_release.sh``, part of the main job, and
+``reports/sweep_rc.md`` gives every case with the run that made it. It sweeps
+the case table of ICGx3 and both directions and edges of the other five
+drivers on the default 300 um net at a 20 ps step, and every curve of the
+study closes within the study's skew span. The x1 drivers hold their wire
+weakest. Their windows open about 3 ns before the victim clock, and in the
+opposite rising case late aggressors pull the receiver back through its
+threshold from 380 ps on, so that window closes only near 1.7 ns.

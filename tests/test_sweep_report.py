@@ -1,5 +1,6 @@
 import dataclasses
 import importlib.util
+import json
 import shutil
 from pathlib import Path
 
@@ -222,3 +223,15 @@ def test_missing_bus_record_fails(work, tmp_path):
 def test_empty_work_folder_fails(tmp_path):
     with pytest.raises(IrlpiError, match="holds no case CSV"):
         report.main(tmp_path, tmp_path / "report.md")
+
+
+def test_auto_step_of_a_case_is_listed_with_its_inverter_delays(work, tmp_path):
+    path = work / "sweep" / "ICGx3" / "same_rise.json"
+    record = json.loads(path.read_text())
+    record["auto_step"] = {"rise_delay_ps": 9.656, "fall_delay_ps": 8.786}
+    path.write_text(json.dumps(record))
+    output = tmp_path / "report.md"
+    report.main(work, output)
+    cells = table_row(output.read_text(), "| ICGx3/same_rise |")
+    assert cells[2:4] == ["9.656", "8.786"] and cells[4] == record["run"]
+    assert "No case of the work folder was run at the auto step." not in output.read_text()

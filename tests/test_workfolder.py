@@ -53,3 +53,19 @@ def test_work_folder_that_cannot_be_made_fails_naming_it(tmp_path):
     (tmp_path / "plain").write_text("a file, not a folder")
     with pytest.raises(IrlpiError, match="cannot make the lock of work folder .*plain/work"):
         hold_work_folder(tmp_path / "plain" / "work")
+
+
+def test_runs_of_the_same_second_get_their_own_names(tmp_path, monkeypatch):
+    import datetime
+
+    from irlpi.spice import workfolder
+
+    class Frozen(datetime.datetime):
+        @classmethod
+        def now(cls, tz=None):
+            return datetime.datetime(2026, 12, 21, 7, 54, 9, tzinfo=tz)
+
+    monkeypatch.setattr(workfolder.datetime, "datetime", Frozen)
+    names = [workfolder.new_run_name(tmp_path, "sweep-tt") for _ in range(3)]
+    assert names == ["sweep-tt-20261221T075409Z", "sweep-tt-20261221T075409Z-2", "sweep-tt-20261221T075409Z-3"]
+    assert workfolder.new_run_name(tmp_path, "bus-tt") == "bus-tt-20261221T075409Z"

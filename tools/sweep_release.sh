@@ -49,3 +49,9 @@ for driver in DFFHQNx1 SDFHx1 ICGx1; do
     irlpi_run bus --driver ${driver}_ASAP7_75t_R --length 300um --name $driver
     irlpi_run sweep --bus $driver --skew=-3600ps:1200ps --step 20ps
 done
+
+# late falling aggressors still pull the rising victim of the x1 drivers back through the receiver
+# threshold at 1200 ps, so that curve runs on to the end of the study's span
+for driver in DFFHQNx1 SDFHx1 ICGx1; do
+    irlpi_run sweep --bus $driver --skew=-3600ps:2000ps --step 20ps --direction opposite --victim-edge rise
+done

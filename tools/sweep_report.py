@@ -20,6 +20,8 @@ COUNT_CASES = ("same_rise_active_3", "same_rise_active_3_5", "same_rise_active_2
                "same_rise_active_1_2_3_5_6", "same_rise_active_1_2_3_5_6_7", "same_rise_active_0_1_2_3_5_6_7",
                "same_rise_active_0_1_2_3_5_6_7_8")
 COUNT_SKEWS_PS = (-400.0, -380.0)
+AUTO_BUS = "ICGx3_auto"
+EXAMPLE_SKEWS_PS = (-100.0, 200.0)
 PAPER = ('Ogasahara, Hashimoto and Onoye, "Measurement of Inductive Coupling Effect on Timing in 90nm Global '
          'Interconnects"')
 
@@ -52,6 +54,8 @@ class Curve:
     corner: str
     ngspice: str
     rows: tuple
+    # INVx1 rise and fall delays of an auto step, in ps
+    auto_step: tuple | None = None
 
     @property
     def label(self):
@@ -202,6 +206,9 @@ def read_case(path, bus, bus_record):
     if not isinstance(run, str) or not run:
         raise InputError(f"run is {run!r}, not a run name", record_path)
     span = _pair(record, record_path, "skew_ps")
+    auto_step = None
+    if _value(record, record_path, "auto_step") is not None:
+        auto_step = (number("auto_step", "rise_delay_ps"), number("auto_step", "fall_delay_ps"))
 
     rows = read_rows(path, int(number("points")))
     if abs(rows[0]["skew_ps"] - span[0]) > 1e-3 or abs(rows[-1]["skew_ps"] - span[1]) > 1e-3:
@@ -214,7 +221,7 @@ def read_case(path, bus, bus_record):
         window=window, width_ps=number("summary", "window_width_ps"),
         settled_ps=number("summary", "settled_change_ps"), ends_ps=_pair(record, record_path, "summary", "ends_ps"),
         closed=closed, note=note, corner=str(_value(record, record_path, "corner")),
-        ngspice=str(_value(record, record_path, "ngspice")), rows=rows)
+        ngspice=str(_value(record, record_path, "ngspice")), rows=rows, auto_step=auto_step)
 
 
 def _order(curve):
@@ -558,6 +565,19 @@ def driver_lines(buses, curves, large="ICGx3", small="ICGx1"):
     return lines
 
 
+def auto_step_lines(curves):
+    found = [curve for curve in curves.values() if curve.auto_step is not None]
+    if not found:
+        return ["No case of the work folder was run at the auto step."]
+    lines = ["The auto step is half the mean of the rise and fall delays of a kit INVx1 driving one INVx1 input, "
+             "measured in ngspice by the run that swept the case.", "",
+             "| case | step (ps) | INVx1 rise delay (ps) | INVx1 fall delay (ps) | run |", "|---|---|---|---|---|"]
+    for curve in found:
+        rise, fall = curve.auto_step
+        lines.append(f"| {curve.label} | {curve.step_ps:.3f} | {rise:.3f} | {fall:.3f} | {curve.run} |")
+    return lines
+
+
 def open_lines(curves):
     found = [curve for curve in curves.values() if not curve.closed]
     if not found:
@@ -571,6 +591,10 @@ def open_lines(curves):
     if short:
         lines += ["", f"The active-count cases among them ({', '.join(short)}) span only the two skews of "
                       f"that finding and are not meant to close."]
+    example = [curve.label for curve in found if curve.bus == AUTO_BUS and curve.span_ps == EXAMPLE_SKEWS_PS]
+    if example:
+        lines += ["", f"{', '.join(example)} run the command's own example range at the auto step, which cuts "
+                      f"the window, and are not meant to close."]
     return lines
 
 
@@ -707,6 +731,10 @@ def main(work, output, log=None):
         "out. The wire column gives the width at the edge-to-edge spacing.",
         "",
         *case_lines(buses, curves),
+        "",
+        "## Auto step",
+        "",
+        *auto_step_lines(curves),
         "",
         "## Findings",
         "",

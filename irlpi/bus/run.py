@@ -1,5 +1,4 @@
 import dataclasses
-import datetime
 import json
 import sys
 from pathlib import Path
@@ -18,6 +17,7 @@ from irlpi.kit.lef import read_tech_lef
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.spice.runner import Engine
+from irlpi.spice.workfolder import new_run_name
 
 FIRST_SEGMENTS = 10
 DOUBLINGS = 4
@@ -133,7 +133,6 @@ def build_and_run(kit, corner_name, work, jobs, bus, options, command):
         segments, quiet, history = settle(run, bus)
     _, text = run.quiet(bus, segments)
 
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
     name = options.name or (f"{driver.name}_{bus.layer}_{bus.length_um:g}um_w{bus.width_um:g}"
                             f"_s{bus.spacing_um:g}")
     folder = Path(work) / "bus" / name
@@ -141,7 +140,7 @@ def build_and_run(kit, corner_name, work, jobs, bus, options, command):
     totals = ladder_totals(bus)
     record = {
         "generated_by": f"irlpi {__version__}: {command}",
-        "run": f"bus-{corner_name}-{stamp}",
+        "run": new_run_name(work, f"bus-{corner_name}"),
         "ngspice": run.engine.version,
         "corner": corner_name,
         "bus": bus.to_json(),

@@ -1,4 +1,3 @@
-import datetime
 import sys
 import time
 from pathlib import Path
@@ -17,6 +16,7 @@ from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.liberty.writer import CellModel, ConstraintTable, PinModel, PulseTable, write_library
 from irlpi.spice.runner import Engine
+from irlpi.spice.workfolder import new_run_name
 
 EDGE_NAMES = {"rise": "rising", "fall": "falling"}
 
@@ -122,8 +122,7 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
     stages.mark("constraints")
 
     # libraries
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    run_name = f"char-{corner_name}-{stamp}"
+    run_name = new_run_name(work, f"char-{corner_name}")
     written = []
     for plan in plans:
         cell = plan["cell"]

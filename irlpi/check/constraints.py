@@ -1,5 +1,4 @@
 import csv
-import datetime
 import sys
 import tomllib
 from dataclasses import astuple, dataclass, fields
@@ -18,6 +17,7 @@ from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.liberty.reader import read_library
 from irlpi.project import project_path
 from irlpi.spice.runner import Engine
+from irlpi.spice.workfolder import new_run_name
 
 # checked points in library units: interval midpoints of the kit's slew index (5 to 320 ps)
 # and of the load index, so that each lies off the grid in every axis
@@ -268,8 +268,7 @@ def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jo
     for (check, found), (_, cell_runs) in zip(searches, runs):
         rows += constraint_rows(check, found, bound)
         rows += energy_rows(check, cell_runs, bound)
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    run = f"check-constraints-{corner_name}-{stamp}"
+    run = new_run_name(work, f"check-constraints-{corner_name}")
     print(f"irlpi check: run {run}, {engine.runs} points simulated and {engine.cached} read from the cache",
           file=sys.stderr)
     return rows, (run, engine.runs, engine.cached), bound

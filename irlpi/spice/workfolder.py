@@ -1,3 +1,4 @@
+import datetime
 import fcntl
 import os
 import shlex
@@ -10,6 +11,8 @@ from irlpi.errors import IrlpiError
 # open lock files of this process, by resolved work folder; closing one would free its lock
 _held = {}
 _held_lock = threading.Lock()
+# runs of one kind that a work folder takes within one second
+MAX_SAME_SECOND = 99
 
 
 def hold_work_folder(work):
@@ -52,3 +55,18 @@ def _read_holder(descriptor):
     if not pid.strip():
         return "another process (its pid is not written yet)"
     return f"process {pid.strip()} ({command.strip() or 'command not written'})"
+
+
+def new_run_name(work, kind):
+    """KIND-STAMP, made unique in the work folder with -2, -3 ... when a run of the same second has it."""
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
+    folder = Path(work) / "runs"
+    folder.mkdir(parents=True, exist_ok=True)
+    for number in range(1, MAX_SAME_SECOND + 1):
+        name = f"{kind}-{stamp}" + (f"-{number}" if number > 1 else "")
+        try:
+            os.close(os.open(folder / name, os.O_WRONLY | os.O_CREAT | os.O_EXCL, 0o644))
+        except FileExistsError:
+            continue
+        return name
+    raise IrlpiError(f"{MAX_SAME_SECOND} runs named {kind}-{stamp} are already in {folder}")

@@ -1,5 +1,4 @@
 import csv
-import datetime
 import json
 import math
 import sys
@@ -14,6 +13,7 @@ from irlpi.bus.run import LOAD_CELL, BusRun
 from irlpi.bus.step import aggressor_step
 from irlpi.char.circuit import OPPOSITE
 from irlpi.errors import InputError, IrlpiError
+from irlpi.spice.workfolder import new_run_name
 from irlpi.sweep.curve import not_closed_note, skew_list, summarize
 
 DIRECTIONS = ("same", "opposite")
@@ -216,8 +216,7 @@ def sweep_cases(kit, corner_name, work, jobs, options, command):
     active = options.active
     run = BusRun(kit, corner_name, work, jobs, record["victim_driver"], record["aggressor_driver"],
                  record["receiver"], record["receiver_load_inputs"])
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%M%SZ")
-    name = f"sweep-{corner_name}-{stamp}"
+    name = new_run_name(work, f"sweep-{corner_name}")
 
     # skew step
     step = options.step
