@@ -129,15 +129,15 @@ def crossing_share(header, edge):
 
 
 def victim_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e-12, lead=0.0, switching=None,
-                 held=1, value=None, hold=None):
+                 ramp_level=1, value=None, still_level=None):
     """One run of the victim switching in direction.
 
     The victim clock starts lead after START. With switching, the aggressor
     inputs ramp so that they cross their threshold skew after the victim clock;
-    without, every aggressor input on the AGG ramp sits at held. hold sets the
-    aggressors off the ramp, in a circuit that has them. The quiet state is
-    checked at the earliest edge and the far end's offset at the clock edge is
-    kept.
+    without, every aggressor input on the AGG ramp sits at ramp_level.
+    still_level sets the aggressors off the ramp, in a circuit that has them.
+    The quiet state is checked at the earliest edge and the far end's offset at
+    the clock edge is kept.
     """
     arc = victim_arc(victim_cell)
     condition = (arc.rise if direction == "rise" else arc.fall)[0]
@@ -151,7 +151,7 @@ def victim_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e
     parameters = ramp_parameters(victim_cell.clock, corner, CLOCK_SLEW, clock_edge, clock_start)
     parameters.update(side_state(condition))
     if switching is None:
-        parameters.update({"from_AGG": held, "to_AGG": held, "start_AGG": seconds(clock_start),
+        parameters.update({"from_AGG": ramp_level, "to_AGG": ramp_level, "start_AGG": seconds(clock_start),
                            "ramp_AGG": seconds(clock_ramp)})
     else:
         input_edge = "fall" if switching.direction == "rise" else "rise"
@@ -166,14 +166,13 @@ def victim_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e
         stop = max(stop, aggressor_start + aggressor_ramp + SETTLE + settle_aggressor)
         earliest = min(earliest, aggressor_start)
         parameters.update(ramp_parameters("AGG", corner, CLOCK_SLEW, input_edge, aggressor_start))
-    if hold is not None:
-        parameters["hold_AGG"] = hold
+    if still_level is not None:
+        parameters["hold_AGG"] = still_level
     parameters["receiver_load"] = farads(receiver_load)
 
     block = _point_block(corner, bus, victim_cell.clock, clock_edge, direction, parameters,
                          (earliest, clock_start, stop), max_step)
-    extra = {"direction": direction, "before": 0 if direction == "rise" else 1,
-             "skew": None if switching is None else switching.skew}
+    extra = {"direction": direction, "before": 0 if direction == "rise" else 1}
     return Point(("quiet", direction) if value is None else value, block, VICTIM_FIGURES, extra,
                  optional=CROSSING_FIGURES + tuple(f"crossing{number}" for number in range(2, MAX_CROSSINGS + 1)))
 

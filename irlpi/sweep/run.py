@@ -118,7 +118,7 @@ def lead_for(corner, low):
 
 
 def case_sweep(run, bus, segments, case, skews, lead, label):
-    """One circuit for the case: its quiet reference first, then a point for each skew."""
+    """One circuit for the case: its quiet and settled references first, then a point for each skew."""
     corner = run.corner
     victim = run.victim.cell
     load = run.receiver_loads * run.load_input
@@ -128,14 +128,14 @@ def case_sweep(run, bus, segments, case, skews, lead, label):
     # quiet references: the switching aggressors held where they start, and where they end; the
     # others stay where they start
     start_level = 1 if case.aggressor_edge == "rise" else 0
-    hold = None if case.active is None else start_level
-    points = [victim_point(corner, bus, victim, case.edge, load, MAX_STEP, lead, held=level,
-                           value=(case.name, reference), hold=hold)
+    still = None if case.active is None else start_level
+    points = [victim_point(corner, bus, victim, case.edge, load, MAX_STEP, lead, ramp_level=level,
+                           value=(case.name, reference), still_level=still)
               for reference, level in (("quiet", start_level), ("settled", 1 - start_level))]
     for skew in skews:
         switching = Switching(run.aggressor.cell, case.aggressor_edge, skew)
         points.append(victim_point(corner, bus, victim, case.edge, load, MAX_STEP, lead, switching,
-                                   value=(case.name, round(skew * 1e12, 3)), hold=hold))
+                                   value=(case.name, round(skew * 1e12, 3)), still_level=still))
     sweep = bus_sweep(f"{label} {case.name}", text, points, bus, victim.clock)
     sweep.run = label.split()[0]
     return sweep
@@ -207,66 +207,67 @@ def summary_record(summary):
     }
 
 
+def _skew_step(options, run, corner_name, name):
+    """The step in seconds, and the inverter delays behind it when it is the auto step."""
+    if options.step != "auto":
+        return options.step, None
+    measured = aggressor_step(run.corner, run.engine, run.parts[LOAD_CELL])
+    print(f"irlpi sweep: auto step {measured.step * 1e12:.3f} ps, half the mean INVx1 delay into one INVx1 "
+          f"({measured.rise_delay * 1e12:.3f} ps rise, {measured.fall_delay * 1e12:.3f} ps fall) "
+          f"at {corner_name}, run {name}", file=sys.stderr)
+    return measured.step, measured
+
+
+def _case_record(shared, case, sweep, run, skews):
+    quiet, settled, rows = case_rows(run, sweep)
+    summary = summarize(skews, [row["delay_change_ps"] * 1e-12 for row in rows],
+                        settled=settled["delay"] - quiet["delay"])
+    record = dict(shared)
+    record.update({
+        "case": {"direction": case.direction, "victim_edge": case.edge, "aggressor_edge": case.aggressor_edge,
+                 "active": list(case.active) if case.active is not None else "all"},
+        "points": len(rows),
+        "quiet": _times(quiet),
+        "settled": _times(settled),
+        "summary": summary_record(summary),
+        "not_closed": not_closed_note(summary),
+    })
+    return rows, record, summary
+
+
 def sweep_cases(kit, corner_name, work, jobs, options, command):
     """Run every case of the options on the bus they name and write one CSV for each."""
     path, record = read_bus_record(work, options.bus)
     if record["corner"] != corner_name:
         raise IrlpiError(f"--corner {corner_name}: bus {path.parent.name} was built at {record['corner']}")
     bus = rebuilt_bus(kit, record, path)
-    active = options.active
     run = BusRun(kit, corner_name, work, jobs, record["victim_driver"], record["aggressor_driver"],
                  record["receiver"], record["receiver_load_inputs"])
     name = new_run_name(work, f"sweep-{corner_name}")
-
-    # skew step
-    step = options.step
-    measured_step = None
-    if step == "auto":
-        measured_step = aggressor_step(run.corner, run.engine, run.parts[LOAD_CELL])
-        step = measured_step.step
-        print(f"irlpi sweep: auto step {step * 1e12:.3f} ps, half the mean INVx1 delay into one INVx1 "
-              f"({measured_step.rise_delay * 1e12:.3f} ps rise, {measured_step.fall_delay * 1e12:.3f} ps fall) "
-              f"at {corner_name}, run {name}", file=sys.stderr)
+    step, measured = _skew_step(options, run, corner_name, name)
     skews = skew_list(options.skew[0], options.skew[1], step)
     lead = lead_for(run.corner, skews[0])
 
-    cases = [Case(direction, edge, active) for direction in options.directions for edge in options.edges]
+    # one circuit for each case, all run together
+    cases = [Case(direction, edge, options.active) for direction in options.directions for edge in options.edges]
     sweeps = [case_sweep(run, bus, record["segments"], case, skews, lead, name) for case in cases]
     asked = sum(len(sweep.points) for sweep in sweeps)
     print(f"irlpi sweep: {len(cases)} case(s) of {len(skews)} skews on bus {path.parent.name}, {asked} points "
           f"with the quiet references", file=sys.stderr)
     run.engine.run(sweeps)
 
+    shared = {
+        "generated_by": f"irlpi {__version__}: {command}", "run": name, "bus": path.parent.name,
+        "bus_run": record["run"], "corner": corner_name, "ngspice": run.engine.version,
+        "victim_driver": record["victim_driver"], "aggressor_driver": record["aggressor_driver"],
+        "receiver_load_inputs": record["receiver_load_inputs"], "segments": record["segments"],
+        "skew_ps": [skews[0] * 1e12, skews[-1] * 1e12], "step_ps": step * 1e12, "lead_ps": lead * 1e12,
+        "auto_step": None if measured is None else {
+            "rise_delay_ps": measured.rise_delay * 1e12, "fall_delay_ps": measured.fall_delay * 1e12},
+    }
     folder = Path(work) / "sweep" / path.parent.name
     written = []
     for case, sweep in zip(cases, sweeps):
-        quiet, settled, rows = case_rows(run, sweep)
-        summary = summarize(skews, [row["delay_change_ps"] * 1e-12 for row in rows],
-                            settled=settled["delay"] - quiet["delay"])
-        case_record = {
-            "generated_by": f"irlpi {__version__}: {command}",
-            "run": name,
-            "bus": path.parent.name,
-            "bus_run": record["run"],
-            "corner": corner_name,
-            "ngspice": run.engine.version,
-            "case": {"direction": case.direction, "victim_edge": case.edge,
-                     "aggressor_edge": case.aggressor_edge,
-                     "active": list(case.active) if case.active is not None else "all"},
-            "victim_driver": record["victim_driver"],
-            "aggressor_driver": record["aggressor_driver"],
-            "receiver_load_inputs": record["receiver_load_inputs"],
-            "segments": record["segments"],
-            "skew_ps": [skews[0] * 1e12, skews[-1] * 1e12],
-            "step_ps": step * 1e12,
-            "auto_step": None if measured_step is None else {
-                "rise_delay_ps": measured_step.rise_delay * 1e12, "fall_delay_ps": measured_step.fall_delay * 1e12},
-            "lead_ps": lead * 1e12,
-            "points": len(rows),
-            "quiet": _times(quiet),
-            "settled": _times(settled),
-            "summary": summary_record(summary),
-            "not_closed": not_closed_note(summary),
-        }
+        rows, case_record, summary = _case_record(shared, case, sweep, run, skews)
         written.append((case, write_case(folder, case, rows, case_record), summary))
     return name, written, run.engine
