@@ -33,9 +33,9 @@ ends on its high value, so a step that does not divide it adds one shorter
 interval at the top. ``auto`` is half the mean of the rise and fall delays of
 a kit INVx1 driving one INVx1 input at the corner, with a 20 ps input slew,
 which is the resolution of the paper's phase interpolator. The command prints
-it with the run that measured it. An index that is the victim, lies outside the bus, is
-negative or is given twice is refused with its value named. Aggressors that
-do not switch are held where the switching ones start.
+it with the run that measured it. An index that is the victim, lies outside
+the bus, is negative or is given twice is refused with its value named.
+Aggressors that do not switch are held where the switching ones start.
 
 ``same`` switches the aggressor wires the way the victim wire goes, and
 ``opposite`` the other way. Each pair of direction and victim edge is a case,
