@@ -197,21 +197,25 @@ def _bus(arguments):
 def _sweep(arguments):
     from irlpi.bus.options import aggressor_indices
     from irlpi.sweep.curve import not_closed_note, parse_skew_range, parse_step
-    from irlpi.sweep.run import read_bus_record, sweep_cases
+    from irlpi.sweep.run import read_bus_record, rebuilt_bus, sweep_cases
 
     work = _common(arguments)
     study = _study(arguments)
     skew = parse_skew_range(arguments.skew, tuple(value * 1e-12 for value in study.skew_ps), study.path)
     step = parse_step(arguments.step)
     kit = _kit(arguments, study)
-    _, record = read_bus_record(work, arguments.bus)
+    # the bus record is read and its bus rebuilt from the kit before the work folder is taken
+    path, record = read_bus_record(work, arguments.bus)
+    if record["corner"] != arguments.corner:
+        raise IrlpiError(f"--corner {arguments.corner}: bus {path.parent.name} was built at {record['corner']}")
+    bus = rebuilt_bus(kit, record, path)
     active = None
     if arguments.active is not None:
-        active = tuple(sorted(aggressor_indices(record["bus"]["wires"] - 1, arguments.active)))
+        active = tuple(sorted(aggressor_indices(bus.wires - 1, arguments.active)))
     _hold(work)
 
     options = argparse.Namespace(
-        bus=arguments.bus, skew=skew, step=step, active=active,
+        bus_path=path, bus_record=record, bus=bus, skew=skew, step=step, active=active,
         directions=(arguments.direction,) if arguments.direction else ("same", "opposite"),
         edges=(arguments.victim_edge,) if arguments.victim_edge else ("rise", "fall"))
     name, written, engine = sweep_cases(kit, arguments.corner, work, arguments.jobs, options,

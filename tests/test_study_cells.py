@@ -135,6 +135,18 @@ def test_study_baseline_must_be_a_table(tmp_path):
         read_study(write(tmp_path, text))
 
 
+@pytest.mark.parametrize("value", ["[2000, -4000]", "[-4000]", "[-4000, 2000, 3000]", "[-4000, \"2000\"]",
+                                   "[0, 0]", "-4000", "[-4000, inf]"])
+def test_study_skew_span_must_be_two_finite_rising_numbers(tmp_path, value):
+    text = (ROOT / "study.toml").read_text().replace("skew_ps = [-4000, 2000]", f"skew_ps = {value}")
+    with pytest.raises(InputError, match="domain.skew_ps must be two finite numbers, low and high"):
+        read_study(write(tmp_path, text))
+
+
+def test_study_skew_span_is_read_in_ps():
+    assert read_study(ROOT / "study.toml").skew_ps == (-4000.0, 2000.0)
+
+
 def test_study_layer_must_be_a_kit_layer(kit):
     check_layer(read_study(ROOT / "study.toml"), kit)
     with pytest.raises(InputError, match=r"layer_unknown\.toml: domain.layer M10 is not a routing layer"):

@@ -306,3 +306,10 @@ def test_active_index_that_is_no_aggressor_is_refused(capsys, unheld, built, act
 
 def test_negative_skew_may_follow_the_option_as_a_word(capsys, unheld, tmp_path):
     refused(capsys, ["--work", str(tmp_path)] + SWEEP, "holds no bus; run irlpi bus first")
+
+
+def test_bus_the_kit_no_longer_gives_is_refused_before_any_run(capsys, unheld, tmp_path, bus):
+    stored = bus.to_json()
+    stored["ground_ff_per_um"] *= 2
+    record(tmp_path, "default", "bus-tt-20261221T050000Z", stored)
+    refused(capsys, ["--work", str(tmp_path)] + SWEEP, "bus.ground_ff_per_um", "run irlpi bus again")

@@ -27,7 +27,7 @@ class Part:
     netlist: object
 
 
-def _connect(part, nodes):
+def connect(part, nodes):
     connections = []
     for port in part.ports:
         if port.upper() in SUPPLIES:
@@ -80,12 +80,12 @@ def bus_circuit(corner, bus, segments, ladder, victim, aggressor, receiver, acti
         else:
             aggressors.append(f"vagg{wire} a{wire} 0 '{vdd}*hold_AGG'")
         inputs = {aggressor.cell.inputs[0]: f"a{wire}", aggressor.cell.outputs[0]: f"n{wire}"}
-        aggressors.append(f"xagg{wire} {_connect(aggressor, inputs)} {aggressor.cell.name}")
+        aggressors.append(f"xagg{wire} {connect(aggressor, inputs)} {aggressor.cell.name}")
 
     receivers = []
     for wire in range(bus.wires):
         inputs = {receiver.cell.inputs[0]: f"f{wire}", receiver.cell.outputs[0]: f"r{wire}"}
-        receivers.append(f"xrcv{wire} {_connect(receiver, inputs)} {receiver.cell.name}")
+        receivers.append(f"xrcv{wire} {connect(receiver, inputs)} {receiver.cell.name}")
         receivers.append(f"crcv{wire} r{wire} 0 'receiver_load'")
 
     netlists = []
@@ -97,7 +97,7 @@ def bus_circuit(corner, bus, segments, ladder, victim, aggressor, receiver, acti
         length_um=f"{bus.length_um:g}", segments=segments, models=corner.models,
         includes="\n".join(f'.include "{path}"' for path in netlists), temperature=corner.temperature,
         options=BUS_OPTIONS, parameters=" ".join(f"{name}={value}" for name, value in parameters.items()),
-        vdd=vdd, sources="\n".join(sources), victim_connections=_connect(victim, nodes),
+        vdd=vdd, sources="\n".join(sources), victim_connections=connect(victim, nodes),
         aggressors="\n".join(aggressors), near=" ".join(f"n{wire}" for wire in range(bus.wires)),
         far=" ".join(f"f{wire}" for wire in range(bus.wires)), receivers="\n".join(receivers),
         initial=f".ic v(xvictim.{cell.storage})='storage*{vdd}'", ladder=ladder)

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from irlpi.bus.deck import CLOCK_SLEW, _connect
+from irlpi.bus.deck import CLOCK_SLEW, connect
 from irlpi.char.circuit import OPPOSITE, START, TRANSIENT_OPTIONS, ramp, ramp_parameters, ramp_source
 from irlpi.char.delay import check_rails, thresholds
 from irlpi.errors import InputError, SimulationError
@@ -50,8 +50,8 @@ def step_sweep(corner, inverter):
         netlist=inverter.netlist, temperature=corner.temperature, options=TRANSIENT_OPTIONS,
         parameters=" ".join(f"{name}={value}" for name, value in defaults.items()), vdd=vdd, source=source,
         input=INPUT, output=OUTPUT, load_output=LOAD_OUTPUT,
-        driver_connections=_connect(inverter, {pin: INPUT, output: OUTPUT}),
-        load_connections=_connect(inverter, {pin: OUTPUT, output: LOAD_OUTPUT}))
+        driver_connections=connect(inverter, {pin: INPUT, output: OUTPUT}),
+        load_connections=connect(inverter, {pin: OUTPUT, output: LOAD_OUTPUT}))
 
     points = []
     for direction in ("rise", "fall"):

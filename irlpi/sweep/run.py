@@ -236,11 +236,11 @@ def _case_record(shared, case, sweep, run, skews):
 
 
 def sweep_cases(kit, corner_name, work, jobs, options, command):
-    """Run every case of the options on the bus they name and write one CSV for each."""
-    path, record = read_bus_record(work, options.bus)
-    if record["corner"] != corner_name:
-        raise IrlpiError(f"--corner {corner_name}: bus {path.parent.name} was built at {record['corner']}")
-    bus = rebuilt_bus(kit, record, path)
+    """Run every case of the options on their bus and write one CSV for each.
+
+    options carry the bus record with its path and the bus rebuilt from it.
+    """
+    path, record, bus = options.bus_path, options.bus_record, options.bus
     run = BusRun(kit, corner_name, work, jobs, record["victim_driver"], record["aggressor_driver"],
                  record["receiver"], record["receiver_load_inputs"])
     name = new_run_name(work, f"sweep-{corner_name}")
