@@ -53,10 +53,12 @@ def engine(kit, tmp_path):
 
 class Trials:
     """A planner stand-in whose trial blocks carry their maximum step."""
-    circuits = {"D": "deck"}
     clock = "CLK"
     output = "QN"
     max_step = 1e-12
+
+    def circuit(self, search):
+        return "deck"
 
     def trial(self, search, value, max_step=None):
         return Point((search.kind, value), f"step {max_step or self.max_step}", ())
@@ -84,3 +86,10 @@ class Solver:
                 sweep.results[index] = {"stored": True, "delay": 50e-12}
         if failed:
             raise SimulationError("Timestep too small")
+
+
+def finish(search, trial):
+    """Run one search to its end with a trial function (value -> stored, figure)."""
+    while not search.done:
+        search.record([(value, *trial(value)) for value in search.next_values()])
+    return search.result

@@ -1,15 +1,17 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from irlpi.char.constraint import STEPS, Planner, Search, bisect, run_searches
+from irlpi.char.constraint import Planner, run_searches, take_states
+from irlpi.char.search import FINAL, Search
 from irlpi.char.delay import worst
 from irlpi.check.constraints import (
     POINTS, Bound, CellCheck, compare, constraint_rows, off_grid, read_bound, summary, widen)
 from irlpi.errors import InputError, IrlpiError, SimulationError
 from irlpi.liberty.reader import read_library
 from irlpi.liberty.table import Table
-from conftest import Solver, Trials
+from conftest import Solver, Trials, finish
 
 BOUND = Bound(5.0, 2.0)
 ROOT = Path(__file__).parents[1]
@@ -57,6 +59,25 @@ def test_checked_points_lie_between_grid_points():
         off_grid(table, (330.0, 7.5), "x")
 
 
+def test_full_list_holds_quarter_points_in_both_axes_and_the_last_interval():
+    slews = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+
+    def place(value):
+        """Share of the way through its interval in log, and whether the interval is the last."""
+        for low, high in zip(slews, slews[1:]):
+            if low < value < high:
+                return math.log(value / low) / math.log(high / low), high == slews[-1]
+        raise AssertionError(f"{value} lies outside the index")
+
+    for axis in (0, 1):
+        shares = [place(point[axis]) for point in POINTS["full"]["constraint"]]
+        for wanted in (0.25, 0.75):
+            assert any(abs(share - wanted) < 0.01 for share, _ in shares)
+            assert any(abs(share - wanted) < 0.01 for share, last in shares if last)
+    pulses = [place(slew)[0] for slew in POINTS["full"]["pulse"]]
+    assert any(abs(share - 0.25) < 0.01 for share in pulses) and any(abs(share - 0.75) < 0.01 for share in pulses)
+
+
 def test_short_list_reaches_the_first_and_last_interval_of_each_axis():
     for name in POINTS:
         constraint = POINTS[name]["constraint"]
@@ -102,7 +123,7 @@ class Planned:
 
 def finished(kind, pin, direction, constrained, related, state, boundary):
     search = Search(kind, pin, direction, constrained * 1e-12, related * 1e-12, state, {}, -200e-12, 200e-12)
-    bisect(search, lambda value: (True, 50e-12) if value >= boundary * 1e-12 else (False, None))
+    finish(search, lambda value: (True, 50e-12) if value >= boundary * 1e-12 else (False, None))
     return search
 
 
@@ -115,7 +136,7 @@ def test_rows_compare_the_worst_state_with_the_bilinear_value(cells):
                 finished("setup", "D", "rise", 7.5, 240.0, 1, expected + 1.0)]
     (only,) = constraint_rows(check, searches, BOUND)
     assert only.state == "1" and only.table_value == pytest.approx(expected)
-    assert only.error == pytest.approx(-1.0, abs=400 / 2 ** STEPS) and only.passed
+    assert only.error == pytest.approx(-1.0, abs=FINAL * 1e12) and only.passed
     (again,) = constraint_rows(check, searches[::-1], BOUND)
     assert again.state == "1"
 
@@ -134,7 +155,9 @@ def test_garbled_table_fails(cells, tmp_path):
     cell = cells["DFFHQNx1_ASAP7_75t_R"]
     text = LIBRARY.read_text()
     start = text.index("timing_type : setup_rising")
-    garbled = text[:start] + text[start:].replace('"10.1685, ', '"10.1685x, ', 1)
+    # a letter after the first value of the table
+    comma = text.index(",", text.index('"', text.index("values", start)))
+    garbled = text[:comma] + "x" + text[comma:]
     path = tmp_path / "garbled.lib"
     path.write_text(garbled)
     with pytest.raises(InputError):
@@ -165,23 +188,23 @@ def test_leakage_of_a_state_is_read_by_its_when(cells, corner):
 
 
 @pytest.mark.spice
-def test_check_bisection_repeats_a_written_grid_value(corner, cells, subcircuits, prepared, engine):
-    """A second simulation: the check's own brackets land on the written setup within one step."""
+def test_check_search_repeats_a_written_grid_value(corner, cells, subcircuits, prepared, engine):
+    """A second simulation: the check's own bracket, with no guess, lands on the written setup."""
     cell = cells["DFFHQNx1_ASAP7_75t_R"]
     planner = Planner(corner, cell, subcircuits[cell.name].ports, prepared[cell.name])
     searches = [widen(search) for search in planner.constraint_searches([(40e-12, 40e-12)])
                 if search.kind == "setup" and search.direction == "rise"]
+    take_states(engine, [(planner, searches)])
     run_searches(engine, [(cell.name, planner, searches)])
     _, direct = worst([(search.state, search.result) for search in searches])
     written = read_library(LIBRARY).timing_table(cell.name, "D", "CLK", "setup_rising", "rise_constraint")
-    # after the halvings the bracket is one step wide
-    step = searches[0].high - searches[0].low
-    assert abs(direct - written.lookup(40.0, 40.0) * 1e-12) <= step
+    # both are passing ends of brackets FINAL wide
+    assert abs(direct - written.lookup(40.0, 40.0) * 1e-12) <= FINAL + 0.001e-12
 
 
 def test_energy_rows_take_the_worst_arc_state_in_either_order(cells, corner):
     from irlpi.check.constraints import energy_rows
-    from irlpi.check.energy import Window
+    from irlpi.char.sequence import Window
     from irlpi.spice.runner import Point, Sweep
 
     cell = cells["DFFHQNx1_ASAP7_75t_R"]

@@ -4,9 +4,8 @@ from irlpi.char.cells import Condition
 from irlpi.char.circuit import START
 from irlpi.char.delay import window
 from irlpi.char.pins import CHARGE_STEP, PIN_LOAD, pin_power, pin_sweep
-from irlpi.check.energy import (
-    Sequence, Window, _check_levels, arc_sequence, pin_sequence, sequence_sweep, storing_levels,
-    window_energies)
+from irlpi.char.sequence import Sequence, Window, storing_levels
+from irlpi.check.energy import _check_levels, arc_sequence, pin_sequence, sequence_sweep, window_energies
 from irlpi.errors import InputError, SimulationError
 
 VDD = 0.7

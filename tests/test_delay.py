@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from irlpi.char.delay import check_rails, edge_figures, edge_sweep
+from irlpi.char.delay import check_rails, edge_figures, edge_sweeps
 from irlpi.errors import SimulationError
 
 VDD = 0.7
@@ -71,7 +71,7 @@ def late_state_edge(text, corner):
 def test_state_edge_moved_late_fails_the_rail_check(corner, cells, subcircuits, prepared, engine):
     cell = cells["DFFHQNx1_ASAP7_75t_R"]
     arc = cell.arcs[0]
-    sweep = edge_sweep(corner, cell, subcircuits[cell.name].ports, prepared[cell.name], arc, (20.0,), (1.44,))
+    sweep, = edge_sweeps(corner, cell, subcircuits[cell.name].ports, prepared[cell.name], arc, (20.0,), (1.44,))
     fall = [point for point in sweep.points if point.value[0] == "fall"]
     sweep.points = fall
     engine.run([sweep])

@@ -1,6 +1,6 @@
 import pytest
 
-from irlpi.char.delay import arc_tables, edge_sweep, internal_energy
+from irlpi.char.delay import arc_tables, edge_sweeps, internal_energy
 
 VDD = 0.7
 
@@ -19,7 +19,7 @@ def test_load_energy_is_the_capacitor_cv2(corner, cells, subcircuits, prepared, 
     cell = cells["DFFHQNx1_ASAP7_75t_R"]
     arc = cell.arcs[0]
     loads = (5.76, 46.08)
-    sweep = edge_sweep(corner, cell, subcircuits[cell.name].ports, prepared[cell.name], arc, (20.0,), loads)
+    sweep, = edge_sweeps(corner, cell, subcircuits[cell.name].ports, prepared[cell.name], arc, (20.0,), loads)
     engine.run([sweep])
     rising = {point.value[3]: sweep.results[index] for index, point in enumerate(sweep.points)
               if point.value[0] == "rise"}
@@ -28,7 +28,7 @@ def test_load_energy_is_the_capacitor_cv2(corner, cells, subcircuits, prepared, 
     expected = (loads[1] - loads[0]) * 1e-15 * VDD ** 2
     assert supplied[46.08] - supplied[5.76] == pytest.approx(expected, rel=0.03)
 
-    tables = arc_tables(sweep, arc, (20.0,), loads, corner.header, lambda levels, storage: 200e-12)
+    tables = arc_tables([sweep], arc, (20.0,), loads, corner.header, lambda levels, storage: 200e-12)
     small, large = tables.rise_power[0]
     assert 0.2 < small < 5.0
     assert large == pytest.approx(small, rel=0.15)

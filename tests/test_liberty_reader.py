@@ -109,7 +109,7 @@ def test_missing_file_is_named():
 def test_written_library():
     library = read_library(WRITTEN)
     table = library.timing_table("DFFHQNx1_ASAP7_75t_R", "D", "CLK", "setup_rising", "rise_constraint")
-    assert table.lookup(5, 5) == 10.1685
+    assert table.lookup(5, 5) == 10.1959
 
 
 def test_leakage_is_read_by_its_when():

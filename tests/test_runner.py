@@ -80,3 +80,35 @@ def test_relative_include_is_refused(tmp_path, osdi):
     engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE), progress=False)
     with pytest.raises(IrlpiError, match="relative path"):
         engine.run([fake_sweep('* fake\n.include "cell.sp"\n')])
+
+
+def state_sweep(lines):
+    circuit = "* fake\n" + "".join(f"* fake node {line}\n" for line in lines)
+    return Sweep("state", circuit, [Point(0, "* fake figure vend = 0.7", ("vend",), state=True)])
+
+
+def test_state_point_gives_every_node_voltage(tmp_path, osdi):
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE), progress=False)
+    sweep = state_sweep([".ic v(xdut.n_m18_d) = 0.825898", ".ic v(xdut.x_pm_cell%12.8) = -0.0337867"])
+    engine.run([sweep])
+    assert sweep.results[0] == {"vend": 0.7, "v(xdut.n_m18_d)": 0.825898, "v(xdut.x_pm_cell%12.8)": -0.0337867}
+    assert "wrnodev state0.ic" in _deck(sweep, [(0, "k")])
+    # the same block without the node voltages is another point
+    plain = Sweep("state", sweep.circuit, [Point(0, "* fake figure vend = 0.7", ("vend",))])
+    engine.run([plain])
+    assert plain.results[0] == {"vend": 0.7} and engine.runs == 2
+
+
+@pytest.mark.parametrize("lines, extra, message", [
+    ([".ic v(a) = 0.7", ".ic v(b) = fast"], "", "b = fast is not a number"),
+    ([".ic v(a) = 0.7", "nodeset v(b) = 0.1"], "", "unreadable node voltage line 'nodeset"),
+    ([], "", "wrote no node voltages"),
+    ([".ic v(a) = 0.7"], "* fake nostate\n", "wrote no node voltages"),
+])
+def test_missing_or_garbled_node_voltages_fail(tmp_path, osdi, lines, extra, message):
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE), progress=False)
+    sweep = state_sweep(lines)
+    sweep.circuit += extra
+    with pytest.raises(SimulationError, match=message):
+        engine.run([sweep])
+    assert not list((tmp_path / "work" / "cache").glob("*/*.json"))

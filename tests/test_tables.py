@@ -38,7 +38,7 @@ def sweep_of(delays):
 def test_slowest_side_state_is_written_in_either_order(delays):
     states = (Condition({}, None), Condition({}, None))
     arc = Arc("Y", "A", "combinational", "negative_unate", states, states)
-    tables = arc_tables(sweep_of(delays), arc, (20.0,), (1.44,), Header, lambda levels, storage: 0.0)
+    tables = arc_tables([sweep_of(delays)], arc, (20.0,), (1.44,), Header, lambda levels, storage: 0.0)
     assert tables.cell_fall[0][0] == pytest.approx(80.0)
 
 
@@ -74,3 +74,30 @@ def test_when_leaves_out_an_output_that_a_free_input_moves(cells):
     assert when(gate, Condition({"ENA": 0, "SE": 0}, 0)) == "!ENA * !SE * !GCLK"
     flop = cells["DFFHQNx1_ASAP7_75t_R"]
     assert when(flop, Condition({"D": 1}, 1)) == "D * !QN"
+
+
+def test_constraint_tables_of_two_grids_read_back_between_their_points(cells, tmp_path, corner):
+    from irlpi.liberty.reader import read_library
+    from irlpi.liberty.writer import ConstraintTable
+    scan = cells["SDFHx1_ASAP7_75t_R"]
+    kit = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+    denser = (5.0, 10.0, 20.0, 28.3, 40.0, 80.0, 160.0, 320.0)
+
+    def values(rows, columns):
+        return [[row + 2 * column for column in columns] for row in rows]
+
+    se = PinModel("SE", "input")
+    se.constraints = [ConstraintTable("CLK", "setup_rising", denser, kit, values(denser, kit), values(denser, kit)),
+                      ConstraintTable("CLK", "hold_rising", kit, kit, values(kit, kit), values(kit, kit))]
+    pins = [PinModel("CLK", "input", clock=True), PinModel("D", "input"), se, PinModel("SI", "input"),
+            PinModel("QN", "output")]
+    path = tmp_path / "scan.lib"
+    write_library(path, "scan", corner.header, CellModel(scan.name, 1.0, pins, scan.groups, data=scan.data), [])
+    text = path.read_text()
+    assert "lu_table_template (constraint_8x7)" in text and "lu_table_template (constraint_7x7)" in text
+    library = read_library(path)
+    setup = library.timing_table(scan.name, "SE", "CLK", "setup_rising", "rise_constraint")
+    assert setup.index_1 == denser
+    # a plane is exact under bilinear lookup, inside the new interval and in the last one
+    assert setup.lookup(30.0, 120.0) == pytest.approx(30.0 + 240.0)
+    assert setup.lookup(300.0, 200.0) == pytest.approx(300.0 + 400.0)

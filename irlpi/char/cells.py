@@ -1,7 +1,8 @@
 import copy
 import itertools
+import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from irlpi.char.logic import LogicError, evaluate, names
@@ -15,6 +16,7 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 # the clock level at which the storage follows its data, and the edge that closes it
 TRANSPARENT = {"flip_flop": None, "latch": 1, "clock_gate": 0}
 CLOSING = {"flip_flop": "rise", "latch": "fall", "clock_gate": "rise"}
+NODE_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 
 @dataclass(frozen=True)
@@ -22,6 +24,25 @@ class Condition:
     inputs: dict
     storage: int | str | None
     power: bool = True
+
+
+@dataclass(frozen=True)
+class Start:
+    """The input levels and the stored level that a run starts from."""
+    levels: tuple
+    storage: int
+
+    @classmethod
+    def of(cls, levels, storage):
+        return cls(tuple(sorted(levels.items())), storage)
+
+    @property
+    def inputs(self):
+        return dict(self.levels)
+
+    @property
+    def label(self):
+        return " ".join(f"{pin}={level}" for pin, level in self.levels) + f" S={self.storage}"
 
 
 @dataclass(frozen=True)
@@ -47,6 +68,8 @@ class Cell:
     output: str | None = None
     clock: str | None = None
     data: str | None = None
+    # extra constraint slews in ps, by pin and kind
+    grids: dict = field(default_factory=dict)
 
     @property
     def inputs(self):
@@ -99,7 +122,7 @@ def _cell(name, entry, path):
         return entry[key]
 
     known = {"kind", "storage", "output", "output_ps_per_ff", "sequential", "pins", "arcs", "side_states",
-             "ff", "latch", "clock_gate"}
+             "ff", "latch", "clock_gate", "constraint_grid"}
     unknown = sorted(set(entry) - known)
     if unknown:
         raise InputError(f"{name}: unknown keys {', '.join(unknown)}", path)
@@ -118,6 +141,8 @@ def _cell(name, entry, path):
     storage = output = clock = data = None
     if kind in SEQUENTIAL:
         storage = need("storage", str)
+        if not NODE_NAME.fullmatch(storage):
+            raise InputError(f"{name}: storage = '{storage}' is not a node name", path)
         output = need("output", str)
         sequential = need("sequential", dict)
         clock, data = sequential.get("clock"), sequential.get("data")
@@ -159,7 +184,27 @@ def _cell(name, entry, path):
         raise InputError(f"{name}: no side states for {', '.join(missing)}", path)
 
     groups = {key: entry[key] for key in ("ff", "latch", "clock_gate") if key in entry}
-    return Cell(name, kind, storage, float(speed), pins, tuple(arcs), side_states, groups, output, clock, data)
+    grids = _grids(name, entry.get("constraint_grid", []), set(names(data)) if data else set(), path)
+    return Cell(name, kind, storage, float(speed), pins, tuple(arcs), side_states, groups, output, clock, data,
+                grids)
+
+
+def _grids(name, raw, data_pins, path):
+    """Extra constraint slews of each (pin, kind), each list of positive numbers."""
+    grids = {}
+    for entry in raw if isinstance(raw, list) else [raw]:
+        if not isinstance(entry, dict) or set(entry) != {"pin", "kind", "constrained_ps", "related_ps"}:
+            raise InputError(f"{name}: a constraint_grid entry needs pin, kind, constrained_ps and related_ps", path)
+        if entry["pin"] not in data_pins or entry["kind"] not in ("setup", "hold"):
+            raise InputError(f"{name}: constraint_grid names {entry['pin']} {entry['kind']}, which is not a setup "
+                             f"or hold table of a data input", path)
+        for key in ("constrained_ps", "related_ps"):
+            values = entry[key]
+            if not isinstance(values, list) or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in values):
+                raise InputError(f"{name}: constraint_grid {key} must be a list of positive slews", path)
+        grids[(entry["pin"], entry["kind"])] = (tuple(entry["constrained_ps"]), tuple(entry["related_ps"]))
+    return grids
 
 
 def _conditions(name, raw, inputs, path, storage_node):

@@ -1,112 +1,42 @@
 import itertools
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
-from irlpi.char.cells import output_level
+from irlpi.char.cells import Start, output_level
 from irlpi.char.circuit import START, circuit, pulse_source, ramp, ramp_parameters, ramp_source
 from irlpi.char.delay import END_FRACTION, RAIL_FRACTION, edge_estimate, window, worst
 from irlpi.char.logic import evaluate
+from irlpi.char.search import Search
+from irlpi.char.snapshot import clocked_sequence, read_state, snapshot_sweep
 from irlpi.errors import IrlpiError, SimulationError
 from irlpi.spice.deck import alter, farads, fill, seconds
 from irlpi.spice.runner import Point, Sweep
 
-STEPS = 12
-PUSHOUT = 0.10
-GLITCH_FRACTION = 0.10
 CONSTRAINT_LOAD = 1.44e-15
 RELAXED = 100e-12
 NARROWEST_PULSE = 1e-12
 RETRY_STEP_SHARE = 0.5
 TRIAL_FIGURES = ("tref", "vstart", "vend", "vmax", "vmin")
 PULSES = {"flip_flop": ("rise", "fall"), "latch": ("rise",), "clock_gate": ("rise", "fall")}
-
-
-class BracketError(IrlpiError):
-    pass
-
-
-@dataclass
-class Search:
-    """A bisection of STEPS halvings between a failing and a passing offset or width."""
-    kind: str
-    pin: str
-    direction: str
-    constrained_slew: float
-    related_slew: float
-    state: int
-    side: dict
-    low: float
-    high: float
-    relaxed: float | None = None
-    steps: int = 0
-    trials: list = field(default_factory=list)
-
-    @property
-    def label(self):
-        return (f"{self.kind} of {self.pin} {self.direction} at {self.constrained_slew * 1e12:g} and "
-                f"{self.related_slew * 1e12:g} ps, side state {self.side}")
-
-    def next_values(self):
-        if self.relaxed is None:
-            return [self.high, self.low]
-        return [(self.low + self.high) / 2]
-
-    def record(self, outcomes):
-        """Take the trial outcomes of one round: (value, passed, delay) each."""
-        if self.relaxed is None:
-            (high, high_stored, high_delay), (low, low_stored, low_delay) = outcomes
-            if not high_stored or high_delay is None:
-                raise BracketError(f"{self.label}: the relaxed end {high * 1e12:.4g} ps does not store the value")
-            self.relaxed = high_delay
-            # the low end is judged against the relaxed delay, which only now is known
-            if judge(low_stored, low_delay, self.relaxed):
-                raise BracketError(f"{self.label}: the bracket {low * 1e12:.4g} to {high * 1e12:.4g} ps "
-                                   f"does not contain the boundary; its failing end passes")
-            self.trials.extend(outcomes)
-            return
-        value, stored, delay = outcomes[0]
-        self.trials.append(outcomes[0])
-        if judge(stored, delay, self.relaxed):
-            self.high = value
-        else:
-            self.low = value
-        self.steps += 1
-
-    @property
-    def done(self):
-        return self.relaxed is not None and self.steps >= STEPS
-
-    @property
-    def result(self):
-        if not self.done:
-            raise IrlpiError(f"{self.label}: the search has not finished")
-        return self.high
-
-
-def judge(stored, delay, relaxed):
-    """A trial passes when it stores the value with at most PUSHOUT more delay than relaxed."""
-    return stored and delay is not None and delay <= (1 + PUSHOUT) * relaxed
-
-
-def bisect(search, trial):
-    """Run one search to its end with a trial function (value -> stored, delay); for tests."""
-    while not search.done:
-        values = search.next_values()
-        search.record([(value, *trial(value)) for value in values])
-    return search.result
+# a trial from the stored state against the same trial after the real clock edges, at
+# constrained and related slews where the DC start of DFFHQNx3 was 2.7 ps optimistic
+CONFIRM = 0.1e-12
+CONFIRM_SLEWS = (320e-12, 80e-12)
 
 
 @dataclass
 class Trial:
     """What one trial drives and what it expects of the output."""
     parameters: dict
-    storage: int
+    start: Start
     before: int
     after: int
     reference: str
     reference_edge: str
     expect: str
     stop: float
+    # driven edges, pin to start, ramp and level
+    edges: dict | None = None
 
 
 class Planner:
@@ -118,21 +48,56 @@ class Planner:
     after it. A clock gate follows while the clock is low, and its output must
     either switch with the rising clock or stay within GLITCH_FRACTION of its
     rail.
+
+    Every trial starts from the node voltages that real clock edges left
+    (states, one for each start, from take_states). With clocked false a trial
+    starts from the DC operating point with only the storage node set, which
+    is kept for comparison.
     """
 
-    def __init__(self, corner, cell, ports, netlist):
+    def __init__(self, corner, cell, ports, netlist, clocked=True):
         self.corner = corner
         self.cell = cell
+        self.ports = ports
+        self.netlist = netlist
+        self.clocked = clocked
         self.clock = cell.clock
         self.output = cell.outputs[0]
         self.vdd = corner.vdd
         self.edge = edge_estimate(cell, CONSTRAINT_LOAD)
         _, self.max_step = window(cell, 0.0, CONSTRAINT_LOAD)
-        self.circuits = {pin: circuit(corner, cell, ports, netlist, f"{pin} constraints",
-                                      waveforms={self.clock: ramp_source, pin: ramp_source})
-                         for pin in cell.data_pins}
-        self.circuits[self.clock] = circuit(corner, cell, ports, netlist, f"{self.clock} pulse width",
-                                            waveforms={self.clock: pulse_source})
+        self.states = {}
+        self._circuits = {}
+
+    def circuit(self, search):
+        """The deck of a search's trials, which differ only in their alterparam lines."""
+        start = self.plan(search, search.high).start if self.clocked else None
+        key = (search.pin, start)
+        if key not in self._circuits:
+            if self.clocked and start not in self.states:
+                raise IrlpiError(f"{self.cell.name}: no clocked state for {start.label}")
+            if search.kind == "pulse":
+                purpose, waveforms = f"{self.clock} pulse width", {self.clock: pulse_source}
+            else:
+                purpose, waveforms = f"{search.pin} constraints", {self.clock: ramp_source, search.pin: ramp_source}
+            self._circuits[key] = circuit(self.corner, self.cell, self.ports, self.netlist, purpose,
+                                          waveforms=waveforms, state=self.states.get(start))
+        return self._circuits[key]
+
+    def starts(self, searches):
+        """The distinct starts of the searches' trials."""
+        return list(dict.fromkeys(self.plan(search, search.high).start for search in searches))
+
+    def state_sweeps(self, searches):
+        """The clocked run of every start that has no state yet."""
+        if not self.clocked:
+            return []
+        return [(start, snapshot_sweep(self.corner, self.cell, self.ports, self.netlist, start))
+                for start in self.starts(searches) if start not in self.states]
+
+    def take_states(self, runs):
+        for start, sweep in runs:
+            self.states[start] = read_state(sweep, self.cell, start, self.vdd)
 
     def side_states(self, pin):
         """Levels of the other data inputs under which pin decides the stored value."""
@@ -153,30 +118,49 @@ class Planner:
         return states
 
     def searches(self, slews):
-        return self.constraint_searches(itertools.product(slews, slews)) + self.pulse_searches(slews)
+        """Every table of the cell over its slew grid, each point guessed from its finished neighbours."""
+        found = []
+        for kind in ("setup", "hold"):
+            for pin in self.cell.data_pins:
+                constrained, related = self.grid(kind, pin, slews)
+                for table in self._tables(kind, pin, itertools.product(constrained, related)):
+                    found += grid_order(table, len(constrained), len(related))
+        for table in self.pulse_searches(slews, tables=True):
+            found += grid_order(table, len(slews))
+        return found
+
+    def grid(self, kind, pin, slews):
+        """The constrained and related slews of a setup or hold table: the slew index and the points that
+        the cell table adds."""
+        time = self.corner.header.time_unit
+        extra = self.cell.grids.get((pin, kind), ((), ()))
+        return tuple(tuple(sorted(set(slews) | {value * time for value in values})) for values in extra)
 
     def constraint_searches(self, pairs):
         """Setup and hold searches at each (constrained, related) slew pair, for every side state."""
-        found = []
         pairs = list(pairs)
-        for kind in ("setup", "hold"):
-            for pin in self.cell.data_pins:
-                for direction in ("rise", "fall"):
-                    for number, side in enumerate(self.side_states(pin)):
-                        for constrained, related in pairs:
-                            low, high = self.bracket(kind, direction, constrained, related)
-                            found.append(Search(kind, pin, direction, constrained, related, number, side,
-                                                low, high))
-        return found
+        return [search for kind in ("setup", "hold") for pin in self.cell.data_pins
+                for table in self._tables(kind, pin, pairs) for search in table]
 
-    def pulse_searches(self, slews):
+    def _tables(self, kind, pin, pairs):
+        pairs = list(pairs)
+        return [[self.search(kind, pin, direction, constrained, related, number, side) for constrained, related in pairs]
+                for direction in ("rise", "fall") for number, side in enumerate(self.side_states(pin))]
+
+    def pulse_searches(self, slews, tables=False):
         found = []
         for direction in PULSES[self.cell.kind]:
             for number, side in enumerate(self.pulse_states()):
-                for slew in slews:
-                    low, high = self.bracket("pulse", direction, slew, slew)
-                    found.append(Search("pulse", self.clock, direction, slew, slew, number, side, low, high))
+                table = [self.search("pulse", self.clock, direction, slew, slew, number, side) for slew in slews]
+                found += [table] if tables else table
         return found
+
+    def search(self, kind, pin, direction, constrained, related, number, side):
+        low, high = self.bracket(kind, direction, constrained, related)
+        search = Search(kind, pin, direction, constrained, related, number, side, low, high)
+        if self.plan(search, high).expect == "still":
+            search.criterion = "glitch"
+        return search
 
     def bracket(self, kind, direction, constrained, related):
         if kind == "pulse":
@@ -209,18 +193,20 @@ class Planner:
         clock_ramp = ramp(self.corner, search.related_slew, closing)
         middle = START + 2 * RELAXED + data_ramp + clock_ramp
         data_middle = middle - offset if search.kind == "setup" else middle + offset
-        parameters = ramp_parameters(self.clock, self.corner, search.related_slew, closing,
-                                     middle - clock_ramp / 2)
+        edges = {self.clock: (middle - clock_ramp / 2, clock_ramp, 1 - clock_start),
+                 search.pin: (data_middle - data_ramp / 2, data_ramp, 1 - start_level)}
+        parameters = ramp_parameters(self.clock, self.corner, search.related_slew, closing, edges[self.clock][0])
         parameters.update(ramp_parameters(search.pin, self.corner, search.constrained_slew, search.direction,
-                                          data_middle - data_ramp / 2))
+                                          edges[search.pin][0]))
         parameters.update({f"level_{pin}": level for pin, level in search.side.items()})
         stop = middle + 2 * RELAXED + data_ramp + clock_ramp + 4 * self.edge
 
+        start = Start.of(before_levels | {self.clock: clock_start}, storage)
         if cell.kind == "latch" and search.kind == "setup":
-            return Trial(parameters, storage, before, after, search.pin, search.direction, "switch", stop)
-        if before == after:
-            return Trial(parameters, storage, before, after, self.clock, closing, "still", stop)
-        return Trial(parameters, storage, before, after, self.clock, closing, "switch", stop)
+            reference, reference_edge, expect = search.pin, search.direction, "switch"
+        else:
+            reference, reference_edge, expect = self.clock, closing, "still" if before == after else "switch"
+        return Trial(parameters, start, before, after, reference, reference_edge, expect, stop, edges)
 
     def _pulse(self, search, width):
         """A clock pulse of width between its 50 percent points, cut to a triangle when narrower than the ramp."""
@@ -244,35 +230,62 @@ class Planner:
         captured = evaluate(cell.data, search.side)
         if cell.kind == "clock_gate" and search.direction == "rise":
             # an enabled gate passes the pulse, which must reach the rail and come back
-            return Trial(parameters, captured, 0, 0, self.clock, "rise", "pulse", stop)
+            return Trial(parameters, Start.of(search.side | {self.clock: base}, captured), 0, 0, self.clock,
+                         "rise", "pulse", stop)
         storage = 1 - captured
         before = output_level(cell, search.side | {self.clock: base}, storage)
         after = output_level(cell, search.side | {self.clock: base}, captured)
-        return Trial(parameters, storage, before, after, self.clock, "rise", "switch", stop)
+        return Trial(parameters, Start.of(search.side | {self.clock: base}, storage), before, after, self.clock,
+                     "rise", "switch", stop)
 
     def trial(self, search, value, max_step=None):
         """The point that tries one offset or width."""
-        max_step = max_step or self.max_step
         plan = self.plan(search, value)
-        header = self.corner.header
         parameters = dict(plan.parameters)
-        parameters.update({"load": farads(CONSTRAINT_LOAD), "storage": plan.storage})
-        rising = plan.expect == "pulse" or plan.after > plan.before
-        output_threshold = header.output_threshold_rise if rising else header.output_threshold_fall
-        reference_threshold = (header.input_threshold_rise if plan.reference_edge == "rise"
-                               else header.input_threshold_fall)
-        block = fill("trial", alter=alter(parameters), step=seconds(max_step / 2), stop=seconds(plan.stop),
-                     max_step=seconds(max_step), end=seconds(plan.stop - max_step),
-                     reference=plan.reference, reference_level=reference_threshold / 100 * self.vdd,
-                     reference_edge=plan.reference_edge, pin=self.output,
-                     output_level=output_threshold / 100 * self.vdd, start=seconds(START))
+        parameters["load"] = farads(CONSTRAINT_LOAD)
+        if not self.clocked:
+            parameters["storage"] = plan.start.storage
+        block = self._block(plan, alter(parameters), 0.0, max_step or self.max_step)
         return Point((search.kind, search.pin, search.direction, search.constrained_slew, search.related_slew,
                       search.state, value), block, TRIAL_FIGURES,
                      {"before": plan.before, "after": plan.after, "expect": plan.expect},
                      optional=("tlast", "tfirst"))
 
+    def clocked_trial(self, search, value):
+        """The same trial behind the clocked run of its start, as one long run; (circuit, point)."""
+        plan = self.plan(search, value)
+        sequence = clocked_sequence(self.corner, self.cell, plan.start)
+        shift = sequence.time
+        if plan.edges is None:
+            raise IrlpiError(f"{self.cell.name}: a {search.kind} trial has no clocked form")
+        for pin, (start, length, level) in sorted(plan.edges.items(), key=lambda item: item[1][0]):
+            sequence.place(pin, level, shift + start, length)
+        text = circuit(self.corner, self.cell, self.ports, self.netlist, f"{search.pin} constraints after the clock",
+                       waveforms={pin: sequence.source for pin in self.cell.inputs})
+        settings = {"load": farads(CONSTRAINT_LOAD), "storage": sequence.stored(sequence.initial)}
+        block = self._block(plan, alter(settings), shift, self.max_step)
+        point = Point(("after the clock",) + (search.kind, search.pin, search.direction, search.constrained_slew,
+                                               search.related_slew, search.state, value), block, TRIAL_FIGURES,
+                      {"before": plan.before, "after": plan.after, "expect": plan.expect},
+                      optional=("tlast", "tfirst"))
+        return text, point
+
+    def _block(self, plan, lines, shift, max_step):
+        header = self.corner.header
+        rising = plan.expect == "pulse" or plan.after > plan.before
+        output_threshold = header.output_threshold_rise if rising else header.output_threshold_fall
+        reference_threshold = (header.input_threshold_rise if plan.reference_edge == "rise"
+                               else header.input_threshold_fall)
+        stop = shift + plan.stop
+        return fill("trial", alter=lines, step=seconds(max_step / 2), stop=seconds(stop),
+                    max_step=seconds(max_step), end=seconds(stop - max_step),
+                    reference=plan.reference, reference_level=reference_threshold / 100 * self.vdd,
+                    reference_edge=plan.reference_edge, pin=self.output,
+                    output_level=output_threshold / 100 * self.vdd, start=seconds(shift + START))
+
     def outcome(self, point, figures, label):
-        """(passed, delay) of one trial; a state that was not set is an error, not a failed trial."""
+        """(stored, figure) of one trial: figure is the delay, or for a still trial the largest move of
+        the output as a share of the supply. A state that was not set is an error, not a failed trial."""
         before, after, expect = point.extra["before"], point.extra["after"], point.extra["expect"]
         offset = abs(figures["vstart"] - before * self.vdd)
         if offset > RAIL_FRACTION * self.vdd:
@@ -281,12 +294,10 @@ class Planner:
         settled = abs(figures["vend"] - after * self.vdd) <= END_FRACTION * self.vdd
         if expect == "still":
             moved = figures["vmax"] if after == 0 else self.vdd - figures["vmin"]
-            quiet = settled and moved <= GLITCH_FRACTION * self.vdd
-            return quiet, 0.0 if quiet else None
+            return settled, moved / self.vdd
         if expect == "pulse":
             full = figures["vmax"] >= (1 - END_FRACTION) * self.vdd
-            delay = _delay(figures, "tfirst")
-            return settled and full, delay
+            return settled and full, _delay(figures, "tfirst")
         return settled, _delay(figures, "tlast")
 
 
@@ -297,14 +308,59 @@ def _delay(figures, name):
     return delay if delay > 0 else None
 
 
-def run_searches(engine, plans):
-    """Run every cell's searches side by side, one trial of each per round.
+def grid_order(table, rows, columns=1):
+    """The searches of one table, row by row in, ordered from the middle point out, each after the
+    neighbours that give its guess.
 
-    plans holds (label, planner, searches) for each cell.
+    A point off both middle lines takes the plane through its three neighbours
+    nearer the middle; a point on a middle line takes the line through the two
+    before it, or the one next to the middle.
     """
+    middle = (rows // 2, columns // 2)
+    grid = {(index // columns, index % columns): search for index, search in enumerate(table)}
+
+    def toward(place):
+        return tuple(index + (index < centre) - (index > centre) for index, centre in zip(place, middle))
+
+    for (row, column), search in grid.items():
+        inner_row, inner_column = toward((row, column))
+        if row != middle[0] and column != middle[1]:
+            search.after = (grid[inner_row, column], grid[row, inner_column], grid[inner_row, inner_column])
+        elif (row, column) != middle:
+            line = [toward((row, column))]
+            if line[0] != middle:
+                line.append(toward(line[0]))
+            search.after = tuple(grid[place] for place in line)
+    return [grid[place] for place in sorted(grid, key=lambda place: sum(
+        abs(index - centre) for index, centre in zip(place, middle)))]
+
+
+def take_states(engine, planners):
+    """The clocked run of every start that the planners' searches use, each run once."""
+    runs = [(planner, planner.state_sweeps(searches)) for planner, searches in planners]
+    sweeps = [sweep for _, found in runs for _, sweep in found]
+    if sweeps:
+        print(f"irlpi: {len(sweeps)} clocked runs for the trials' start", file=sys.stderr)
+        engine.run(sweeps)
+    for planner, found in runs:
+        planner.take_states(found)
+
+
+def run_searches(engine, plans):
+    """Run every cell's searches side by side, one trial of each started search per round.
+
+    plans holds (label, planner, searches) for each cell. A search starts once
+    the neighbours that give its guess have finished.
+    """
+    searches = [search for _, _, found in plans for search in found]
     rounds = 0
-    while not all(search.done for _, _, searches in plans for search in searches):
+    while not all(search.done for search in searches):
+        for search in searches:
+            if not search.started and search.ready:
+                search.begin()
         owners = _round(plans)
+        if not owners:
+            raise IrlpiError("constraint searches wait on neighbours that never finish")
         _run_round(engine, owners)
         grouped = {}
         for planner, search, sweep, index in owners:
@@ -315,21 +371,23 @@ def run_searches(engine, plans):
             search.record(outcomes)
         rounds += 1
         if engine.progress:
-            print(f"  constraint searches: round {rounds} of {STEPS + 1} done", file=sys.stderr)
+            finished = sum(search.done for search in searches)
+            print(f"  constraint searches: round {rounds}, {len(owners)} trials, {finished} of {len(searches)} "
+                  f"searches done", file=sys.stderr)
 
 
 def _round(plans):
-    """One sweep of trials for each cell and pin: (planner, search, sweep, index) for each trial."""
+    """One sweep of trials for each cell and deck: (planner, search, sweep, index) for each trial."""
     owners = []
     for label, planner, searches in plans:
         members = {}
         for search in searches:
-            if not search.done:
+            if search.started and not search.done:
                 for value in search.next_values():
-                    members.setdefault(search.pin, []).append((search, value))
-        for pin, pairs in members.items():
-            sweep = Sweep(f"{label} {pin} trials", planner.circuits[pin],
-                          [planner.trial(search, value) for search, value in pairs],
+                    members.setdefault(planner.circuit(search), []).append((search, value))
+        for text, pairs in members.items():
+            pin = pairs[0][0].pin
+            sweep = Sweep(f"{label} {pin} trials", text, [planner.trial(search, value) for search, value in pairs],
                           save=tuple(f"v({node})" for node in {planner.clock, pin, planner.output}))
             owners += [(planner, search, sweep, index) for index, (search, _) in enumerate(pairs)]
     return owners
@@ -361,18 +419,63 @@ def _run_round(engine, owners):
         sweep.results[index] = retry.results[0]
 
 
+def confirm_start(engine, planner, searches):
+    """One trial from the stored state against the same trial after the real clock edges.
+
+    The trial is the first switching one of the data pin's hold (else setup)
+    searches at CONFIRM_SLEWS, at its result, where the pushout makes the delay
+    most sensitive to the state. Returns (search, delay from the state, delay
+    after the edges).
+    """
+    search = _confirmed_search(planner, searches)
+    quick = planner.trial(search, search.result)
+    text, full = planner.clocked_trial(search, search.result)
+    sweeps = [Sweep(f"{planner.cell.name} trial from its state", planner.circuit(search), [quick]),
+              Sweep(f"{planner.cell.name} trial after the clock", text, [full])]
+    engine.run(sweeps)
+    label = f"{planner.cell.name} {search.label} at {search.result * 1e12:.4g} ps"
+    delays = []
+    for sweep, point in zip(sweeps, (quick, full)):
+        stored, delay = planner.outcome(point, sweep.results[0], label)
+        if not stored or delay is None:
+            raise SimulationError(f"{label}: the {sweep.label} did not store the value")
+        delays.append(delay)
+    if abs(delays[0] - delays[1]) > CONFIRM:
+        raise SimulationError(f"{label}: delay {delays[0] * 1e12:.4f} ps from the stored state against "
+                              f"{delays[1] * 1e12:.4f} ps after the clock edges, more than "
+                              f"{CONFIRM * 1e12:g} ps apart")
+    return search, delays[0], delays[1]
+
+
+def _confirmed_search(planner, searches):
+    pin = planner.cell.data_pins[0]
+    for kind in ("hold", "setup"):
+        for direction in ("fall", "rise"):
+            for search in searches:
+                slews = (search.constrained_slew, search.related_slew)
+                if ((search.kind, search.pin, search.direction, search.state) == (kind, pin, direction, 0)
+                        and all(abs(slew - wanted) < 1e-15 for slew, wanted in zip(slews, CONFIRM_SLEWS))
+                        and planner.plan(search, search.result).expect == "switch"):
+                    return search
+    raise IrlpiError(f"{planner.cell.name}: no switching trial to hold against a clocked one")
+
+
 def constraint_tables(searches, slews):
-    """Setup and hold over constrained and related slew, and pulse width over slew, the worst side state each."""
+    """Setup and hold over constrained and related slew, the worst side state each, as (constrained slews,
+    related slews, rows) over the slews that the searches hold, and pulse width over slews."""
     values = {}
     for search in searches:
         key = (search.kind, search.pin, search.direction, search.constrained_slew, search.related_slew)
         values.setdefault(key, []).append((search.state, search.result))
     tables = {}
-    for kind, pin, direction, constrained, related in values:
-        if kind == "pulse":
+    for kind, pin, direction, _, _ in values:
+        if kind == "pulse" or (kind, pin, direction) in tables:
             continue
-        tables[(kind, pin, direction)] = [
-            [worst(values[(kind, pin, direction, row, column)])[1] for column in slews] for row in slews]
+        points = [key[3:] for key in values if key[:3] == (kind, pin, direction)]
+        rows = tuple(sorted({row for row, _ in points}))
+        columns = tuple(sorted({column for _, column in points}))
+        tables[(kind, pin, direction)] = (rows, columns, [
+            [worst(values[(kind, pin, direction, row, column)])[1] for column in columns] for row in rows])
     pulses = {}
     for kind, pin, direction, constrained, related in values:
         if kind == "pulse":

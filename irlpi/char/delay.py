@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from irlpi.char.cells import Start
 from irlpi.char.circuit import (
     OPPOSITE, START, circuit, edge_pair_source, ramp, ramp_parameters, ramp_source, require_side_state,
     side_state)
@@ -76,19 +77,43 @@ def follows_prior_edge(cell, arc):
     return arc.timing_type == "combinational" and bool(cell.storage) and arc.related not in cell.data_pins
 
 
-def edge_sweep(corner, cell, ports, netlist, arc, slews, loads):
-    """Every side state of both output edges over the slew and load index."""
+def edge_sweeps(corner, cell, ports, netlist, arc, slews, loads, states=None):
+    """Every side state of both output edges over the slew and load index.
+
+    Without states the stored level is set by .ic on the storage node and one
+    sweep holds every point. states maps each edge_start to the node voltages
+    that real clock edges left, and each start gets a sweep of its own. An arc
+    that follows a prior edge of its related pin starts from a real edge
+    already and takes no states.
+    """
+    if follows_prior_edge(cell, arc):
+        states = None
     source = edge_pair_source if follows_prior_edge(cell, arc) else ramp_source
-    text = circuit(corner, cell, ports, netlist, f"{arc.related} to {arc.pin}", waveforms={arc.related: source})
-    points = []
+    purpose = f"{arc.related} to {arc.pin}"
+    save = (f"v({arc.related})", f"v({arc.pin})", "i(vdd)", "i(vload)")
+    groups = {}
     for direction, conditions in (("rise", arc.rise), ("fall", arc.fall)):
         for number, condition in enumerate(conditions):
             require_side_state(cell, condition, (arc.related,))
+            start = edge_start(arc, direction, condition) if states is not None else None
+            points = groups.setdefault(start, [])
             for slew in slews:
                 for load in loads:
                     points.append(_edge_point(corner, cell, arc, direction, number, condition, slew, load))
-    return Sweep(f"{cell.name} {arc.related} to {arc.pin}", text, points,
-                 save=(f"v({arc.related})", f"v({arc.pin})", "i(vdd)", "i(vload)"))
+    label = f"{cell.name} {arc.related} to {arc.pin}"
+    if states is None:
+        text = circuit(corner, cell, ports, netlist, purpose, waveforms={arc.related: source})
+        return [Sweep(label, text, groups[None], save=save)]
+    return [Sweep(f"{label} from {start.label}",
+                  circuit(corner, cell, ports, netlist, purpose, waveforms={arc.related: source},
+                          state=states[start]), points, save=save)
+            for start, points in groups.items()]
+
+
+def edge_start(arc, direction, condition):
+    """The levels and stored level just before the related pin makes the output go in direction."""
+    before = 0 if related_edge(arc, direction) == "rise" else 1
+    return Start.of(condition.inputs | {arc.related: before}, condition.storage)
 
 
 def _edge_point(corner, cell, arc, direction, number, condition, slew, load):
@@ -169,20 +194,28 @@ def energy_unit(header):
     return header.capacitance_unit * header.voltage_unit ** 2
 
 
-def arc_tables(sweep, arc, slews, loads, header, leakage):
+def edge_results(sweeps, header):
+    """(point, figures, delay, transition) of every point of an arc's sweeps, in library time units."""
+    for sweep in sweeps:
+        for index, point in enumerate(sweep.points):
+            direction, number, slew, load = point.value
+            label = (f"{sweep.label} {direction} in side state {number} at "
+                     f"{slew * header.time_unit * 1e12:g} ps and {load:g} fF")
+            if index not in sweep.results:
+                raise SimulationError(f"{label}: no result")
+            figures = sweep.results[index]
+            delay, transition = edge_figures(figures, direction, header, point.extra["step"], label)
+            yield point, figures, delay, transition
+
+
+def arc_tables(sweeps, arc, slews, loads, header, leakage):
     """Tables of the arc, each point the slowest (and most energetic) of its side states.
 
     leakage(levels, storage) gives the DC leakage in watts of the state before the edge.
     """
     values = {}
-    for index, point in enumerate(sweep.points):
+    for point, figures, delay, transition in edge_results(sweeps, header):
         direction, number, slew, load = point.value
-        label = (f"{sweep.label} {direction} in side state {number} at "
-                 f"{slew * header.time_unit * 1e12:g} ps and {load:g} fF")
-        if index not in sweep.results:
-            raise SimulationError(f"{label}: no result")
-        figures = sweep.results[index]
-        delay, transition = edge_figures(figures, direction, header, point.extra["step"], label)
         condition = (arc.rise if direction == "rise" else arc.fall)[number]
         before = 0 if related_edge(arc, direction) == "rise" else 1
         static = leakage(condition.inputs | {arc.related: before}, condition.storage)

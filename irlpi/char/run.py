@@ -1,3 +1,4 @@
+import csv
 import sys
 import time
 from pathlib import Path
@@ -6,11 +7,14 @@ from irlpi import __version__
 from irlpi.bus.run import domain_far_slew
 from irlpi.char.cells import load_cells, select
 from irlpi.char.circuit import Corner
-from irlpi.char.constraint import Planner, constraint_tables, run_searches
-from irlpi.char.delay import arc_tables, edge_sweep, worst
+from irlpi.char.constraint import Planner, confirm_start, constraint_tables, run_searches, take_states
+from irlpi.char.delay import arc_tables, edge_sweeps, worst
 from irlpi.char.index import domain_capacitance, extend_index
 from irlpi.char.leakage import cell_leakage, leakage_powers, leakage_sweep, state_leakage
 from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_power, pin_sweep
+from irlpi.char.snapshot import (
+    AGREEMENT, COMPARED_POINT, arc_starts, needs_clocked_start, read_state, snapshot_sweep, start_comparison,
+    start_differences, started_arcs)
 from irlpi.kit.lef import cell_size
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import read_subcircuits, write_prepared
@@ -87,62 +91,150 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
     if slew_indices:
         stages.mark("bus inverter slew index")
 
+    delay_states = _delay_states(engine, corner, chosen, subcircuits, netlists)
+    if any(started_arcs(cell) for cell in chosen):
+        stages.mark("delay start")
+
     # tables
     plans = []
     for cell in chosen:
         ports = subcircuits[cell.name].ports
         netlist = netlists[cell.name]
         cell_slews = slew_indices.get(cell.name, slews)
+        states = delay_states.get(cell.name)
         plans.append({
             "cell": cell,
             "slews": cell_slews,
-            "arcs": [(arc, edge_sweep(corner, cell, ports, netlist, arc, cell_slews, loads)) for arc in cell.arcs],
+            "states": states,
+            "arcs": [(arc, edge_sweeps(corner, cell, ports, netlist, arc, cell_slews, loads, states))
+                     for arc in cell.arcs],
             "pins": [(pin, pin_sweep(corner, cell, ports, netlist, pin, cell_slews)) for pin in cell.inputs],
             "leakage": leakage_sweep(corner, cell, ports, held[cell.name]),
         })
-    sweeps = [sweep for plan in plans for _, sweep in plan["arcs"] + plan["pins"]] + \
-             [plan["leakage"] for plan in plans]
+    sweeps = [sweep for plan in plans for _, found in plan["arcs"] for sweep in found] + \
+             [sweep for plan in plans for _, sweep in plan["pins"]] + [plan["leakage"] for plan in plans]
     print(f"irlpi char: {sum(len(sweep.points) for sweep in sweeps)} points in {len(sweeps)} sweeps "
           f"on {engine.jobs} workers", file=sys.stderr)
     engine.run(sweeps)
     stages.mark("delay, power, capacitance and leakage")
 
-    # constraints
+    # constraints from clocked states
+    searches = _constraints(engine, corner, plans, subcircuits, netlists)
+    stages.mark("constraints")
+
+    # libraries
+    run_name = new_run_name(work, f"char-{corner_name}")
+    for name, _, found in searches:
+        path = write_searches(work / "char" / corner_name / f"{name}.searches.csv", found, run_name)
+        print(f"irlpi char: wrote {path}", file=sys.stderr)
+    written = [_write_cell(kit, corner, plan, loads, lib_folder,
+                           _banner(kit, corner, plan, engine, run_name, command)) for plan in plans]
+    stages.mark("libraries")
+    for path in written:
+        print(f"irlpi char: wrote {path}", file=sys.stderr)
+    return written, stages
+
+
+def _constraints(engine, corner, plans, subcircuits, netlists):
+    """The searches of every clocked cell, run side by side, each cell's start then held to a clocked trial."""
+    header = corner.header
     searches = []
     for plan in plans:
         cell = plan["cell"]
         if cell.clock:
             planner = Planner(corner, cell, subcircuits[cell.name].ports, netlists[cell.name])
-            plan["searches"] = planner.searches(tuple(slew * header.time_unit for slew in slews))
+            plan["searches"] = planner.searches(tuple(slew * header.time_unit for slew in header.slew_index))
             searches.append((cell.name, planner, plan["searches"]))
-    if searches:
-        count = sum(len(found) for _, _, found in searches)
-        print(f"irlpi char: {count} constraint searches of {1 + 12} rounds", file=sys.stderr)
-        run_searches(engine, searches)
-    stages.mark("constraints")
+    if not searches:
+        return searches
+    take_states(engine, [(planner, found) for _, planner, found in searches])
+    print(f"irlpi char: {sum(len(found) for _, _, found in searches)} constraint searches", file=sys.stderr)
+    run_searches(engine, searches)
+    for name, planner, found in searches:
+        search, quick, full = confirm_start(engine, planner, found)
+        print(f"irlpi char: {name} {search.label} at {search.result * 1e12:.4g} ps: delay "
+              f"{quick * 1e12:.4f} ps from the stored state, {full * 1e12:.4f} ps after the clock edges",
+              file=sys.stderr)
+        for line in trial_counts(found):
+            print(f"irlpi char: {name} {line}", file=sys.stderr)
+    return searches
 
-    # libraries
-    run_name = new_run_name(work, f"char-{corner_name}")
-    written = []
-    for plan in plans:
-        cell = plan["cell"]
-        model = _cell_model(kit, corner, cell, plan, loads)
-        banner = [
-            f"generated by irlpi {__version__}: {command}",
-            f"run {run_name} with {engine.version}, {engine.jobs} workers, "
-            f"{engine.runs} points simulated and {engine.cached} read from the cache, "
-            f"{engine.cpu_seconds():.0f} s of ngspice CPU time",
-            f"kit netlist {kit.cell_netlist.name}, models {corner.models.name}, "
-            f"header of {header.path.name}",
-            "do not edit; rerun the command to rebuild",
-        ]
-        path = Path(lib_folder) / corner_name / f"{cell.name}.lib"
-        write_library(path, f"irlpi_{cell.name}_{corner_name}", header, model, banner)
-        written.append(path)
-    stages.mark("libraries")
-    for path in written:
-        print(f"irlpi char: wrote {path}", file=sys.stderr)
-    return written, stages
+
+def _banner(kit, corner, plan, engine, run_name, command):
+    banner = [
+        f"generated by irlpi {__version__}: {command}",
+        f"run {run_name} with {engine.version}, {engine.jobs} workers, "
+        f"{engine.runs} points simulated and {engine.cached} read from the cache, "
+        f"{engine.cpu_seconds():.0f} s of ngspice CPU time",
+        f"kit netlist {kit.cell_netlist.name}, models {corner.models.name}, "
+        f"header of {corner.header.path.name}",
+    ]
+    if plan["cell"].storage:
+        banner.append("delay runs start from the node voltages that real clock edges leave" if plan["states"]
+                      else "delay runs start from the DC operating point with the storage node set")
+    return banner + ["do not edit; rerun the command to rebuild"]
+
+
+def _write_cell(kit, corner, plan, loads, lib_folder, banner):
+    cell = plan["cell"]
+    model = _cell_model(kit, corner, cell, plan, loads)
+    path = Path(lib_folder) / corner.name / f"{cell.name}.lib"
+    write_library(path, f"irlpi_{cell.name}_{corner.name}", corner.header, model, banner)
+    return path
+
+
+def _delay_states(engine, corner, chosen, subcircuits, netlists):
+    """The clocked states of each storage cell whose delay at COMPARED_POINT moves by more than AGREEMENT
+    between the DC start and the clocked one; cells whose delays agree are left out."""
+    cells = [cell for cell in chosen if started_arcs(cell)]
+    if not cells:
+        return {}
+    runs = {cell.name: [(start, snapshot_sweep(corner, cell, subcircuits[cell.name].ports, netlists[cell.name], start))
+                        for start in arc_starts(cell)] for cell in cells}
+    engine.run([sweep for found in runs.values() for _, sweep in found])
+    states = {cell.name: {start: read_state(sweep, cell, start, corner.vdd) for start, sweep in runs[cell.name]}
+              for cell in cells}
+    comparisons = {cell.name: start_comparison(corner, cell, subcircuits[cell.name].ports, netlists[cell.name],
+                                               states[cell.name]) for cell in cells}
+    engine.run([sweep for found in comparisons.values() for _, dc, clocked in found for sweep in dc + clocked])
+
+    chosen_states = {}
+    slew, load = COMPARED_POINT
+    for cell in cells:
+        rows = start_differences(comparisons[cell.name], corner.header)
+        for arc, direction, number, dc_delay, dc_transition, delay, transition in rows:
+            print(f"irlpi char: {cell.name} {arc.related} to {arc.pin} {direction}, side state {number}, at "
+                  f"{slew:g} ps and {load:g} fF: delay {dc_delay:.3f} ps from the DC start, {delay:.3f} ps "
+                  f"clocked; transition {dc_transition:.3f} and {transition:.3f} ps", file=sys.stderr)
+        if needs_clocked_start(rows):
+            chosen_states[cell.name] = states[cell.name]
+        start = "clocked" if cell.name in chosen_states else "DC"
+        print(f"irlpi char: {cell.name} delay runs start from the {start} state (limit {AGREEMENT:g} ps)",
+              file=sys.stderr)
+    return chosen_states
+
+
+def write_searches(path, searches, run):
+    """Each search's result and trial count, and how many finished neighbours gave its guess."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["kind", "pin", "direction", "state", "constrained_ps", "related_ps", "result_ps",
+                         "trials", "neighbours", "run"])
+        for search in searches:
+            writer.writerow([search.kind, search.pin, search.direction, search.state,
+                             f"{search.constrained_slew * 1e12:g}", f"{search.related_slew * 1e12:g}",
+                             f"{search.result * 1e12:.6g}", len(search.trials), len(search.after), run])
+    return path
+
+
+def trial_counts(searches):
+    """The mean and largest trial count of each table's searches, a line each."""
+    tables = {}
+    for search in searches:
+        tables.setdefault((search.kind, search.pin, search.direction), []).append(len(search.trials))
+    return [f"{kind} {pin} {direction}: {sum(counts) / len(counts):.2f} trials a search on average, at most "
+            f"{max(counts)}, over {len(counts)} searches" for (kind, pin, direction), counts in tables.items()]
 
 
 def _slew_indices(kit, corner, study, chosen, work, jobs):
@@ -158,6 +250,23 @@ def _slew_indices(kit, corner, study, chosen, work, jobs):
     return {name: slews for name in inverters}
 
 
+def constraint_table(cell, kind, pin, tables, time_unit):
+    """The rise and fall constraint of one setup or hold group in library units, on their common grid."""
+    rows, columns, rise = tables[(kind, pin, "rise")]
+    fall_rows, fall_columns, fall = tables[(kind, pin, "fall")]
+    if (rows, columns) != (fall_rows, fall_columns):
+        raise ValueError(f"{cell.name}: {pin} {kind} rise and fall tables lie on different grids")
+
+    def index(slews):
+        return tuple(round(slew / time_unit, 6) for slew in slews)
+
+    def grid(values):
+        return [[value / time_unit for value in row] for row in values]
+
+    return ConstraintTable(cell.clock, f"{kind}_{EDGE_NAMES[cell.closing]}", index(rows), index(columns),
+                           grid(rise), grid(fall))
+
+
 def _cell_model(kit, corner, cell, plan, loads):
     header = corner.header
     slews = plan["slews"]
@@ -166,14 +275,11 @@ def _cell_model(kit, corner, cell, plan, loads):
     leakages = leakage_powers(plan["leakage"], cell, corner)
     static = state_leakage(cell, leakages, header)
     tables = pulses = None
-    # constraints take the kit's own slew index in both axes
+    # constraint grids
     constraint_index = header.slew_index
     if "searches" in plan:
         tables, pulses = constraint_tables(plan["searches"], tuple(slew * header.time_unit
                                                                   for slew in constraint_index))
-
-    def time_grid(rows):
-        return [[value / header.time_unit for value in row] for row in rows]
 
     models = []
     for pin, spec in cell.pins.items():
@@ -187,13 +293,11 @@ def _cell_model(kit, corner, cell, plan, loads):
             model.power = pin_power(pin_sweeps[pin], cell, pin, corner, slews, static)
         else:
             model.max_capacitance = float(loads[-1])
-        model.timing = [arc_tables(sweep, arc, slews, loads, header, static)
-                        for arc, sweep in plan["arcs"] if arc.pin == pin]
+        model.timing = [arc_tables(found, arc, slews, loads, header, static)
+                        for arc, found in plan["arcs"] if arc.pin == pin]
         if tables and pin in cell.data_pins:
-            model.constraints = [
-                ConstraintTable(cell.clock, f"{kind}_{EDGE_NAMES[cell.closing]}", constraint_index, constraint_index,
-                                time_grid(tables[(kind, pin, "rise")]), time_grid(tables[(kind, pin, "fall")]))
-                for kind in ("setup", "hold")]
+            model.constraints = [constraint_table(cell, kind, pin, tables, header.time_unit)
+                                 for kind in ("setup", "hold")]
         if pulses and pin == cell.clock:
             model.pulse = PulseTable(constraint_index, *(
                 [value / header.time_unit for value in pulses[direction]] if direction in pulses else None

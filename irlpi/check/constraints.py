@@ -6,7 +6,7 @@ from pathlib import Path
 
 from irlpi.char.cells import Condition, load_cells, select, when
 from irlpi.char.circuit import Corner
-from irlpi.char.constraint import STEPS, Planner, run_searches
+from irlpi.char.constraint import Planner, run_searches, take_states
 from irlpi.char.delay import window, worst
 from irlpi.char.pins import CHARGE_STEP, PIN_LOAD
 from irlpi.char.run import EDGE_NAMES
@@ -19,8 +19,10 @@ from irlpi.project import project_path
 from irlpi.spice.runner import Engine
 from irlpi.spice.workfolder import new_run_name
 
-# checked points in library units: interval midpoints of the kit's slew index (5 to 320 ps)
-# and of the load index, so that each lies off the grid in every axis
+# checked points in library units, each off the grid in every axis: interval midpoints of the
+# kit's slew index (5 to 320 ps) and of the load index, and on the full list also points a quarter
+# and three quarters into an interval of the slew index in log (5.95 and 8.41 ps between 5 and
+# 10, 23.8 between 20 and 40, 47.6 between 40 and 80, 190 and 269 between 160 and 320)
 POINTS = {
     "short": {
         "constraint": ((7.5, 240.0), (240.0, 7.5)),
@@ -29,8 +31,9 @@ POINTS = {
         "pin": (240.0,),
     },
     "full": {
-        "constraint": ((7.5, 7.5), (7.5, 240.0), (240.0, 7.5), (240.0, 240.0), (30.0, 120.0), (120.0, 30.0)),
-        "pulse": (7.5, 30.0, 120.0, 240.0),
+        "constraint": ((7.5, 7.5), (7.5, 240.0), (240.0, 7.5), (240.0, 240.0), (30.0, 120.0), (120.0, 30.0),
+                       (5.95, 5.95), (8.41, 190.0), (190.0, 8.41), (269.0, 269.0), (47.6, 23.8)),
+        "pulse": (7.5, 30.0, 120.0, 240.0, 5.95, 47.6, 269.0),
         "arc": ((30.0, 4.32), (240.0, 276.48)),
         "pin": (7.5, 240.0),
     },
@@ -149,7 +152,7 @@ def constraint_searches(check, points):
 
 
 def constraint_rows(check, searches, bound):
-    """Each table's bilinear value against the worst side state's direct bisection."""
+    """Each table's bilinear value against the worst side state's direct search."""
     cell = check.cell
     time = check.corner.header.time_unit
     grouped = {}
@@ -250,12 +253,13 @@ def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jo
         netlist = write_prepared(folder / f"{cell.name}.sp", subcircuits, cell.name, kit.cell_netlist)
         checks.append(CellCheck(corner, cell, subcircuits[cell.name].ports, netlist, library))
 
-    # constraint and pulse-width bisections
+    # constraint and pulse-width searches
     searches = [(check, constraint_searches(check, points)) for check in checks]
     busy = [(check.cell.name, check.planner, found) for check, found in searches if found]
     if busy:
+        take_states(engine, [(planner, found) for _, planner, found in busy])
         count = sum(len(found) for _, _, found in busy)
-        print(f"irlpi check: {count} searches of {STEPS + 2} trials", file=sys.stderr)
+        print(f"irlpi check: {count} searches", file=sys.stderr)
         run_searches(engine, busy)
 
     # energy long runs

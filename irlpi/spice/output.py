@@ -128,3 +128,21 @@ def _number(text, point, name):
     if not math.isfinite(value):
         raise SimulationError(f"point {point}: {name} = {text}")
     return value
+
+
+NODE_VOLTAGE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")
+
+
+def parse_state(text, label):
+    """Node voltages from the .ic lines that wrnodev writes, as v(NODE) figures; any other line fails."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = NODE_VOLTAGE.match(line.strip())
+        if not match:
+            raise SimulationError(f"point {label}: unreadable node voltage line '{line[:80]}'")
+        figures[f"v({match.group(1)})"] = _number(match.group(2), label, match.group(1))
+    if not figures:
+        raise SimulationError(f"point {label}: ngspice wrote no node voltages")
+    return figures

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from irlpi.errors import IrlpiError, SimulationError
 from irlpi.spice.cache import Cache, CacheError, file_digest, included_files, point_key
-from irlpi.spice.output import parse_points, problems
+from irlpi.spice.output import parse_points, parse_state, problems
 from irlpi.spice.workfolder import hold_work_folder
 
 MAX_CHUNK = 4
@@ -21,11 +21,17 @@ END_WAIT = 1.0
 
 @dataclass
 class Point:
+    """One run of a sweep; with state, every node voltage at the run's end joins its figures as v(NODE)."""
     value: object
     block: str
     names: tuple
     extra: dict = field(default_factory=dict)
     optional: tuple = ()
+    state: bool = False
+
+    @property
+    def text(self):
+        return self.block + ("\nwrnodev" if self.state else "")
 
 
 @dataclass
@@ -189,7 +195,7 @@ class Engine:
                 includes[str(path)] = digests[str(path)]
             pending = []
             for index, point in enumerate(sweep.points):
-                key = point_key(sweep.circuit + point.block, point.value, self.version, includes, osdi_digest)
+                key = point_key(sweep.circuit + point.text, point.value, self.version, includes, osdi_digest)
                 try:
                     entry = self.cache.entry(key, point.value)
                 except CacheError as error:
@@ -245,6 +251,8 @@ class Engine:
             (folder / "deck.sp").write_text(deck)
             log_path = folder / "deck.log"
             log_path.unlink(missing_ok=True)
+            for stale in folder.glob("state*.ic"):
+                stale.unlink()
             # -o keeps ngspice's notes, warnings and results in one file, in order
             process = children.start([self.program, "-b", "-o", log_path.name, "deck.sp"], folder)
             errors = children.finish(process)
@@ -253,6 +261,7 @@ class Engine:
             log = (log_path.read_text(errors="replace") if log_path.is_file() else "") + errors
             try:
                 parsed = _read_log(sweep, members, process.returncode, log)
+                _read_states(sweep, members, folder, parsed)
             except SimulationError as error:
                 kept = self._keep_failure(sweep, deck, log, members[0][1])
                 raise SimulationError(f"{error} (deck and log in {kept})") from None
@@ -277,10 +286,10 @@ class Engine:
 
 def _read_log(sweep, members, status, log):
     """Figures of each point of a chunk, by position, from the log of the deck that was run."""
-    if status != 0:
-        raise SimulationError(f"ngspice exited with status {status}")
     preamble = log.split("irlpi point", 1)[0]
     trouble = problems(preamble)
+    if status != 0:
+        raise SimulationError(f"ngspice exited with status {status}" + (f": {trouble[0]}" if trouble else ""))
     if trouble:
         raise SimulationError(trouble[0])
     wanted = {position: sweep.points[index].names for position, (index, _) in enumerate(members)}
@@ -288,6 +297,18 @@ def _read_log(sweep, members, status, log):
     keys = {position: key for position, (_, key) in enumerate(members)}
     labels = {position: f"{sweep.points[index].value}" for position, (index, _) in enumerate(members)}
     return parse_points(log, wanted, optional, keys, labels)
+
+
+def _read_states(sweep, members, folder, parsed):
+    """Node voltages that each state point's wrnodev wrote, added to its figures."""
+    for position, (index, _) in enumerate(members):
+        if not sweep.points[index].state:
+            continue
+        path = folder / f"state{position}.ic"
+        label = f"{sweep.label} {sweep.points[index].value}"
+        if not path.is_file():
+            raise SimulationError(f"point {label}: ngspice wrote no node voltages")
+        parsed[position].update(parse_state(path.read_text(errors="replace"), label))
 
 
 def _stop(executor, children):
@@ -330,6 +351,8 @@ def _deck(sweep, members):
     for position, (index, key) in enumerate(members):
         lines.append(f"echo \"irlpi point {position} {key}\"")
         lines.append(sweep.points[index].block.rstrip())
+        if sweep.points[index].state:
+            lines.append(f"wrnodev state{position}.ic")
         lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
