@@ -9,6 +9,7 @@ from irlpi.char.constraint import Planner, grid_order, run_searches, take_states
 from irlpi.char.search import Search
 from irlpi.errors import InputError, SimulationError
 from irlpi.kit.netlist import prepare_cell
+from irlpi.liberty.reader import read_library
 from irlpi.spice.runner import Sweep
 from conftest import Solver, Trials
 
@@ -79,9 +80,12 @@ def test_library_value_is_just_long_enough(kit, corner, cells, subcircuits, engi
         searches = [planner.search("pulse", pin, direction, slews[column], slews[column], state, side)
                     for state, side in enumerate(planner.pulse_states())]
     else:
+        # a table may hold more slews than the kit's index
+        written = read_library(LIBRARIES / f"{name}.lib").timing_table(name, pin, cell.clock, kind, constraint)
         value = values[row][column] * 1e-12
+        constrained, related = written.index_1[row] * 1e-12, written.index_2[column] * 1e-12
         search_kind = kind.split("_")[0]
-        searches = [planner.search(search_kind, pin, direction, slews[row], slews[column], state, side)
+        searches = [planner.search(search_kind, pin, direction, constrained, related, state, side)
                     for state, side in enumerate(planner.side_states(pin))]
 
     outcomes = run_trials(engine, planner, searches, value)
