@@ -123,10 +123,11 @@ for an edge-triggered arc it is the clock edge named by the timing type.
 State setting
 -------------
 
-The stored state is set in the DC operating point by an ``.ic`` on the storage
-node that the cell table names, without ``uic``. The extracted netlists number
-their nets, so each node is given by a device terminal on it, chosen so that
-the node takes the level of the cell's data function.
+A run starts from its stored state in one of two ways. The plain way sets it
+in the DC operating point by an ``.ic`` on the storage node that the cell table
+names, without ``uic``. The extracted netlists number their nets, so each node
+is given by a device terminal on it, chosen so that the node takes the level of
+the cell's data function.
 
 =====================  ===========  ==========================================
 cell                   node         net
@@ -136,6 +137,75 @@ SDFHx1                 ``N_M15_g``  slave latch, input of the QN inverter
 DHLx2                  ``N_M6_d``   output of the keeper inverter, level of Q
 ICGx1, ICGx3           ``N_M3_d``   latch node, input of the GCLK NAND
 =====================  ===========  ==========================================
+
+The DC point does not leave every node where a real clock edge does. A node
+between two series devices that are off after the edge floats, and keeps the
+charge that the edge coupled onto it. In DFFHQNx3 with CLK low and D high,
+``N_M18_d`` sits at 0.826 V after the clock has stored a 0, against 0.671 V
+1 ps into a run from the DC point with the storage node set (run
+start-tt-20261221T122731Z,
+``reports/clocked_start.md``). Setup and hold measured from the DC point came
+out optimistic by up to several picoseconds (see Setup and hold).
+
+The clocked way reaches each start (the input levels and the stored level at
+the beginning of a run) once by real edges, in a clocked run:
+
+#. The run begins from the opposite stored level, set by ``.ic``, with the
+   data inputs at the levels nearest to the start's that store the wanted
+   level.
+#. The clock closes the storage and returns (a flip-flop, and a latch or
+   clock gate whose start is opaque), or opens it once where the start is the
+   transparent phase of a latch or clock gate. The storing edge switches the
+   output.
+#. The data inputs move to the start's levels one at a time.
+
+Every edge is a 20 ps ramp followed by 200 ps of settling, into 1.44 fF. At the
+end ngspice writes every node voltage of the circuit (``wrnodev``), and those
+voltages are the ``.ic`` of every run from that start, on every node of the
+cell and on its output. Such a run begins where the clocked run ended and does
+not pay for its edges. A clocked run fails when its output is off its rail
+before the first edge (0.1 percent of the supply) or off the stored level's
+rail at the end (2 percent), and when the cell table's storage node is not at
+the stored level within 2 percent of the supply, which catches a node that
+does not hold the state. A storage node that the netlist lacks stops the run
+with ngspice's message naming it.
+
+Constraint and pulse-width trials always take the clocked way (see Setup and
+hold). Delay and energy runs take it for a cell whose delays move by more than
+0.5 ps between the two starts at one grid point, 40 ps and 5.76 fF, on every
+arc that starts from a set state. The clock gates' CLK to GCLK arc is not
+compared, because it follows a prior edge of CLK in both (see Internal power).
+The two starts compared as follows, in run start-tt-20261221T122731Z and with
+the same figures in the characterisation run char-tt-20261221T141006Z.
+Delays are in ps, and no transition moved by more than 0.07 ps.
+
+========  =========  ====  =============  =============
+cell      arc        edge  DC point       clocked
+========  =========  ====  =============  =============
+DFFHQNx1  CLK to QN  rise  85.931         86.029
+DFFHQNx1  CLK to QN  fall  85.250         85.670
+DFFHQNx3  CLK to QN  rise  85.442         85.539
+DFFHQNx3  CLK to QN  fall  93.545         94.009
+SDFHx1    CLK to QN  rise  87.671-87.698  87.782-87.804
+SDFHx1    CLK to QN  fall  87.295-87.306  87.709-87.736
+DHLx2     CLK to Q   rise  61.798         61.914
+DHLx2     CLK to Q   fall  59.755         60.360
+DHLx2     D to Q     rise  44.986         44.428
+DHLx2     D to Q     fall  49.467         49.244
+========  =========  ====  =============  =============
+
+SDFHx1 gives the range over its four side states. DHLx2's delay and energy
+tables therefore start clocked, and the flip-flops keep the DC point, whose
+CLK to QN fall comes 0.41 to 0.46 ps early. Each library's banner says which
+start its delay runs took. Against run char-tt-20261221T024234Z, DHLx2's CLK
+to Q fall delays grew by 0.57 to 0.88 ps over the whole table and its D to Q
+rise delays shrank by 0.42 to 0.69 ps, while its other delays and every
+transition moved by less than 0.25 ps.
+
+DHLx2 reaches the starts of its constraint trials through its transparent
+phase, in one opening edge of CLK. At 320 ps constrained and 80 ps related
+slew its setup and hold moved by -0.50 to +0.62 ps between a search from the
+DC point and one from the clocked state (same run and report).
 
 For the DFFHQN cells the CLK to QN tables read as follows.
 
@@ -184,7 +254,19 @@ char-tt-20261220T202617Z, ``irlpi check constraints`` found 118 of its 284
 setup, hold and pulse-width points between grid points beyond 5 percent or
 2 ps, by up to 9.3 ps (ICGx1 low pulse width at 120 ps) and 8.3 ps (SDFHx1 SE
 setup), in run check-constraints-tt-20261221T021057Z. On the 7 by 7 grid every
-point lies within the bound (``reports/constraint_check.md``).
+point lay within the bound while trials started from the DC point (run
+check-constraints-tt-20261221T024239Z). With trials from the clocked state,
+the full list of run check-constraints-tt-20261221T132131Z found one of its
+705 points beyond it: SDFHx1 SE setup rise at 30 ps constrained and 120 ps
+related slew, where the table read 10.10 ps against a direct 7.73 ps, 2.37 ps
+pessimistic. The worst of the two side states changes between 80 and 160 ps
+of related slew there, and bilinear lookup of the larger of two surfaces
+overshoots at such a crossing. The SE setup table therefore takes a log
+midpoint in each axis (28.3 ps constrained and 113.1 ps related, an 8 by 8
+grid). On the library of the release run char-tt-20261221T141006Z, the full
+list of run check-constraints-tt-20261221T144018Z, from an empty cache of its
+own, found all 705 points within the bound, that one at +0.64 ps
+(``reports/constraint_check.md``).
 
 The bus inverters (``receivers`` and ``aggressor_drivers`` of ``study.toml``)
 read far-end slews of a nanosecond and more in every timed path, so their slew
@@ -245,32 +327,35 @@ points stay in the cache. The ngspice processes stay in irlpi's process group,
 so a kill of the whole group ends them too.
 
 The setup, hold and pulse-width searches of every cell advance together, one
-trial of each search in every round, so that a round keeps every worker busy.
+trial of each started search in every round, so that a round keeps every
+worker busy.
 
 The committed library was written by
-``irlpi --work build/irlpi char --all --corner tt --lib lib`` in run
-char-tt-20261221T024234Z, which read every point but 3 from the cache of
-earlier runs of the same decks in the same work folder. The 2814 constraint
-searches of the 7 by 7 grids were simulated by a first attempt, which stopped
-in round 9 on the SDFHx1 trials described under Setup and hold after about
-1 h 45 min on 6 workers, and by run char-tt-20261221T023454Z, which resumed
-from the cache (10375 points, 10926 s of ngspice CPU time, 1586 s of wall
-time on 7 workers). The delay, power, capacitance and leakage points were
-simulated again by run char-tt-20261221T024131Z (3061 points) after the
-energy changes under Internal power. Each file's banner names its run.
+``irlpi --work build/irlpi char --all --corner tt --lib lib --jobs 8`` in run
+char-tt-20261221T141006Z, from an empty work folder. It simulated 20670
+points and read 42 from the cache, all of them decks that the same run had
+already simulated: points of the one-point comparison of the delay starts
+that the tables hold again, clocked runs that a delay start and a constraint
+start share, and the trial that each cell holds to its clocked form. It took
+18256 s of ngspice CPU time and 2384 s of wall time on 8 workers, 2170 s of
+it in the 2874 constraint and pulse-width searches. Each file's banner names
+its run. An earlier release run of the same method on the kit's grid alone,
+char-tt-20261221T124748Z, gave the check's one miss described under Grids, and
+its tables were replaced by this run's.
 
 Setup and hold
 --------------
 
-Setup and hold of each data input are found by bisection on the offset
+Setup and hold of each data input are found by a root search on the offset
 between the 50 percent points of the input and the clock edge that closes the
-storage (rising for the flip-flops and clock gates, falling for the latch),
-with exactly 12 halvings after the two ends of the bracket have been tried.
-The bracket reaches 100 ps plus half of both ramps on either side of the
-clock, so that its passing end leaves the input settled 100 ps away from the
-clock ramp. The load is 1.44 fF. The other data inputs are held at each level
-under which the searched input decides the stored value, and the longest
-result is written.
+storage (rising for the flip-flops and clock gates, falling for the latch).
+The span reaches 100 ps plus half of both ramps on either side of the clock.
+Its passing end, the relaxed end, leaves the input settled 100 ps away from
+the clock ramp, and its delay is the one that the pushout is measured
+against. The load is 1.44 fF. Every trial starts from the node voltages that a
+clocked run of its start leaves (see State setting). The other data inputs
+are held at each level under which the searched input decides the stored
+value, and the longest result is written.
 
 A trial is judged in one of three ways.
 
@@ -319,22 +404,126 @@ is still deciding passes a runt pulse onto GCLK, the latch still ends at the
 right value, and a bisection that looks only at the stored value accepts the
 offset (reports/icg_runt.md).
 
+The search keeps a bracket whose low end fails and whose high end passes,
+and ends when the bracket is 0.1 ps wide. The written value is its passing
+end, so it lies on the safe side of the boundary by at most 0.1 ps. A trial
+that stored the right value also gives an excess, ``1 - 0.1 / p``, where ``p``
+is its pushout (for a still trial, its largest move over the supply). The
+excess is zero at the limit and negative on the passing side. The pushout near
+a capture boundary grows roughly as the inverse of the distance to the offset
+where capture fails, so the excess is nearly straight in the offset. The
+bracket narrows as follows.
+
+* Both ends have an excess: regula falsi, the root of the line through the
+  two ends, with the Illinois step (an end that stays for a second time
+  running has its excess halved).
+* The failing end stored the wrong value and has no excess: halving.
+* The last two steps did not halve the bracket between them, as where the
+  excess is flat on one side of the boundary: halving, so that three steps
+  always halve it.
+* Each trial keeps 0.05 ps from both ends, and once the bracket is narrower
+  than 0.2 ps it lies within 0.1 ps of both, so that the next trial ends the
+  search.
+
 The grid is 7 by 7 over the constrained and related slews of the kit's slew
-index. The written value is the passing end of the final bracket, so it lies on the
-safe side of the boundary by at most 1/4096 of the bracket (0.05 to 0.2 ps).
-A bracket whose failing end passes, or whose passing end does not store the
-value, stops the run with an error. A trial that stops the solver (a timestep
-too small where the data edge meets a corner of the clock ramp) runs once more
-at half the maximum step, and a second failure stops the run. In run
-char-tt-20261221T023454Z three SDFHx1 trials of SE and SI ran again this way.
+index. A table that bends between those points takes more of them from the
+cell table (``constraint_grid``), so far SDFHx1's SE setup (see Grids). The
+middle point of each table (40 ps and 40 ps on the 7 by 7 grid) is searched
+over the whole span, its first two trials at both ends. Every other point
+starts from a guess from finished neighbours nearer the middle:
+
+=====================================  ==========================  ===========
+point                                  guess                       first step
+=====================================  ==========================  ===========
+off the middle row and column          plane through the three     0.5 ps
+                                       neighbours nearer the
+                                       middle
+on a middle line, two or more steps    line through the two        2 ps
+out                                    before it
+next to the middle                     the middle's value          4 ps
+=====================================  ==========================  ===========
+
+The first trials are the relaxed end and the guess. The bracket then steps
+away from the guess by the first step, doubled at each widening, until one end
+passes and the other fails. A table is therefore searched in waves out from
+its middle (seven on a 7 by 7 grid), and the searches of every table and cell
+advance together, one trial each a round. A bracket that reaches the failing
+end of the span while that end passes, a relaxed end that fails, ten
+widenings without a straddle and 54 trials without a final bracket (two first
+trials, ten widenings and three steps for each of the 14 halvings from the
+widest span) each stop the run with an error naming the search. A trial that
+stops the solver (a timestep too small where the data edge meets a corner of
+the clock ramp) runs once more at half the maximum step, and a second failure
+stops the run.
+
+In run char-tt-20261221T141006Z the 2874 searches of the six release cells
+took 6.07 trials on average and at most 19, against 14 for the 12-step
+bisection that the tables used before (``reports/constraint_search.md``). On
+DFFHQNx1 the setup and hold tables took 5.35 to 5.88 trials on average and the
+pulse-width tables 8.71 and 10.14. A point guessed from a plane of three
+neighbours took 4.81 trials on average, from a line of two 7.71 and next to the
+middle 9.20. The search does not pay at the middle points, which search the
+whole span and took 12.73 trials on average, 26 of the 90 as many as the
+bisection or more. It pays least on the pulse-width tables, whose seven points
+are guessed from a line or from a single neighbour (8.6 to 10.7 trials).
+
+Every DFFHQNx1 value was held to a 12-step bisection of the same definition
+from the same clocked states (``tools/search_report.py``, run
+bisection-tt-20261221T142700Z). 220 of the 224 values lie within 0.1 ps of it,
+and all 224 within the bisection's own final bracket, which is up to 0.244 ps
+wide at the largest slews. The four beyond 0.1 ps are 0.102 to 0.171 ps below
+the bisection, all where its bracket is wider than 0.12 ps, and they stand in
+``signoff/pending``.
+
+One trial of each cell is held to the clocked run it stands for. The first
+switching hold search of the first data input (else setup) at 320 ps
+constrained and 80 ps related slew is run at its result twice: from the stored
+node voltages, and behind the clocked run itself as one long transient. The two
+delays must agree within 0.1 ps, or the run stops. In run
+char-tt-20261221T141006Z they agreed as follows.
+
+========  =============================  ======  ==========  ===============
+cell      trial (at 320 and 80 ps)       offset  from the    after the clock
+                                                 state
+========  =============================  ======  ==========  ===============
+DFFHQNx1  D hold fall                    10.03   80.1428     80.1430
+DFFHQNx3  D hold fall                    12.35   98.2841     98.2840
+SDFHx1    D hold fall, SE and SI low     -3.519  82.4668     82.4670
+DHLx2     D setup fall                   49.81   78.5448     78.5448
+ICGx1     ENA hold fall, SE low          -65.15  31.3077     31.3077
+ICGx3     ENA hold fall, SE low          -64.74  35.4494     35.4490
+========  =============================  ======  ==========  ===============
+
+Offsets and delays are in ps, and the largest difference is 0.0004 ps.
+
+Measured from the clocked state, the setup and hold tables moved against
+those of run char-tt-20261221T024234Z, which started every trial from the DC
+point (new less old, over every value on the kit's grid).
+
+========  ======  ============  =====================================
+cell      mean    range         largest rise
+========  ======  ============  =====================================
+DFFHQNx1  +1.02   -0.09, +3.19  D setup fall at 320 and 320 ps
+DFFHQNx3  +1.05   -0.14, +3.16  D setup fall at 320 and 320 ps
+SDFHx1    +1.52   -0.26, +6.39  D hold fall at 320 and 5 ps
+DHLx2     -0.02   -1.17, +0.83  D hold fall at 10 and 320 ps
+ICGx1     +0.05   -1.81, +1.82  ENA hold fall at 160 and 320 ps
+ICGx3     +0.05   -1.66, +1.85  ENA hold fall at 320 and 320 ps
+========  ======  ============  =====================================
+
+The flip-flops' tables grew almost everywhere, so the DC point had made them
+optimistic. The pulse-width tables moved by -0.85 to +0.91 ps, except SDFHx1's
+low pulse, which grew by up to 2.34 ps. Part of every difference below about
+0.2 ps is the resolution of the old bisection.
 
 Pulse width
 -----------
 
-The minimum pulse width of CLK is found the same way, between 1 ps and 100 ps
-plus twice the clock ramp. The width is taken between the 50 percent points.
-A pulse narrower than its ramp is cut to a triangle with the same slopes, so
-that its 50 percent points still lie the width apart. Every combination of the
+The minimum pulse width of CLK is found the same way, over a span from 1 ps to
+100 ps plus twice the clock ramp, each point of the seven-point table guessed
+from the one or two nearer its middle. The width is taken between the
+50 percent points. A pulse narrower than its ramp is cut to a triangle with
+the same slopes, so that its 50 percent points still lie the width apart. Every combination of the
 data inputs is tried, and the widest result is written.
 
 ===========  ==========================================  =====================================

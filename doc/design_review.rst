@@ -179,6 +179,41 @@ simulated by their authors.
        wire while its ground was scaled with width, with the same index.
        ``tests/test_domain_slew.py`` compares that far end with a linear
        ladder behind the cell's own output resistance.
+   * - R23
+     - Constraint trials started from the DC point under an ``.ic``, which
+       leaves a floating node between series devices elsewhere than a real
+       clock edge does. Bisected from a clocked state, 10 of 48 off-grid
+       setup and hold points of DFFHQNx3, SDFHx1 and DHLx2 missed 5 percent
+       or 2 ps, all on SDFHx1 and all optimistic (D hold fall at 317 and
+       292 ps: 21.12 ps against 15.24 ps), and DFFHQNx3 D hold fall at 320 and
+       80 ps gave 12.43 ps against the table's 9.74 ps.
+     - high
+     - Every constraint and pulse-width trial, and the check's, starts from
+       the node voltages that a clocked run of its start leaves. Delay tables
+       keep the DC start only where a clocked start moves no delay or
+       transition by more than 0.5 ps at 40 ps and 5.76 fF.
+     - ``tests/test_constraint.py`` holds the DFFHQNx3 point from the
+       clocked start within 0.5 ps of 12.43 ps, and run
+       char-tt-20261221T141006Z wrote 12.35 ps there. That run rebuilt every
+       constraint table this way, and the check
+       of run check-constraints-tt-20261221T144018Z held all 705 of its points
+       between grid points to fresh searches within the bound, after SDFHx1's
+       SE setup table gained a point in each axis
+       (``reports/constraint_check.md``). DHLx2's delay tables start clocked.
+   * - R28
+     - A clock pulse before every constraint trial costs 1.5 to 2 times a
+       trial, and with 13 trials a value of plain bisection the CI sample's
+       constraint stage (2173 s of a 3110 s CI on two loaded cores) would
+       push CI past 60 minutes.
+     - high
+     - One clocked run for each cell and start, whose node voltages are the
+       trials' ``.ic``, checked once per cell against a fully clocked trial
+       within 0.1 ps, and a regula falsi search from a bracket around a guess
+       from finished neighbours, with the trial count measured per table.
+     - Run char-tt-20261221T141006Z: the stored state and the clocked trial
+       agreed within 0.0004 ps on every cell, and a search took 6.07 trials
+       on average (5.35 to 10.14 a table on DFFHQNx1) against 14
+       (``reports/constraint_search.md``). CI stage times are in every log.
    * - C1
      - ICGx1 with ENA falling just before CLK rises: GCLK passes a runt
        pulse, the latch then settles at the right value and a setup trial that
@@ -204,17 +239,20 @@ simulated by their authors.
      - A check of setup, hold, pulse width and energy against direct
        transistor runs at unseen slews and loads, with the specification's
        5 percent or 2 ps.
-     - ``irlpi check constraints`` (verification chapter): fresh bisections
+     - ``irlpi check constraints`` (verification chapter): fresh searches
        and long energy runs between grid points, against ``[direct]`` of
        ``spec/accuracy.toml``. On the 3 by 3 tables of run
        char-tt-20261220T202617Z it found 118 of 284 constraint and
        pulse-width points beyond the bound, by up to 9.3 ps (run
        check-constraints-tt-20261221T021057Z). With the kit's 7 by 7 grids
        and input energies measured after a real edge, all 472 points of the
-       release cells and bus inverters lie within it (run
-       check-constraints-tt-20261221T024239Z, ``reports/constraint_check.md``).
-       ENA energy of the clock gates while SE holds the latch is left out and
-       listed. CI checks DFFHQNx1 at the short list.
+       release cells and bus inverters lay within it (run
+       check-constraints-tt-20261221T024239Z). With trials from the clocked
+       state and a full list that adds quarter points, all 705 points of run
+       check-constraints-tt-20261221T144018Z lie within it
+       (``reports/constraint_check.md``). ENA energy of the clock gates while
+       SE holds the latch is left out and listed. CI checks DFFHQNx1 at the
+       short list.
    * - C3
      - SDF interconnect delay without a defined start point loses the part of
        the coupled delay seen at the driver pin, or counts the driver twice.

@@ -47,6 +47,17 @@ setup, hold and pulse width    trials 0.5 ps inside and outside the written     
                                value, at one grid point of each table of        fails (unit test)
                                DFFHQNx1 and at one point of each new kind of
                                trial of DHLx2, SDFHx1 and ICGx1
+clocked start                  DFFHQNx3 D hold fall at 320 and 80 ps against    0.5 ps (unit test)
+                               12.43 ps from a second simulation made apart
+                               from irlpi
+stored state                   one trial of each cell from the stored node      0.1 ps, every
+                               voltages against the same trial behind its       characterisation run
+                               clocked run
+delay start                    each storage cell's arcs at 40 ps and 5.76 fF   0.5 ps picks the start,
+                               from the DC point and from the clocked state     every characterisation
+                                                                                run
+search                         every DFFHQNx1 value against a 12-step           reported in
+                               bisection of the same definition                 ``reports/constraint_search.md``
 leakage                        the supply power of a DC operating point that    3 percent, two states
                                ngspice finds with nothing held (unit test)
 internal energy                the supply energy of two loads 40.32 fF apart,   3 percent, and the arc's
@@ -62,7 +73,7 @@ pi and Ceff delay and slew     the transistor cell on the full ladder, at the   
                                held-out loads and lengths                       (not built yet)
 surrogate delay change         fresh ngspice at unseen points                   1 ps (not built yet)
 timed paths                    ngspice on the whole path                        10 percent (not built yet)
-constraints and energy         ``irlpi check constraints``: fresh bisections    5 percent or 2 ps
+constraints and energy         ``irlpi check constraints``: fresh searches      5 percent or 2 ps
                                and long runs between grid points (below)        (energy 5 percent)
 =============================  ===============================================  ==========================
 
@@ -72,10 +83,12 @@ Constraints and energy between grid points
 ``irlpi check constraints`` holds the constraint, pulse-width and energy
 tables of the written library to direct transistor runs at points that lie
 between the grid points of every axis. Each setup, hold and pulse-width point
-is a new bisection with the characterisation's own trials and judgement, over
-every side state, in a bracket 10 percent wider than the characterisation's,
-so that its trial offsets are its own. The worst side state is compared with
-the table's bilinear value.
+is a new search with the characterisation's own trials, judgement and clocked
+start, over every side state. It takes no guess from the table or from
+neighbours. Its search starts at both ends of a span 10 percent wider than the
+characterisation's, so that its trial offsets are its own, and ends at the
+same final bracket of 0.1 ps. The worst side state is compared with the
+table's bilinear value.
 
 Each energy point is a long run that reaches its state by a clock cycle (or a
 cycle of the related pin) from the ``.ic`` point, then drives the output both
@@ -93,18 +106,24 @@ short (CI)   (7.5, 240), (240, 7.5); pulse 7.5,     arc at 30 ps and
              240                                   4.32 fF; every pin event
                                                    at 240 ps
 full         (7.5, 7.5), (7.5, 240), (240, 7.5),   arc at (30 ps, 4.32 fF)
-(release)    (240, 240), (30, 120), (120, 30);     and (240 ps, 276.48 fF);
-             pulse 7.5, 30, 120, 240               every pin event at 7.5
-                                                   and 240 ps
+(release)    (240, 240), (30, 120), (120, 30),     and (240 ps, 276.48 fF);
+             (5.95, 5.95), (8.41, 190), (190,      every pin event at 7.5
+             8.41), (269, 269), (47.6, 23.8);      and 240 ps
+             pulse 7.5, 30, 120, 240, 5.95,
+             47.6, 269
 ===========  ====================================  ========================
 
-The points are midpoints of the first, last and inner intervals of the kit's
-slew index and of the load index, and the check refuses a point that lies on
-a table's grid. The bound is ``[direct]`` of ``spec/accuracy.toml``: 5 percent
-of the direct value, or 2 ps for a time where that is larger. The check writes
+The points of the short list are midpoints of the first, last and inner
+intervals of the kit's slew index and of the load index. The full list adds
+points a quarter and three quarters of the way through an interval in log
+(5.95 and 8.41 ps between 5 and 10, 190 and 269 ps between 160 and 320, 23.8
+and 47.6 ps inside), in both axes and in the last interval of each. The check
+refuses a point that lies on a table's grid. The bound is ``[direct]`` of
+``spec/accuracy.toml``: 5 percent of the direct value, or 2 ps for a time
+where that is larger. The check writes
 ``WORK/check/constraints.csv``, prints the worst point of each cell and
-figure, and exits non-zero on a miss or on any run that fails. Its bisection
-repeats a written grid value of DFFHQNx1 within one step, and its long run
+figure, and exits non-zero on a miss or on any run that fails. Its search
+repeats a written grid value of DFFHQNx1 within 0.1 ps, and its long run
 repeats the written energy of both D edges within 1 percent (unit tests).
 
 Planted faults

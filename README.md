@@ -8,7 +8,7 @@ Every number irlpi writes comes from its own ngspice runs on the kit's transisto
 
 Both commands set up a Python 3.11 environment in `build/venv` on their own and install irlpi into it. The set-up takes `$PYTHON` when it is set, otherwise `python3` when that is 3.11, otherwise `python3.11`, and stops when neither is 3.11. After a first run the command is `build/venv/bin/irlpi`, or plain `irlpi` once `. build/venv/bin/activate` has been sourced.
 
-    sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, the constraint check, the RC sweeps
+    sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, the constraint check and reports, the RC sweeps
     sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, a short sweep, signoff run, open items
 
 `.ci/run` runs the second. It needs no HOME of its own.
@@ -42,13 +42,13 @@ The work folder is `build/irlpi` under the current folder unless `--work DIR` is
 
 One command at a time works in a work folder. A second command on the same folder is refused and told which process holds it. Ctrl-C or SIGTERM ends the running ngspice processes at once and keeps every finished point in the cache. The cache is keyed by what each deck contains, not by where the work folder lies, so a copied or moved work folder keeps its cache. Each entry carries its key, its point and a digest of its figures, and an entry that cannot be read or does not match stops the command with the file named; removing that file simulates the point again.
 
-`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 1198 s on 2 cores in the `.ci/run` of commit 103ad7a, 1097 s of it in the constraint searches. The method is described in `doc/characterisation.rst`.
+`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 448 s on 2 cores in the `.ci/run` of commit bb5e079 while the machine's other cores were idle, 368 s of it in the constraint searches, against 1147 s and 1063 s in the `.ci/run` of commit 742c3d7 on the same machine, before the searches started from a clocked state (other cores partly busy). The method is described in `doc/characterisation.rst`.
 
 `irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim. It writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. Its cells, layer, widths, length and receiver load must lie within the study domain, held-out lengths and loads included. `--context` names the layers below and above the bus as BELOW/ABOVE (default `M6/M8`), with `none` for an open side.
 
 `irlpi sweep` runs the bus that `irlpi bus` wrote last (or `--bus NAME`) over a list of aggressor skews, for both aggressor directions and both victim edges unless `--direction` or `--victim-edge` picks one, with the aggressors that `--active` names switching. `--step auto` is half the measured delay of an INVx1 driving one INVx1. The range must lie within `domain.skew_ps` of the study. Each case is written as `WORK/sweep/BUS/CASE.csv` with its summary beside it, and a curve whose window the range cuts is reported with its value. It is described in `doc/sweep.rst`. The release run of the study's sweeps is `tools/sweep_release.sh`, part of the main job, and `reports/sweep_rc.md` gives its results.
 
-`irlpi check constraints` runs fresh bisections and long energy runs between the grid points of the committed library, writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound. It is described in `doc/verification.rst`.
+`irlpi check constraints` runs fresh setup, hold and pulse-width searches and long energy runs between the grid points of the committed library, writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound. It is described in `doc/verification.rst`.
 
 ## Layout
 
