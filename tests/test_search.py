@@ -3,11 +3,16 @@ import math
 import pytest
 
 from irlpi.char.search import (
-    BISECTION_STEPS, FINAL, GUESSES, PUSHOUT, TRIALS, WIDENINGS, Bisection, BracketError, Search, judge)
+    BISECTION_STEPS, FINAL, GUESSES, PUSHOUT, TRIALS, WIDENINGS, Bisection, BracketError, Search)
 from irlpi.errors import IrlpiError
 from conftest import finish as run
 
 RELAXED = 50e-12
+
+
+def judge(stored, delay, relaxed):
+    """A trial passes when it stores the value with at most PUSHOUT more delay than relaxed."""
+    return stored and delay is not None and delay <= (1 + PUSHOUT) * relaxed
 
 
 def pushout(boundary, band=2e-12):

@@ -4,9 +4,7 @@ from pathlib import Path
 from irlpi.char.cells import Start, load_cells
 from irlpi.char.circuit import Corner, circuit
 from irlpi.char.constraint import CONFIRM_SLEWS, Planner, run_searches, take_states
-from irlpi.char.snapshot import (
-    AGREEMENT, COMPARED_POINT, arc_starts, needs_clocked_start, read_state, snapshot_sweep, start_comparison,
-    start_differences, started_arcs)
+from irlpi.char.snapshot import AGREEMENT, COMPARED_POINT, compare_starts, needs_clocked_start, snapshot_sweep
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.kit.paths import kit_from_environment
@@ -40,19 +38,16 @@ def delay_rows(setting):
     """Every started arc of the release cells at COMPARED_POINT from both starts."""
     lines = ["| cell | arc | edge | side state | delay, DC start | delay, clocked | transition, DC start | "
              "transition, clocked |", "|---|---|---|---|---|---|---|---|"]
+    cells = [setting.cells[name] for name in CELLS]
+    compared = compare_starts(setting.engine, setting.corner, cells,
+                              {name: setting.subcircuits[name].ports for name in CELLS},
+                              {name: setting.netlist(name) for name in CELLS})
     verdicts = []
     for name in CELLS:
-        cell = setting.cells[name]
-        if not started_arcs(cell):
+        if name not in compared:
             verdicts.append(f"{name}: every arc follows a prior edge of its related pin, so none is compared.")
             continue
-        ports, netlist = setting.subcircuits[name].ports, setting.netlist(name)
-        runs = [(start, snapshot_sweep(setting.corner, cell, ports, netlist, start)) for start in arc_starts(cell)]
-        setting.engine.run([sweep for _, sweep in runs])
-        states = {start: read_state(sweep, cell, start, setting.corner.vdd) for start, sweep in runs}
-        comparison = start_comparison(setting.corner, cell, ports, netlist, states)
-        setting.engine.run([sweep for _, dc, clocked in comparison for sweep in dc + clocked])
-        rows = start_differences(comparison, setting.header)
+        _, rows = compared[name]
         for arc, direction, number, dc_delay, dc_transition, delay, transition in rows:
             lines.append(f"| {name} | {arc.related} to {arc.pin} | {direction} | {number} | {dc_delay:.3f} ps | "
                          f"{delay:.3f} ps | {dc_transition:.3f} ps | {transition:.3f} ps |")

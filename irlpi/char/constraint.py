@@ -144,7 +144,8 @@ class Planner:
 
     def _tables(self, kind, pin, pairs):
         pairs = list(pairs)
-        return [[self.search(kind, pin, direction, constrained, related, number, side) for constrained, related in pairs]
+        return [[self.search(kind, pin, direction, constrained, related, number, side)
+                 for constrained, related in pairs]
                 for direction in ("rise", "fall") for number, side in enumerate(self.side_states(pin))]
 
     def pulse_searches(self, slews, tables=False):
@@ -309,8 +310,8 @@ def _delay(figures, name):
 
 
 def grid_order(table, rows, columns=1):
-    """The searches of one table, row by row in, ordered from the middle point out, each after the
-    neighbours that give its guess.
+    """The searches of one table (given row by row), ordered from the middle point out, each after
+    the neighbours that give its guess.
 
     A point off both middle lines takes the plane through its three neighbours
     nearer the middle; a point on a middle line takes the line through the two

@@ -12,9 +12,7 @@ from irlpi.char.delay import arc_tables, edge_sweeps, worst
 from irlpi.char.index import domain_capacitance, extend_index
 from irlpi.char.leakage import cell_leakage, leakage_powers, leakage_sweep, state_leakage
 from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_power, pin_sweep
-from irlpi.char.snapshot import (
-    AGREEMENT, COMPARED_POINT, arc_starts, needs_clocked_start, read_state, snapshot_sweep, start_comparison,
-    start_differences, started_arcs)
+from irlpi.char.snapshot import AGREEMENT, COMPARED_POINT, compare_starts, needs_clocked_start, started_arcs
 from irlpi.kit.lef import cell_size
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.netlist import read_subcircuits, write_prepared
@@ -186,30 +184,19 @@ def _write_cell(kit, corner, plan, loads, lib_folder, banner):
 def _delay_states(engine, corner, chosen, subcircuits, netlists):
     """The clocked states of each storage cell whose delay at COMPARED_POINT moves by more than AGREEMENT
     between the DC start and the clocked one; cells whose delays agree are left out."""
-    cells = [cell for cell in chosen if started_arcs(cell)]
-    if not cells:
-        return {}
-    runs = {cell.name: [(start, snapshot_sweep(corner, cell, subcircuits[cell.name].ports, netlists[cell.name], start))
-                        for start in arc_starts(cell)] for cell in cells}
-    engine.run([sweep for found in runs.values() for _, sweep in found])
-    states = {cell.name: {start: read_state(sweep, cell, start, corner.vdd) for start, sweep in runs[cell.name]}
-              for cell in cells}
-    comparisons = {cell.name: start_comparison(corner, cell, subcircuits[cell.name].ports, netlists[cell.name],
-                                               states[cell.name]) for cell in cells}
-    engine.run([sweep for found in comparisons.values() for _, dc, clocked in found for sweep in dc + clocked])
-
+    compared = compare_starts(engine, corner, chosen, {cell.name: subcircuits[cell.name].ports for cell in chosen},
+                              netlists)
     chosen_states = {}
     slew, load = COMPARED_POINT
-    for cell in cells:
-        rows = start_differences(comparisons[cell.name], corner.header)
+    for name, (states, rows) in compared.items():
         for arc, direction, number, dc_delay, dc_transition, delay, transition in rows:
-            print(f"irlpi char: {cell.name} {arc.related} to {arc.pin} {direction}, side state {number}, at "
+            print(f"irlpi char: {name} {arc.related} to {arc.pin} {direction}, side state {number}, at "
                   f"{slew:g} ps and {load:g} fF: delay {dc_delay:.3f} ps from the DC start, {delay:.3f} ps "
                   f"clocked; transition {dc_transition:.3f} and {transition:.3f} ps", file=sys.stderr)
         if needs_clocked_start(rows):
-            chosen_states[cell.name] = states[cell.name]
-        start = "clocked" if cell.name in chosen_states else "DC"
-        print(f"irlpi char: {cell.name} delay runs start from the {start} state (limit {AGREEMENT:g} ps)",
+            chosen_states[name] = states
+        start = "clocked" if name in chosen_states else "DC"
+        print(f"irlpi char: {name} delay runs start from the {start} state (limit {AGREEMENT:g} ps)",
               file=sys.stderr)
     return chosen_states
 

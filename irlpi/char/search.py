@@ -22,11 +22,6 @@ class BracketError(IrlpiError):
     pass
 
 
-def judge(stored, delay, relaxed):
-    """A trial passes when it stores the value with at most PUSHOUT more delay than relaxed."""
-    return stored and delay is not None and delay <= (1 + PUSHOUT) * relaxed
-
-
 @dataclass
 class Search:
     """A root search on the offset or width at which a trial starts to pass.

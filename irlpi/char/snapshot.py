@@ -133,3 +133,21 @@ def needs_clocked_start(rows):
     return any(abs(clocked - dc) > AGREEMENT
                for _, _, _, dc_delay, dc_transition, delay, transition in rows
                for dc, clocked in ((dc_delay, delay), (dc_transition, transition)))
+
+
+def compare_starts(engine, corner, cells, ports, netlists):
+    """The clocked states and the start comparison rows of each cell with started arcs, by name.
+
+    ports and netlists map each cell's name to its subcircuit ports and prepared netlist.
+    """
+    cells = [cell for cell in cells if started_arcs(cell)]
+    runs = {cell.name: [(start, snapshot_sweep(corner, cell, ports[cell.name], netlists[cell.name], start))
+                        for start in arc_starts(cell)] for cell in cells}
+    engine.run([sweep for found in runs.values() for _, sweep in found])
+    states = {cell.name: {start: read_state(sweep, cell, start, corner.vdd) for start, sweep in runs[cell.name]}
+              for cell in cells}
+    comparisons = {cell.name: start_comparison(corner, cell, ports[cell.name], netlists[cell.name],
+                                               states[cell.name]) for cell in cells}
+    engine.run([sweep for found in comparisons.values() for _, dc, clocked in found for sweep in dc + clocked])
+    return {cell.name: (states[cell.name], start_differences(comparisons[cell.name], corner.header))
+            for cell in cells}
