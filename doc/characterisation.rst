@@ -112,13 +112,60 @@ that measures the load's charge. The simulation window and the maximum time
 step follow a rough edge rate ``output_ps_per_ff`` from the cell table (8 for
 DFFHQNx1, 3 for DFFHQNx3, 2 for INVx2). With the estimated edge
 ``T = 5 ps + output_ps_per_ff × load``, the maximum step is ``T / 20`` held
-between 0.1 ps and 5 ps, and the window ends ``100 ps + 4 T`` after the ramp.
+between 0.1 ps and 5 ps, and the window ends ``100 ps + 8 T`` after the ramp.
 A longer step than 5 ps let the clock edge outrun the solver on large loads
-(timestep too small).
+(timestep too small). The window is long enough for the output to pass 99.5
+percent of its swing, where the last current sample is taken; a rising INVx1
+output under 368.64 fF had reached only 99.1 percent at ``100 ps + 4 T``.
 
 For an inverter the input edge is the opposite of the output edge, for a
 positive-unate arc (D to Q of the latch, CLK to GCLK) it is the same edge, and
 for an edge-triggered arc it is the clock edge named by the timing type.
+
+Output current
+--------------
+
+Every delay-table transient also records the current into its load, so the
+library carries the cell's composite current source data without further runs.
+The current is read where the output passes fixed fractions of its swing, 30
+of them from 0.2 to 99.5 percent, denser near both rails, as the time of the
+passage and the current through the 0 V source in series with the load at that
+time. Below half the swing the last passage before the output reaches 90
+percent of its swing is taken, and above it the first passage after 10
+percent, so that a bump ahead of the edge is not sampled. Samples at fixed
+voltages fall where the current changes fastest and repeat within the solver's
+tolerance on another machine, where samples at the engine's own time steps
+would not.
+
+Each timing group with delay tables gets ``output_current_rise`` and
+``output_current_fall``, with one ``vector`` for every point of the delay
+grid, on the template ``output_current_template (current)`` (input slew, load,
+time).
+
+====================  ==========================================================
+attribute             content
+====================  ==========================================================
+``reference_time``    the input's 50 percent crossing, in ps from the start of
+                      the input ramp
+``index_1``           the input slew (one value)
+``index_2``           the load (one value)
+``index_3``           sample times, in ps from the start of the input ramp
+``values``            current in mA, positive into the load on a rising output
+                      and negative on a falling one
+====================  ==========================================================
+
+The time axis starts at the input ramp, so every vector of one slew has the
+same reference time. That holds for the clock gates' CLK to GCLK arc too,
+whose edge starts later under a larger load because it follows a prior edge.
+The vector at a grid point comes from the side state whose delay is written
+there. A run whose samples are not strictly increasing in time, or whose
+current has the wrong sign for its edge, fails.
+
+The trapezoidal integral of a vector leaves out the 0.2 percent of the swing
+before its first sample and the 0.5 percent after its last. Where the current
+collapses near the rail, two samples far apart overstate the charge between
+them, which put INVx1 3.7 percent over the load's charge at 5120 ps and
+0.72 fF until 0.92, 0.95 and 0.96 were added to the fractions.
 
 State setting
 -------------
@@ -265,8 +312,10 @@ overshoots at such a crossing. The SE setup table therefore takes a log
 midpoint in each axis (28.3 ps constrained and 113.1 ps related, an 8 by 8
 grid). On the library of the release run char-tt-20261221T141006Z, the full
 list of run check-constraints-tt-20261221T144018Z, from an empty cache of its
-own, found all 705 points within the bound, that one at +0.64 ps
-(``reports/constraint_check.md``).
+own, found all 705 points within the bound, that one at +0.64 ps. On the library
+of run char-tt-20261221T165504Z, whose energies moved with the longer window,
+run check-constraints-tt-20261221T165553Z read the same direct runs from its
+cache and again found all 705 within the bound (``reports/constraint_check.md``).
 
 The bus inverters (``receivers`` and ``aggressor_drivers`` of ``study.toml``)
 read far-end slews of a nanosecond and more in every timed path, so their slew
@@ -331,17 +380,23 @@ trial of each started search in every round, so that a round keeps every
 worker busy.
 
 The committed library was written by
-``irlpi --work build/irlpi char --all --corner tt --lib lib --jobs 8`` in run
-char-tt-20261221T141006Z, from an empty work folder. It simulated 20670
-points and read 42 from the cache, all of them decks that the same run had
-already simulated: points of the one-point comparison of the delay starts
-that the tables hold again, clocked runs that a delay start and a constraint
-start share, and the trial that each cell holds to its clocked form. It took
-18256 s of ngspice CPU time and 2384 s of wall time on 8 workers, 2170 s of
-it in the 2874 constraint and pulse-width searches. Each file's banner names
-its run. An earlier release run of the same method on the kit's grid alone,
-char-tt-20261221T124748Z, gave the check's one miss described under Grids, and
-its tables were replaced by this run's.
+``irlpi --work build/release-ccs char --all --corner tt --lib build/lib-release --jobs 6``
+and copied to ``lib/tt``. Run char-tt-20261221T165251Z of that command, from
+an empty work folder, simulated 20670 points and read 42 from the cache, all
+of them decks that the same run had already simulated: points of the
+one-point comparison of the delay starts that the tables hold again, clocked
+runs that a delay start and a constraint start share, and the trial that each
+cell holds to its clocked form. It took 17993 s of ngspice CPU time and 3108 s
+of wall time on 6 workers. A second run of the same command,
+char-tt-20261221T165504Z, read all 20712 points from that cache and wrote the
+files again, once an edge whose current vectors miss their charge was left
+out (see Output current). Each file's banner names that second run.
+
+The release run before it, char-tt-20261221T141006Z, used the same method
+with a window of ``100 ps + 4 T``. Against it the delay, transition and
+constraint tables moved by less than 1e-4 of their values, and the internal
+energy by up to 3.8 percent (DFFHQNx3 fall_power), because the longer window
+holds more of the output's tail.
 
 Setup and hold
 --------------

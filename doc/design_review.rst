@@ -143,7 +143,7 @@ simulated by their authors.
        reference as well. Aggressors held at their final level change the
        quiet delay by 3.0 to 11.1 ps on the six drivers against those held
        where they start (release run of ``reports/sweep_rc.md``), so a curve
-       tends to that settled change at its low end (``doc/sweep.rst``).
+       tends to that settled change at its low end (see Sweep).
    * - R16
      - The narrow wire at the wide baseline's pitch (0.032 um at 0.2 um) has
        no coupling, because the M7 over M6 and under M8 rules are zero from
@@ -179,6 +179,26 @@ simulated by their authors.
        wire while its ground was scaled with width, with the same index.
        ``tests/test_domain_slew.py`` compares that far end with a linear
        ladder behind the cell's own output resistance.
+   * - R22
+     - OpenSTA 3.1.0 and Yosys read ``output_current`` vectors without a
+       warning with rise and fall swapped or the currents a thousand times
+       too large, sign-off does not judge them, and vectors at the engine's
+       own time steps would be about 2 MB an arc and differ between machines.
+     - medium
+     - Vectors sampled at 30 fixed fractions of the swing. ``irlpi check
+       currents`` holds every vector's charge to the load times the supply
+       within 1 percent, refuses a wrong sign, and at one grid point of each
+       arc and edge holds OpenSTA's ccs_ceff delay on a split load to the
+       table within 5 percent or 2 ps, with dmp_ceff_elmore beside it to show
+       that the vectors were used. An edge whose vectors miss the charge is
+       left out of the written library and named in its banner.
+     - ``tests/test_check_currents.py``: swapped rise and fall fail, currents
+       scaled by 1000 fail the charge and move ccs_ceff more than ten bounds,
+       and scaled currents on a time axis shortened as much fail ccs_ceff
+       alone. On the libraries of run char-tt-20261221T165504Z all 1345 rows
+       pass. INVx2's rising vectors are left out (one of 110, at 80 ps and
+       0.72 fF, holds 3.3 percent too much charge) and stand in
+       ``signoff/pending``. CI runs the check on every committed library.
    * - R23
      - Constraint trials started from the DC point under an ``.ic``, which
        leaves a floating node between series devices elsewhere than a real

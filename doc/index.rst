@@ -6,5 +6,6 @@ irlpi reference manual
    characterisation
    bus
    sweep
+   network
    verification
    design_review

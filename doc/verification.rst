@@ -75,6 +75,14 @@ surrogate delay change         fresh ngspice at unseen points                   
 timed paths                    ngspice on the whole path                        10 percent (not built yet)
 constraints and energy         ``irlpi check constraints``: fresh searches      5 percent or 2 ps
                                and long runs between grid points (below)        (energy 5 percent)
+output current vectors         ``irlpi check currents``: the charge of every    1 percent (charge), and
+                               vector, and OpenSTA ccs_ceff at one point of     5 percent or 2 ps (delay)
+                               each arc (below)
+current-source driver          ``irlpi check driver``: the table at every       5 percent or 2 ps
+                               grid point, and the bus run of each given net
+                               (Bus net for timing tools)
+network solvers                ngspice of the same linear network (unit         0.01 percent, and 2 fs
+                               tests)                                           at the driver's crossings
 =============================  ===============================================  ==========================
 
 Constraints and energy between grid points
@@ -125,6 +133,65 @@ where that is larger. The check writes
 figure, and exits non-zero on a miss or on any run that fails. Its search
 repeats a written grid value of DFFHQNx1 within 0.1 ps, and its long run
 repeats the written energy of both D edges within 1 percent (unit tests).
+
+Output current vectors
+----------------------
+
+``irlpi check currents`` judges the ``output_current_rise`` and
+``output_current_fall`` groups of every timing arc that has delay tables, in
+each library of the folder at the corner. OpenSTA and Yosys read these groups
+without a warning even when rise and fall are swapped or the currents are a
+thousand times too large, and sign-off does not judge them.
+
+The charge of each vector, the trapezoidal integral of its current, must equal
+the load times the supply voltage within 1 percent. The vectors sample the edge
+from 0.2 to 99.5 percent of the swing, so a correct vector holds about 0.7
+percent less than the full charge. The vectors must cover exactly the grid of
+the arc's ``cell_rise`` or ``cell_fall`` table. A vector with the wrong sign, a
+number that cannot be read or a missing grid point is refused with its file and
+line.
+
+At one grid point of each arc and edge, the ccs_ceff delay of OpenSTA must lie
+on the table value within ``[direct]`` of ``spec/accuracy.toml``. The point is
+the middle interior slew and the middle interior load of at least twice the
+smallest load, the lower one where there are two middles (40 ps and 11.52 fF
+on the sequential cells, 160 ps and 11.52 fF on the inverters). The load is a
+SPEF net in two halves joined by 1 ohm. Without a pi model of positive
+resistance whose two capacitances lie on the vector load axis, ccs_ceff falls
+back to the table calculation without a warning. The same script runs
+dmp_ceff_elmore, and a ccs_ceff delay within 0.0001 ps of it fails, because
+the vectors were then not used. Both figures are written.
+
+Every arc is an instance of its own in a generated netlist, and one sta
+process reads each library.
+
+=======================  =======================================  ===============================
+arc                      set up in OpenSTA                        path reported
+=======================  =======================================  ===============================
+combinational            side inputs tied by case analysis        from the related input port
+rising_edge              clock on the related pin                 from the instance's clock pin
+latch data to output     clock on the enable, data 100 ps after   through the instance's data pin
+=======================  =======================================  ===============================
+
+Side inputs that hold one level in the first rise and the first fall side
+state of ``irlpi/char/cells.toml`` are tied (ENA at 1 and SE at 0 on ICGx1 and
+ICGx3, SE and SI at 0 on SDFHx1). A latch's data arc is clocked rather than
+tied open, because OpenSTA finds no path through a latch whose enable is a
+constant. The delay is the increment at the instance's output pin, taken only
+where the line before it is the arc's related pin on an edge that fits the
+arc's sense.
+
+The check writes ``WORK/check/currents.csv`` with a row for each vector, each
+grid and each ccs_ceff point, and keeps the netlist, SPEF, Tcl and sta log in
+``WORK/check/currents/CELL``. It exits non-zero on a miss, and also when a
+timing arc lacks a current group or when sta is missing, crashes, runs past
+120 s or prints a report that cannot be read. An edge that the
+characterisation left out, because one of its vectors missed the charge, passes
+only where the library's banner names it, and the row carries that note.
+
+On the libraries of run char-tt-20261221T165504Z all 1345 rows passed in
+0.9 s. ccs_ceff lay 0.04 to 0.41 ps from the tables, and INVx2's rising
+vectors were left out (``signoff/pending``).
 
 Planted faults
 --------------

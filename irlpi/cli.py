@@ -251,6 +251,15 @@ def _checked_lib(arguments, names):
     return lib
 
 
+def _libraries(arguments):
+    """The library folder and the cells to check: those named, else every library at the corner."""
+    lib = _checked_lib(arguments, arguments.cells or [])
+    names = arguments.cells or sorted(path.stem for path in (lib / arguments.corner).glob("*.lib"))
+    if not names:
+        raise IrlpiError(f"--lib {lib} holds no library at {arguments.corner} ({lib / arguments.corner})")
+    return lib, names
+
+
 def _check_constraints(arguments):
     from irlpi.check.constraints import check_constraints, read_bound, summary, write_rows
 
@@ -274,6 +283,65 @@ def _check_constraints(arguments):
               f"direct {row.direct:.4g} {row.unit}, error {row.error:+.4g} against {row.bound:.4g}")
     print(f"irlpi check constraints: {len(rows) - len(misses)} of {len(rows)} points within "
           f"{bound.error_pct:g} percent or {bound.error_ps:g} ps; run {run[0]}; wrote {path}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+def _check_currents(arguments):
+    from irlpi.check.constraints import read_bound
+    from irlpi.check.currents import check_currents, require_sta, summary, write_rows
+
+    work = _common(arguments)
+    lib, names = _libraries(arguments)
+    # a missing or garbled bounds file and a missing sta are refused before the work folder is taken
+    bound = read_bound()
+    require_sta()
+    _hold(work)
+
+    rows, seconds, bound = check_currents(lib, arguments.corner, names, work, bound)
+    path = write_rows(work / "check" / "currents.csv", rows)
+    for line in summary(rows):
+        print(line)
+    misses = [row for row in rows if not row.passed]
+    for row in misses:
+        where = "" if row.slew is None else f" at {row.slew:g} ps and {row.load:g} fF"
+        figures = "" if row.error is None else (f": error {row.error:+.4g} {row.unit} against "
+                                                f"{row.bound:.4g} {row.unit}")
+        print(f"miss: {row.cell} {row.related} to {row.pin} {row.edge} {row.part}{where}{figures}"
+              f"{'; ' if row.reason else ''}{row.reason}")
+    print(f"irlpi check currents: {len(rows) - len(misses)} of {len(rows)} rows pass, {len(names)} "
+          f"{'library' if len(names) == 1 else 'libraries'} in {sum(seconds.values()):.1f} s; wrote {path}", file=sys.stderr)
+    return 1 if misses else 0
+
+
+def _check_driver(arguments):
+    from irlpi.check.constraints import read_bound
+    from irlpi.check.driver import check_driver, write_rows
+    from irlpi.reduce.playback import worst
+    from irlpi.sweep.run import read_bus_record
+
+    work = _common(arguments)
+    lib, names = _libraries(arguments)
+    records = [read_bus_record(work, name)[0] for name in arguments.bus or []]
+    bound = read_bound()
+    kit = _kit(arguments)
+    _hold(work)
+
+    rows = check_driver(kit, arguments.corner, lib, names, records, work, arguments.jobs, bound)
+    path = write_rows(work / "check" / "driver.csv", rows)
+    for row in worst(rows):
+        print(f"{row.cell:22} {row.arc:40} {row.edge:4} {row.figure:15} {row.error:+8.3f} ps of {row.bound:6.3f} "
+              f"at {row.slew:g} ps{'' if row.load is None else f' and {row.load:g} fF'}")
+    for row in rows:
+        if not row.gate and row.note and row.driver_value is None:
+            print(f"{row.cell:22} {row.arc:40} {row.edge:4} {row.note}")
+    misses = [row for row in rows if row.gate and not row.passed]
+    for row in misses:
+        figures = "no figure" if row.error is None else f"error {row.error:+.4g} ps against {row.bound:.4g} ps"
+        print(f"miss: {row.cell} {row.arc} {row.edge} {row.figure} at {row.slew:g} ps"
+              f"{'' if row.load is None else f' and {row.load:g} fF'}: {figures}{'; ' if row.note else ''}{row.note}")
+    gated = [row for row in rows if row.gate]
+    print(f"irlpi check driver: {len(gated) - len(misses)} of {len(gated)} figures within {bound.error_pct:g} "
+          f"percent or {bound.error_ps:g} ps; wrote {path}", file=sys.stderr)
     return 1 if misses else 0
 
 
@@ -361,6 +429,27 @@ def parser():
                              "(default lib of the project root)")
     _run_options(constraints, study=False)
     constraints.set_defaults(run=_check_constraints)
+
+    currents = checks.add_parser("currents", help="output current vectors: charge of every vector, and OpenSTA "
+                                 "ccs_ceff against the delay table at one point of each arc")
+    currents.add_argument("--cells", nargs="+", metavar="CELL",
+                          help="cells to check (default every library in the folder at the corner)")
+    currents.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
+                          "(default lib of the project root)")
+    currents.add_argument("--corner", default="tt", help=f"kit corner, built so far: {', '.join(BUILT_CORNERS)} "
+                          f"(default tt)")
+    _work_option(currents)
+    currents.set_defaults(run=_check_currents, jobs=None)
+
+    driver = checks.add_parser("driver", help="the current-source driver read back from the library, into every "
+                               "table load and on the coupled network of a bus against its ngspice run")
+    driver.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="cells to play back (default every library in the folder at the corner)")
+    driver.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
+                        "(default lib of the project root)")
+    driver.add_argument("--bus", nargs="+", metavar="NAME", help="buses of the work folder to play back on")
+    _run_options(driver, study=False)
+    driver.set_defaults(run=_check_driver)
     return top
 
 

@@ -42,7 +42,7 @@ WIDE_GROUND_FF_PER_UM = WIDE_MINIMUM_GROUND_FF_PER_UM * (1.15 * 0.16 / 0.064 + 2
     ],
 )
 def test_parse_quantity(text, unit, value):
-    assert parse_quantity(text, unit) == pytest.approx(value, rel=1e-15)
+    assert parse_quantity(text, unit) == pytest.approx(value, rel=1e-15, abs=0)
 
 
 def test_parse_quantity_exact_decimal():
@@ -74,8 +74,8 @@ def test_parse_quantity_refused(text, unit):
 
 
 def test_parse_range():
-    assert parse_range("-100ps:100ps", "s") == pytest.approx((-1e-10, 1e-10))
-    assert parse_range("0.5fF:20fF", "F") == pytest.approx((5e-16, 2e-14))
+    assert parse_range("-100ps:100ps", "s") == pytest.approx((-1e-10, 1e-10), rel=1e-6, abs=0)
+    assert parse_range("0.5fF:20fF", "F") == pytest.approx((5e-16, 2e-14), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["100ps:-100ps", "10ps:10ps", "10ps", "1ps:2ps:3ps", "1ps:2"])
@@ -89,22 +89,22 @@ def test_parse_range_refused(text):
 def test_default_bus(kit):
     bus = build_bus(kit)
     assert (bus.layer, bus.layer_number) == ("M7", 7)
-    assert bus.width_um == pytest.approx(0.032)
-    assert bus.spacing_um == pytest.approx(0.032)
-    assert bus.pitch_um == pytest.approx(0.064)
+    assert bus.width_um == pytest.approx(0.032, rel=1e-6, abs=0)
+    assert bus.spacing_um == pytest.approx(0.032, rel=1e-6, abs=0)
+    assert bus.pitch_um == pytest.approx(0.064, rel=1e-6, abs=0)
     assert bus.length_um == 300
     assert (bus.wires, bus.victim) == (9, 4)
-    assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM, rel=1e-12)
-    assert bus.setrc_capacitance_ff_per_um == pytest.approx(SETRC_FF_PER_UM, rel=1e-12)
-    assert bus.coupling_ff_per_um == pytest.approx(COUPLING_FF_PER_UM, rel=1e-12)
-    assert bus.ground_ff_per_um == pytest.approx(GROUND_FF_PER_UM, rel=1e-12)
-    assert bus.coupling_ff_per_um == pytest.approx(0.1051023, rel=1e-9)
-    assert bus.ground_ff_per_um == pytest.approx(0.0562278667, rel=1e-9)
+    assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM, rel=1e-12, abs=0)
+    assert bus.setrc_capacitance_ff_per_um == pytest.approx(SETRC_FF_PER_UM, rel=1e-12, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(COUPLING_FF_PER_UM, rel=1e-12, abs=0)
+    assert bus.ground_ff_per_um == pytest.approx(GROUND_FF_PER_UM, rel=1e-12, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(0.1051023, rel=1e-9, abs=0)
+    assert bus.ground_ff_per_um == pytest.approx(0.0562278667, rel=1e-9, abs=0)
     assert (bus.context, bus.aspect_ratio) == ("M6/M8", 2.0)
 
     # at the minimum width every aspect ratio gives the rules' figure
     assert [ratio for ratio, _ in bus.ground_ff_per_um_by_aspect_ratio] == [1.5, 2.0, 2.5]
-    assert all(ground == pytest.approx(GROUND_FF_PER_UM, rel=1e-12)
+    assert all(ground == pytest.approx(GROUND_FF_PER_UM, rel=1e-12, abs=0)
                for _, ground in bus.ground_ff_per_um_by_aspect_ratio)
 
 
@@ -113,7 +113,7 @@ def test_bus_json(kit):
     record = json.loads(json.dumps(bus.to_json()))
     assert record["layer"] == "M7"
     assert record["victim"] == 4
-    assert record["coupling_ff_per_um"] == pytest.approx(COUPLING_FF_PER_UM)
+    assert record["coupling_ff_per_um"] == pytest.approx(COUPLING_FF_PER_UM, rel=1e-6, abs=0)
     assert set(record) == {
         "layer", "layer_number", "width_um", "spacing_um", "pitch_um", "length_um", "wires", "victim",
         "resistance_ohm_per_um", "ground_ff_per_um", "coupling_ff_per_um", "setrc_capacitance_ff_per_um",
@@ -126,7 +126,7 @@ def test_wide_bus_json_gives_three_aspect_ratios(kit):
     record = json.loads(json.dumps(build_bus(kit, width_um=0.16).to_json()))
     grounds = record["ground_ff_per_um_by_aspect_ratio"]
     assert sorted(grounds) == ["1.5", "2", "2.5"]
-    assert grounds["2"] == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12)
+    assert grounds["2"] == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12, abs=0)
     assert grounds["1.5"] > grounds["2"] > grounds["2.5"]
 
 
@@ -177,11 +177,11 @@ def test_known_layers_are_those_the_context_can_build(kit, layer, path, reason):
 def test_open_side_contexts_take_one_sided_tables(kit):
     # M7 OVER 6 and M7 UNDER 8 rows at 0.024 and 0.048 um, a third of the way to 0.032; fF per nm
     over = build_bus(kit, context="M6/none")
-    assert over.coupling_ff_per_um == pytest.approx((1.32733e-4 + (7.13044e-5 - 1.32733e-4) / 3) * 1000)
-    assert over.ground_ff_per_um == pytest.approx(2 * (1.90807e-5 + (2.69863e-5 - 1.90807e-5) / 3) * 1000)
+    assert over.coupling_ff_per_um == pytest.approx((1.32733e-4 + (7.13044e-5 - 1.32733e-4) / 3) * 1000, rel=1e-6, abs=0)
+    assert over.ground_ff_per_um == pytest.approx(2 * (1.90807e-5 + (2.69863e-5 - 1.90807e-5) / 3) * 1000, rel=1e-6, abs=0)
     under = build_bus(kit, context="none/M8")
-    assert under.coupling_ff_per_um == pytest.approx((1.37339e-4 + (7.56925e-5 - 1.37339e-4) / 3) * 1000)
-    assert under.ground_ff_per_um == pytest.approx(2 * (1.96967e-5 + (2.10208e-5 - 1.96967e-5) / 3) * 1000)
+    assert under.coupling_ff_per_um == pytest.approx((1.37339e-4 + (7.56925e-5 - 1.37339e-4) / 3) * 1000, rel=1e-6, abs=0)
+    assert under.ground_ff_per_um == pytest.approx(2 * (1.96967e-5 + (2.10208e-5 - 1.96967e-5) / 3) * 1000, rel=1e-6, abs=0)
     assert (over.context, under.context) == ("M6/none", "none/M8")
 
 
@@ -214,13 +214,13 @@ def test_context_refused_before_anything_runs(kit, context, reason):
 
 def test_wide_bus_takes_table_spacing(kit):
     bus = build_bus(kit, width_um=0.16)
-    assert bus.spacing_um == pytest.approx(0.072)
-    assert bus.pitch_um == pytest.approx(0.232)
-    assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM * 0.032 / 0.16)
+    assert bus.spacing_um == pytest.approx(0.072, rel=1e-6, abs=0)
+    assert bus.pitch_um == pytest.approx(0.232, rel=1e-6, abs=0)
+    assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM * 0.032 / 0.16, rel=1e-6, abs=0)
 
     # row at 0.072 um; 0.107708 fF/um at the minimum width times 5.675 / 3.375
-    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING_FF_PER_UM)
-    assert bus.ground_ff_per_um == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12)
+    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING_FF_PER_UM, rel=1e-6, abs=0)
+    assert bus.ground_ff_per_um == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12, abs=0)
     assert bus.ground_ff_per_um == pytest.approx(0.18111, abs=1e-5)
 
 
@@ -251,7 +251,7 @@ def test_keep_pitch(kit):
     bus = build_bus(kit, width_um=0.032, keep_pitch_of_um=0.16)
     assert bus.spacing_um == pytest.approx(0.2, abs=1e-12)
     assert bus.pitch_um == pytest.approx(0.232, abs=1e-12)
-    assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM)
+    assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM, rel=1e-6, abs=0)
 
     # past 0.144 um the rules fold the coupling into ground; tests/test_wire_capacitance.py
     # works the restored figures by hand

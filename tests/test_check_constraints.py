@@ -24,11 +24,11 @@ def row(error, direct=100.0, unit="ps"):
 
 
 def test_time_bound_is_five_percent_or_two_ps():
-    assert BOUND.limit(100.0, "ps") == pytest.approx(5.0)
-    assert BOUND.limit(-100.0, "ps") == pytest.approx(5.0)
+    assert BOUND.limit(100.0, "ps") == pytest.approx(5.0, rel=1e-6, abs=0)
+    assert BOUND.limit(-100.0, "ps") == pytest.approx(5.0, rel=1e-6, abs=0)
     assert BOUND.limit(10.0, "ps") == 2.0
     # energy has no floor
-    assert BOUND.limit(0.1, "fJ") == pytest.approx(0.005)
+    assert BOUND.limit(0.1, "fJ") == pytest.approx(0.005, rel=1e-6, abs=0)
 
 
 def test_point_just_inside_passes_and_just_past_fails():
@@ -107,9 +107,9 @@ def test_garbled_bounds_are_refused(tmp_path, text, message):
 
 def test_widened_bracket_keeps_its_centre():
     search = widen(Search("setup", "D", "rise", 5e-12, 5e-12, 0, {}, -100e-12, 100e-12))
-    assert (search.low, search.high) == pytest.approx((-110e-12, 110e-12))
+    assert (search.low, search.high) == pytest.approx((-110e-12, 110e-12), rel=1e-6, abs=0)
     pulse = widen(Search("pulse", "CLK", "rise", 5e-12, 5e-12, 0, {}, 1e-12, 101e-12))
-    assert (pulse.low, pulse.high) == pytest.approx((1e-12, 111e-12))
+    assert (pulse.low, pulse.high) == pytest.approx((1e-12, 111e-12), rel=1e-6, abs=0)
 
 
 class Planned:
@@ -135,7 +135,7 @@ def test_rows_compare_the_worst_state_with_the_bilinear_value(cells):
     searches = [finished("setup", "D", "rise", 7.5, 240.0, 0, expected - 3.0),
                 finished("setup", "D", "rise", 7.5, 240.0, 1, expected + 1.0)]
     (only,) = constraint_rows(check, searches, BOUND)
-    assert only.state == "1" and only.table_value == pytest.approx(expected)
+    assert only.state == "1" and only.table_value == pytest.approx(expected, rel=1e-6, abs=0)
     assert only.error == pytest.approx(-1.0, abs=FINAL * 1e12) and only.passed
     (again,) = constraint_rows(check, searches[::-1], BOUND)
     assert again.state == "1"
@@ -183,8 +183,8 @@ def test_leakage_of_a_state_is_read_by_its_when(cells, corner):
     cell = cells["DFFHQNx1_ASAP7_75t_R"]
     check = CellCheck(corner, cell, (), None, read_library(LIBRARY))
     # CLK and D high with the slave at 1: QN low
-    assert check.leakage({"CLK": 1, "D": 1}, 1) == pytest.approx(146.107e-12)
-    assert check.leakage({"CLK": 1, "D": 1}, 0) == pytest.approx(162.66e-12)
+    assert check.leakage({"CLK": 1, "D": 1}, 1) == pytest.approx(146.107e-12, rel=1e-6, abs=0)
+    assert check.leakage({"CLK": 1, "D": 1}, 0) == pytest.approx(162.66e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.spice
@@ -226,7 +226,7 @@ def test_energy_rows_take_the_worst_arc_state_in_either_order(cells, corner):
                  [run(1, expected + 0.01), run(0, expected - 0.2)]):
         (only,) = energy_rows(check, runs, BOUND)
         assert only.state == "1" and only.table == "rise_power"
-        assert only.direct == pytest.approx(expected + 0.01) and only.passed
+        assert only.direct == pytest.approx(expected + 0.01, rel=1e-6, abs=0) and only.passed
     (missed,) = energy_rows(check, [run(0, expected * 1.06)], BOUND)
     assert not missed.passed
 

@@ -35,7 +35,7 @@ def test_source_walks_every_edge(corner):
     values = source.split("pwl(")[1].rstrip(")").split()
     times, levels = values[0::2], [float(value) for value in values[1::2]]
     assert times[:2] == ["0", f"{START * 1e12:.9g}p"]
-    assert levels[:2] == [0.0, 0.0] and max(levels) == pytest.approx(VDD) and levels[-1] == 0.0
+    assert levels[:2] == [0.0, 0.0] and max(levels) == pytest.approx(VDD, rel=1e-6, abs=0) and levels[-1] == 0.0
     # a move to the level already held adds no edge
     assert len(sequence.edges["A"]) == 2
 
@@ -107,8 +107,8 @@ def test_long_run_repeats_the_written_pin_energy(corner, cells, subcircuits, pre
 
     written = pin_power(characterised, cell, "D", corner, (20.0,), lambda levels, storage: 200e-12)[0]
     direct = window_energies(long_run, corner, lambda levels, storage: 200e-12)
-    assert written.rise[0] == pytest.approx(direct["rise"], rel=0.01)
-    assert written.fall[0] == pytest.approx(direct["fall"], rel=0.01)
+    assert written.rise[0] == pytest.approx(direct["rise"], rel=0.01, abs=0)
+    assert written.fall[0] == pytest.approx(direct["fall"], rel=0.01, abs=0)
     # the two edges differ by far more than the tolerance, so a swap shows
     assert abs(direct["fall"] - direct["rise"]) > 0.2 * direct["rise"]
 
@@ -127,10 +127,10 @@ def test_long_run_arc_energy_leaves_the_load_out(corner, cells, subcircuits, pre
     small, large = (window_energies(sweeps[load], corner, lambda levels, storage: 200e-12)
                     for load in (5.76e-15, 46.08e-15))
     supplied = {load: -sweeps[load].results[0]["supply0"] * VDD for load in sweeps}
-    assert supplied[46.08e-15] - supplied[5.76e-15] == pytest.approx(40.32e-15 * VDD ** 2, rel=0.03)
+    assert supplied[46.08e-15] - supplied[5.76e-15] == pytest.approx(40.32e-15 * VDD ** 2, rel=0.03, abs=0)
     assert 0.5 < small["rise"] < 2.0 and 0.5 < small["fall"] < 2.0
-    assert large["rise"] == pytest.approx(small["rise"], rel=0.15)
-    assert large["fall"] == pytest.approx(small["fall"], rel=0.15)
+    assert large["rise"] == pytest.approx(small["rise"], rel=0.15, abs=0)
+    assert large["fall"] == pytest.approx(small["fall"], rel=0.15, abs=0)
 
 
 def test_transparent_storage_follows_its_pin(corner, cells):

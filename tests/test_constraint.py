@@ -277,10 +277,10 @@ def test_constraint_tables_follow_the_grid_of_their_searches(cells):
     rows, columns, values = tables[("setup", "SE", "rise")]
     assert rows == (5e-12, 28.3e-12, 40e-12) and columns == (5e-12, 113.1e-12)
     # the worst side state of each point: state 0 at the first column, state 1 at the second
-    assert values[1] == pytest.approx([28.3e-12 + 10e-12, 28.3e-12 + 226.2e-12 + 1e-12])
+    assert values[1] == pytest.approx([28.3e-12 + 10e-12, 28.3e-12 + 226.2e-12 + 1e-12], rel=1e-6, abs=0)
     table = constraint_table(cell, "setup", "SE", tables, 1e-12)
     assert table.constrained_index == (5.0, 28.3, 40.0) and table.related_index == (5.0, 113.1)
-    assert table.timing_type == "setup_rising" and table.rise[2][1] == pytest.approx(40 + 226.2 + 1)
+    assert table.timing_type == "setup_rising" and table.rise[2][1] == pytest.approx(40 + 226.2 + 1, rel=1e-6, abs=0)
     tables[("setup", "SE", "fall")] = (rows[:2], columns, values[:2])
     with pytest.raises(ValueError, match="different grids"):
         constraint_table(cell, "setup", "SE", tables, 1e-12)

@@ -38,15 +38,15 @@ def test_end_rail_just_inside_and_just_past():
 
 def test_edge_must_span_ten_steps():
     delay, transition = edge_figures(figures(VDD, 0.0), "fall", Header, 2.0e-12, "x")
-    assert delay == pytest.approx(20.0)
-    assert transition == pytest.approx(20.0)
+    assert delay == pytest.approx(20.0, rel=1e-6, abs=0)
+    assert transition == pytest.approx(20.0, rel=1e-6, abs=0)
     with pytest.raises(SimulationError, match="too short"):
         edge_figures(figures(VDD, 0.0), "fall", Header, 2.01e-12, "x")
 
 
 def test_rising_edge_takes_lower_then_upper():
     rising = figures(0.0, VDD, tupper=30e-12, tlower=10e-12)
-    assert edge_figures(rising, "rise", Header, 1e-12, "x")[1] == pytest.approx(20.0)
+    assert edge_figures(rising, "rise", Header, 1e-12, "x")[1] == pytest.approx(20.0, rel=1e-6, abs=0)
     falling = figures(VDD, 0.0, tupper=30e-12, tlower=10e-12)
     with pytest.raises(SimulationError, match="out of order"):
         edge_figures(falling, "fall", Header, 1e-12, "x")
@@ -55,7 +55,7 @@ def test_rising_edge_takes_lower_then_upper():
 def test_derate_divides_the_measured_transition():
     class Derated(Header):
         slew_derate = 0.5
-    assert edge_figures(figures(VDD, 0.0), "fall", Derated, 1e-12, "x")[1] == pytest.approx(40.0)
+    assert edge_figures(figures(VDD, 0.0), "fall", Derated, 1e-12, "x")[1] == pytest.approx(40.0, rel=1e-6, abs=0)
 
 
 def late_state_edge(text, corner):

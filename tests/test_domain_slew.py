@@ -15,7 +15,7 @@ def test_grounded_wire_keeps_the_total_at_its_miller_factor(kit):
     bus = build_bus(kit, "M7", 500, 0.16, 0.072, 8)
     alone = grounded(bus, 2.0)
     assert (alone.wires, alone.victim, alone.coupling_ff_per_um) == (1, 0, 0.0)
-    assert alone.ground_ff_per_um == pytest.approx(bus.ground_ff_per_um + 4 * bus.coupling_ff_per_um)
+    assert alone.ground_ff_per_um == pytest.approx(bus.ground_ff_per_um + 4 * bus.coupling_ff_per_um, rel=1e-6, abs=0)
 
 
 @pytest.mark.spice
@@ -34,4 +34,4 @@ def test_far_end_slew_against_a_linear_ladder(kit, tmp_path):
     slope = (table.lookup(20.0, loads[1]) - table.lookup(20.0, loads[0])) / (loads[1] - loads[0])
     resistance = slope * 1e-12 / 1e-15 / math.log(9)
     linear = linear_far_end(bus, DOMAIN_SEGMENTS, resistance, 25e-12, run.load_input, miller=2.0)
-    assert measured == pytest.approx(linear["slew_s"], rel=0.15)
+    assert measured == pytest.approx(linear["slew_s"], rel=0.15, abs=0)

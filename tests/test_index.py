@@ -43,7 +43,7 @@ def test_domain_nets_keep_the_baseline_pitch(kit):
     nets = domain_nets(study, layer)
     assert (0.16, 0.072) in nets
     assert (0.032, 0.032) in nets
-    assert (0.032, pytest.approx(0.2)) in nets
+    assert (0.032, pytest.approx(0.2, rel=1e-6, abs=0)) in nets
 
 
 # 500 um of M7 in M6/M8 at Miller factor 2, fF; the narrow wire at its own spacing is the largest
@@ -57,7 +57,7 @@ WIDE_FF = 500 * (0.107708 * 5.675 / 3.375 + 4 * 0.0370967)
 def test_study_domain_fits_the_index_it_sizes(kit):
     study = read_study("study.toml")
     largest = domain_capacitance(kit, study)
-    assert largest == pytest.approx(NARROW_FF, rel=1e-6)
+    assert largest == pytest.approx(NARROW_FF, rel=1e-6, abs=0)
     assert largest == pytest.approx(238.3185, abs=1e-3)
     index = extend_index(KIT_INDEX, largest)
     assert index[-1] == 368.64
@@ -67,9 +67,9 @@ def test_largest_net_in_either_order_of_widths(kit):
     study = read_study("study.toml")
     forward = dataclasses.replace(study, widths_um=(0.032, 0.16))
     backward = dataclasses.replace(study, widths_um=(0.16, 0.032))
-    assert domain_capacitance(kit, forward) == pytest.approx(NARROW_FF, rel=1e-6)
-    assert domain_capacitance(kit, backward) == pytest.approx(NARROW_FF, rel=1e-6)
+    assert domain_capacitance(kit, forward) == pytest.approx(NARROW_FF, rel=1e-6, abs=0)
+    assert domain_capacitance(kit, backward) == pytest.approx(NARROW_FF, rel=1e-6, abs=0)
 
     wide_only = dataclasses.replace(study, widths_um=(0.16,))
-    assert domain_capacitance(kit, wide_only) == pytest.approx(WIDE_FF, rel=1e-6)
+    assert domain_capacitance(kit, wide_only) == pytest.approx(WIDE_FF, rel=1e-6, abs=0)
     assert WIDE_FF == pytest.approx(164.75, abs=0.01)

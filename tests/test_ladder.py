@@ -60,17 +60,17 @@ def wire_of(node):
 
 def test_totals_by_hand(bus):
     totals = ladder_totals(bus)
-    assert RESISTANCE_OHM == pytest.approx(3759.33, rel=1e-12)
-    assert totals["resistance_ohm"] == pytest.approx(RESISTANCE_OHM, rel=1e-9)
-    assert totals["ground_f"] == pytest.approx(GROUND_F, rel=1e-9)
-    assert totals["coupling_f"] == pytest.approx(COUPLING_F, rel=1e-9)
-    assert totals["quiet_f"] == pytest.approx(GROUND_F + 2 * COUPLING_F, rel=1e-9)
-    assert totals["quiet_f"] == pytest.approx(79.92974e-15, rel=1e-9)
+    assert RESISTANCE_OHM == pytest.approx(3759.33, rel=1e-12, abs=0)
+    assert totals["resistance_ohm"] == pytest.approx(RESISTANCE_OHM, rel=1e-9, abs=0)
+    assert totals["ground_f"] == pytest.approx(GROUND_F, rel=1e-9, abs=0)
+    assert totals["coupling_f"] == pytest.approx(COUPLING_F, rel=1e-9, abs=0)
+    assert totals["quiet_f"] == pytest.approx(GROUND_F + 2 * COUPLING_F, rel=1e-9, abs=0)
+    assert totals["quiet_f"] == pytest.approx(79.92974e-15, rel=1e-9, abs=0)
 
 
 def test_totals_lone_wire(kit):
     totals = ladder_totals(build_bus(kit, aggressors=0))
-    assert totals["quiet_f"] == pytest.approx(GROUND_F, rel=1e-9)
+    assert totals["quiet_f"] == pytest.approx(GROUND_F, rel=1e-9, abs=0)
 
 
 # subcircuit
@@ -100,14 +100,14 @@ def test_subcircuit_sums(bus, segments):
     assert sorted(resistance) == sorted(ground) == list(range(9))
     assert sorted(coupling) == [(wire, wire + 1) for wire in range(8)]
     for wire in range(9):
-        assert resistance[wire] == pytest.approx(RESISTANCE_OHM, rel=1e-9)
-        assert ground[wire] == pytest.approx(GROUND_F, rel=1e-9)
+        assert resistance[wire] == pytest.approx(RESISTANCE_OHM, rel=1e-9, abs=0)
+        assert ground[wire] == pytest.approx(GROUND_F, rel=1e-9, abs=0)
     for pair in coupling:
-        assert coupling[pair] == pytest.approx(COUPLING_F, rel=1e-9)
-    assert victim == pytest.approx(ladder_totals(bus)["quiet_f"], rel=1e-9)
+        assert coupling[pair] == pytest.approx(COUPLING_F, rel=1e-9, abs=0)
+    assert victim == pytest.approx(ladder_totals(bus)["quiet_f"], rel=1e-9, abs=0)
 
     capacitors = sum(value for name, _, _, value in rows if name.startswith("c"))
-    assert capacitors == pytest.approx(9 * GROUND_F + 8 * COUPLING_F, rel=1e-9)
+    assert capacitors == pytest.approx(9 * GROUND_F + 8 * COUPLING_F, rel=1e-9, abs=0)
 
 
 def test_subcircuit_shape(bus):
@@ -131,7 +131,7 @@ def test_subcircuit_without_coupling(kit):
     rows = elements(ladder_subcircuit(bus, 4))
     capacitors = [(name, value) for name, _, _, value in rows if name.startswith("c")]
     assert all(name.startswith("cg") for name, _ in capacitors)
-    assert sum(value for _, value in capacitors) == pytest.approx(9 * ladder_totals(bus)["ground_f"], rel=1e-9)
+    assert sum(value for _, value in capacitors) == pytest.approx(9 * ladder_totals(bus)["ground_f"], rel=1e-9, abs=0)
 
 
 # linear far end
@@ -141,22 +141,22 @@ def test_elmore_of_pi_ladder(bus):
     wire = GROUND_F + 2 * 2 * COUPLING_F
     expected = DRIVER_OHM * (wire + LOAD_F) + RESISTANCE_OHM * (wire / 2 + LOAD_F)
     result = linear_far_end(bus, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F, miller=2.0)
-    assert result["elmore_s"] == pytest.approx(expected, rel=1e-9)
-    assert result["elmore_s"] == pytest.approx(704.508e-12, rel=1e-5)
+    assert result["elmore_s"] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert result["elmore_s"] == pytest.approx(704.508e-12, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("miller", [1.0, 2.0, 0.0])
 def test_linear_far_end_matches_ngspice(bus, tmp_path, miller):
     result = linear_far_end(bus, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F, miller=miller)
     spice = run_ngspice(tmp_path, linear_deck(bus, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F, miller=miller))
-    assert result["delay_s"] == pytest.approx(spice["delay"], rel=5e-3)
-    assert result["slew_s"] == pytest.approx(spice["slew"], rel=5e-3)
+    assert result["delay_s"] == pytest.approx(spice["delay"], rel=5e-3, abs=0)
+    assert result["slew_s"] == pytest.approx(spice["slew"], rel=5e-3, abs=0)
 
 
 def test_default_case_values(bus):
     result = linear_far_end(bus, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F)
-    assert result["delay_s"] == pytest.approx(289.9e-12, rel=2e-3)
-    assert result["slew_s"] == pytest.approx(776.4e-12, rel=2e-3)
+    assert result["delay_s"] == pytest.approx(289.9e-12, rel=2e-3, abs=0)
+    assert result["slew_s"] == pytest.approx(776.4e-12, rel=2e-3, abs=0)
 
 
 def test_miller_two_against_hand_estimate(bus):
@@ -164,24 +164,24 @@ def test_miller_two_against_hand_estimate(bus):
     # with Cw = 300 um x (0.0562279 + 2 x 2 x 0.1051023) fF/um = 142.991 fF
     wire = 142.991e-15
     estimate = 0.69 * 3000 * (wire + 1e-15) + 0.38 * 3759.33 * wire + 0.69 * 3759.33 * 1e-15
-    assert estimate == pytest.approx(504.93e-12, rel=1e-4)
+    assert estimate == pytest.approx(504.93e-12, rel=1e-4, abs=0)
 
     # halving or doubling the coupling moves the delay by more than 40 percent
     result = linear_far_end(bus, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F, miller=2.0)
-    assert result["delay_s"] == pytest.approx(estimate, rel=0.05)
+    assert result["delay_s"] == pytest.approx(estimate, rel=0.05, abs=0)
 
 
 def test_segment_convergence(bus):
     coarse = linear_far_end(bus, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F)
     fine = linear_far_end(bus, 100, DRIVER_OHM, RAMP_S, LOAD_F)
-    assert coarse["delay_s"] == pytest.approx(fine["delay_s"], rel=2e-3)
-    assert coarse["slew_s"] == pytest.approx(fine["slew_s"], rel=2e-3)
+    assert coarse["delay_s"] == pytest.approx(fine["delay_s"], rel=2e-3, abs=0)
+    assert coarse["slew_s"] == pytest.approx(fine["slew_s"], rel=2e-3, abs=0)
 
 
 def test_lone_wire_is_miller_zero(kit, bus):
     lone = linear_far_end(build_bus(kit, aggressors=0), SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F, miller=3.0)
     quiet = linear_far_end(bus, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F, miller=0.0)
-    assert lone["delay_s"] == pytest.approx(quiet["delay_s"], rel=1e-12)
+    assert lone["delay_s"] == pytest.approx(quiet["delay_s"], rel=1e-12, abs=0)
 
 
 # subcircuit in ngspice
@@ -211,8 +211,8 @@ def test_lone_wire_subcircuit_in_ngspice(kit, tmp_path):
     lone = build_bus(kit, aggressors=0)
     result = linear_far_end(lone, SEGMENTS, DRIVER_OHM, RAMP_S, LOAD_F)
     spice = run_ngspice(tmp_path, bus_deck(lone, SEGMENTS, result["stop_s"], result["step_s"]))
-    assert result["delay_s"] == pytest.approx(spice["delay"], rel=5e-3)
-    assert result["slew_s"] == pytest.approx(spice["slew"], rel=5e-3)
+    assert result["delay_s"] == pytest.approx(spice["delay"], rel=5e-3, abs=0)
+    assert result["slew_s"] == pytest.approx(spice["slew"], rel=5e-3, abs=0)
 
 
 def test_held_aggressors_in_ngspice(bus, tmp_path):

@@ -66,13 +66,13 @@ def test_tech_lef_case(case_layers):
 def test_tech_lef_kit(kit_layers):
     m7 = kit_layers["M7"]
     assert m7.direction == "VERTICAL"
-    assert m7.width == pytest.approx(0.032)
-    assert m7.pitch == pytest.approx(0.064)
-    assert m7.spacing == pytest.approx(0.032)
+    assert m7.width == pytest.approx(0.032, rel=1e-6, abs=0)
+    assert m7.pitch == pytest.approx(0.064, rel=1e-6, abs=0)
+    assert m7.spacing == pytest.approx(0.032, rel=1e-6, abs=0)
     assert m7.spacing_table == ((0.0, 0.032), (0.033, 0.072))
     assert m7.widths == (0.032, 0.16, 0.288, 0.416, 0.544)
-    assert kit_layers["M2"].pitch == pytest.approx(0.036)
-    assert kit_layers["M8"].spacing == pytest.approx(0.04)
+    assert kit_layers["M2"].pitch == pytest.approx(0.036, rel=1e-6, abs=0)
+    assert kit_layers["M8"].spacing == pytest.approx(0.04, rel=1e-6, abs=0)
     assert {"M1", "M9", "Pad"} <= set(kit_layers)
     assert not {"V1", "LVTN", "Active"} & set(kit_layers)
 
@@ -96,12 +96,12 @@ def test_tech_lef_garbled_line(name, text):
 
 def test_min_spacing_threshold(kit_layers, case_layers):
     m7 = kit_layers["M7"]
-    assert m7.min_spacing(0.032) == pytest.approx(0.032)
-    assert m7.min_spacing(0.0329) == pytest.approx(0.032)
-    assert m7.min_spacing(0.033) == pytest.approx(0.072)
-    assert case_layers["M2"].min_spacing(0.0209) == pytest.approx(0.02)
-    assert case_layers["M2"].min_spacing(0.021) == pytest.approx(0.06)
-    assert case_layers["M1"].min_spacing(0.5) == pytest.approx(0.02)
+    assert m7.min_spacing(0.032) == pytest.approx(0.032, rel=1e-6, abs=0)
+    assert m7.min_spacing(0.0329) == pytest.approx(0.032, rel=1e-6, abs=0)
+    assert m7.min_spacing(0.033) == pytest.approx(0.072, rel=1e-6, abs=0)
+    assert case_layers["M2"].min_spacing(0.0209) == pytest.approx(0.02, rel=1e-6, abs=0)
+    assert case_layers["M2"].min_spacing(0.021) == pytest.approx(0.06, rel=1e-6, abs=0)
+    assert case_layers["M1"].min_spacing(0.5) == pytest.approx(0.02, rel=1e-6, abs=0)
 
 
 def test_check_width(kit_layers, case_layers):
@@ -129,7 +129,7 @@ def test_cell_size_case():
 def test_cell_size_kit():
     width, height = cell_size(KIT_CELL_LEF, "DFFHQNx1_ASAP7_75t_R")
     assert (width, height) == (1.08, 0.27)
-    assert width * height == pytest.approx(0.2916)
+    assert width * height == pytest.approx(0.2916, rel=1e-6, abs=0)
 
 
 def test_cell_size_unknown_cell():
@@ -159,13 +159,13 @@ def test_cell_size_garbled_line():
 def test_setrc_case():
     layers = read_setrc(CASES / "setrc.tcl")
     assert sorted(layers) == ["M1", "M2"]
-    assert layers["M1"] == pytest.approx((50.0, 0.15))
-    assert layers["M2"] == pytest.approx((20.0, 0.125))
+    assert layers["M1"] == pytest.approx((50.0, 0.15), rel=1e-6, abs=0)
+    assert layers["M2"] == pytest.approx((20.0, 0.125), rel=1e-6, abs=0)
 
 
 def test_setrc_kit():
     layers = read_setrc(KIT_SETRC)
-    assert layers["M7"] == pytest.approx((12.5311, 0.14703))
+    assert layers["M7"] == pytest.approx((12.5311, 0.14703), rel=1e-6, abs=0)
     assert "V7" not in layers
 
 
@@ -234,35 +234,35 @@ def test_rcx_unknown_table(case_rcx):
 def test_interpolation_between_rows(case_rcx, kit_rcx):
     # case rows at 0.04 and 0.08 um, a quarter of the way to 0.05; per-side fringe doubled
     ground, coupling = wire_capacitance(case_rcx, 2, 0.05, 1, 3)
-    assert coupling == pytest.approx(0.07)
-    assert ground == pytest.approx(2 * 0.0225)
+    assert coupling == pytest.approx(0.07, rel=1e-6, abs=0)
+    assert ground == pytest.approx(2 * 0.0225, rel=1e-6, abs=0)
 
     # kit rows at 0.024 and 0.048 um, a third of the way to 0.032
     ground, coupling = wire_capacitance(kit_rcx, 7, 0.032, 6, 8)
-    assert coupling == pytest.approx((0.00012738 + (6.05469e-05 - 0.00012738) / 3) * 1000)
-    assert ground == pytest.approx(2 * (2.06289e-05 + (4.3084e-05 - 2.06289e-05) / 3) * 1000)
+    assert coupling == pytest.approx((0.00012738 + (6.05469e-05 - 0.00012738) / 3) * 1000, rel=1e-6, abs=0)
+    assert ground == pytest.approx(2 * (2.06289e-05 + (4.3084e-05 - 2.06289e-05) / 3) * 1000, rel=1e-6, abs=0)
 
     ground, coupling = wire_capacitance(kit_rcx, 7, 0.072, 6, 8)
-    assert (ground, coupling) == pytest.approx((2 * 0.053854, 0.0370967))
+    assert (ground, coupling) == pytest.approx((2 * 0.053854, 0.0370967), rel=1e-6, abs=0)
 
 
 def test_interpolation_ends(case_rcx, kit_rcx):
     ground, coupling = wire_capacitance(case_rcx, 2, 0.0201, 1, 3)
-    assert coupling == pytest.approx(0.12 - 0.04 * 0.0001 / 0.02)
-    assert ground == pytest.approx(2 * (0.01 + 0.01 * 0.0001 / 0.02))
+    assert coupling == pytest.approx(0.12 - 0.04 * 0.0001 / 0.02, rel=1e-6, abs=0)
+    assert ground == pytest.approx(2 * (0.01 + 0.01 * 0.0001 / 0.02), rel=1e-6, abs=0)
 
     # the 0.16 um row's coupling is restored from the ground column, which keeps the total
     ground, coupling = wire_capacitance(case_rcx, 2, 0.1599, 1, 3)
     assert 0 < coupling < 0.04
-    assert ground + 2 * coupling == pytest.approx(2 * (0.07 - 0.02 * 0.0799 / 0.08))
+    assert ground + 2 * coupling == pytest.approx(2 * (0.07 - 0.02 * 0.0799 / 0.08), rel=1e-6, abs=0)
 
     assert wire_capacitance(kit_rcx, 7, 0.0241, 6, 8)[1] == pytest.approx(
         (0.00012738 - (0.00012738 - 6.05469e-05) * 0.0001 / 0.024) * 1000
-    )
+    , rel=1e-6, abs=0)
     ground, coupling = wire_capacitance(kit_rcx, 7, 0.2879, 6, 8)
     assert ground + 2 * coupling == pytest.approx(
         2 * (7.57507e-05 + (7.92861e-05 - 7.57507e-05) * 0.0001 / 0.048) * 1000
-    )
+    , rel=1e-6, abs=0)
 
     for rules, layer, over, under, spacing in [
         (case_rcx, 2, 1, 3, 0.0199),
@@ -289,7 +289,7 @@ def test_net_capacitance_bound_kit(kit_layers, kit_rcx):
     ground = 2 * (2.06289e-05 + (4.3084e-05 - 2.06289e-05) / 3) * 1000
     expected = 500 * (ground * 0.032 / 0.032 + 2 * 2 * coupling)
     bound = net_capacitance_bound(kit_layers["M7"], kit_rcx, 7, 0.032, 0.032, 500, 2)
-    assert bound == pytest.approx(expected)
+    assert bound == pytest.approx(expected, rel=1e-6, abs=0)
     assert bound == pytest.approx(238.3185, abs=1e-3)
 
 
@@ -298,7 +298,7 @@ def test_net_capacitance_bound_case(case_layers, case_rcx):
     # 2 * 0.02 um takes the ground by (1.15 * 2.5 + 2.80) / (1.15 * 0.5 + 2.80)
     expected = 100 * (2 * 2.5e-05 * 1000 * 5.675 / 3.375 + 2 * 1.5 * 6e-05 * 1000)
     bound = net_capacitance_bound(case_layers["M2"], case_rcx, 2, 0.1, 0.06, 100, 1.5, "M1/M3")
-    assert bound == pytest.approx(expected)
+    assert bound == pytest.approx(expected, rel=1e-6, abs=0)
     assert bound == pytest.approx(26.4074, abs=1e-4)
 
 

@@ -12,7 +12,7 @@ from irlpi.spice.runner import Point, Sweep
 def test_supplied_power_by_hand():
     figures = {"current_vdd": -200e-12, "current_vCLK": 10e-12, "current_vstore": -20e-12}
     # vdd gives 140 pW, the clock source takes 7 pW back and the held node gives 14 pW
-    assert supplied_power(figures, {"vdd": 0.7, "vCLK": 0.7, "vstore": 0.7}) == pytest.approx(147e-12)
+    assert supplied_power(figures, {"vdd": 0.7, "vCLK": 0.7, "vstore": 0.7}) == pytest.approx(147e-12, rel=1e-6, abs=0)
 
 
 def test_mean_over_states():
@@ -53,7 +53,7 @@ def test_held_state_matches_a_free_operating_point(kit, corner, cells, subcircui
         figures = free_sweep.results[index]
         state = Condition({"CLK": clock, "D": 0}, 0 if figures["output"] > 0.35 else 1)
         power = supplied_power(figures, {"vdd": 0.7, "vCLK": 0.7 * clock, "vD": 0.0}) / 1e-12
-        assert measured[when(cell, state)] == pytest.approx(power, rel=0.03)
+        assert measured[when(cell, state)] == pytest.approx(power, rel=0.03, abs=0)
 
 
 def test_state_leakage_is_read_by_its_when(cells):
@@ -62,7 +62,7 @@ def test_state_leakage_is_read_by_its_when(cells):
 
     flop = cells["DFFHQNx1_ASAP7_75t_R"]
     lookup = state_leakage(flop, [Leakage("CLK * D * !QN", 146.0), Leakage("CLK * D * QN", 163.0)], Header)
-    assert lookup({"CLK": 1, "D": 1}, 1) == pytest.approx(146e-12)
-    assert lookup({"CLK": 1, "D": 1}, 0) == pytest.approx(163e-12)
+    assert lookup({"CLK": 1, "D": 1}, 1) == pytest.approx(146e-12, rel=1e-6, abs=0)
+    assert lookup({"CLK": 1, "D": 1}, 0) == pytest.approx(163e-12, rel=1e-6, abs=0)
     with pytest.raises(SimulationError, match="no leakage was measured in the state !CLK"):
         lookup({"CLK": 0, "D": 1}, 0)

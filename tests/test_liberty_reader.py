@@ -41,9 +41,9 @@ def test_constraint_grid_points_are_exact(library):
 def test_constraint_off_the_grid(library):
     table = constraint(library)
     # u = 0.2, v = 0.5: 3 * 0.4 + 5 * 0.4 + 4 * 0.1 + 8 * 0.1
-    assert table.lookup(12, 10) == pytest.approx(4.4)
+    assert table.lookup(12, 10) == pytest.approx(4.4, rel=1e-6, abs=0)
     # u = v = 0.75 in the last intervals: 8 / 16 + 15 * 3 / 16 + 10 * 3 / 16 + 25 * 9 / 16
-    assert table.lookup(35, 30) == pytest.approx(19.25)
+    assert table.lookup(35, 30) == pytest.approx(19.25, rel=1e-6, abs=0)
     with pytest.raises(OffTableError):
         table.lookup(41, 30)
 
@@ -51,15 +51,15 @@ def test_constraint_off_the_grid(library):
 def test_pulse_width_takes_its_index_from_the_template(library):
     table = library.timing_table(CELL, "CLK", "CLK", "min_pulse_width", "rise_constraint")
     assert (table.index_1, table.index_2, table.values) == ((10, 20, 40), (), (30, 34, 50))
-    assert table.lookup(15) == pytest.approx(32)
-    assert table.lookup(30) == pytest.approx(42)
+    assert table.lookup(15) == pytest.approx(32, rel=1e-6, abs=0)
+    assert table.lookup(30) == pytest.approx(42, rel=1e-6, abs=0)
 
 
 def test_pin_power_by_when(library):
     assert library.power_conditions(CELL, "D") == ["CLK * QN", "!CLK * QN"]
     rise, fall = library.input_power(CELL, "D", "!CLK * QN")
     assert rise.values == (0.28, 0.27, 0.3) and fall.values == (0.48, 0.47, 0.5)
-    assert fall.lookup(30) == pytest.approx(0.485)
+    assert fall.lookup(30) == pytest.approx(0.485, rel=1e-6, abs=0)
 
 
 def test_output_power_by_related_pin(library):
@@ -114,6 +114,6 @@ def test_written_library():
 
 def test_leakage_is_read_by_its_when():
     library = read_library(WRITTEN)
-    assert library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D * !QN") == pytest.approx(146.107)
+    assert library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D * !QN") == pytest.approx(146.107, rel=1e-6, abs=0)
     with pytest.raises(InputError, match='no leakage_power when "CLK \\* D"'):
         library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D")

@@ -17,8 +17,8 @@ def test_worst_of_nothing_fails():
 
 
 def test_charge_sign_follows_the_edge():
-    assert charge_capacitance(-0.35e-15, "rise", 0.7, "x") == pytest.approx(0.5e-15)
-    assert charge_capacitance(0.35e-15, "fall", 0.7, "x") == pytest.approx(0.5e-15)
+    assert charge_capacitance(-0.35e-15, "rise", 0.7, "x") == pytest.approx(0.5e-15, rel=1e-6, abs=0)
+    assert charge_capacitance(0.35e-15, "fall", 0.7, "x") == pytest.approx(0.5e-15, rel=1e-6, abs=0)
     with pytest.raises(SimulationError, match="gave back charge"):
         charge_capacitance(0.35e-15, "rise", 0.7, "x")
 
@@ -42,8 +42,8 @@ def test_charge_over_swing_matches_small_signal(corner, cells, subcircuits, prep
     average = average_capacitance(small, corner)
 
     assert 0.3 < average < 1.0
-    assert charge.rise == pytest.approx(average, rel=0.05)
-    assert charge.fall == pytest.approx(average, rel=0.05)
+    assert charge.rise == pytest.approx(average, rel=0.05, abs=0)
+    assert charge.fall == pytest.approx(average, rel=0.05, abs=0)
 
 
 def test_switching_output_is_not_a_quiet_state(corner, cells, subcircuits, prepared, engine):

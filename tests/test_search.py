@@ -74,7 +74,7 @@ def test_bracket_that_does_not_straddle_is_widened():
     # 40 passes, and each step down from the last passing value doubles until 9 ps fails
     assert found.widenings == 4
     assert [value for value, _, _ in found.trials[2:7]] == pytest.approx(
-        [39e-12, 37e-12, 33e-12, 25e-12, 9e-12])
+        [39e-12, 37e-12, 33e-12, 25e-12, 9e-12], rel=1e-6, abs=0)
 
 
 def test_bracket_that_never_straddles_within_the_count_fails():
@@ -102,11 +102,11 @@ def test_trial_that_fails_outright_is_followed_by_halving():
     found = search()
     found.record([(found.high, *trial(found.high)), (found.low, *trial(found.low))])
     assert found.failing == (found.low, None)
-    assert found.next_values() == [pytest.approx((found.low + found.high) / 2)]
+    assert found.next_values() == [pytest.approx((found.low + found.high) / 2, rel=1e-6, abs=0)]
     # once the failing end has a pushout the step is an interpolation, not the middle
     found.failing = (12.0e-12, 0.5)
     found.passing = (20e-12, -0.5)
-    assert found.next_values()[0] == pytest.approx(16e-12)
+    assert found.next_values()[0] == pytest.approx(16e-12, rel=1e-6, abs=0)
     found.passing = (20e-12, -0.1)
     assert found.next_values()[0] > 18e-12
 
@@ -145,7 +145,7 @@ def test_guess_comes_from_the_finished_neighbours():
         assert found.ready
         found.begin()
         weights, step = GUESSES[count]
-        assert found.guess == pytest.approx(sum(w * n.result for w, n in zip(weights, neighbours)))
+        assert found.guess == pytest.approx(sum(w * n.result for w, n in zip(weights, neighbours)), rel=1e-6, abs=0)
         assert found.step == step
     waiting = search()
     waiting.after = (search(),)

@@ -65,7 +65,7 @@ def test_flop_is_clocked_through_its_storing_edge_and_data_set_after(corner, cel
     assert edges(sequence) == {"D": [(1, 0)], "CLK": [(0, 1), (1, 0)]}
     # the data moves only once the clock is low again
     assert sequence.edges["D"][0][0] > sequence.edges["CLK"][1][0]
-    assert sequence.time == pytest.approx(sequence.edges["D"][0][0] + sequence.edges["D"][0][3] + DWELL)
+    assert sequence.time == pytest.approx(sequence.edges["D"][0][0] + sequence.edges["D"][0][3] + DWELL, rel=1e-6, abs=0)
 
 
 def test_transparent_start_is_reached_by_opening_the_latch(corner, cells):
@@ -84,8 +84,8 @@ def test_transparent_start_is_reached_by_opening_the_latch(corner, cells):
 def test_setting_edges_take_the_setup_slew(corner, cells):
     sequence = clocked_sequence(corner, cells["DFFHQNx1_ASAP7_75t_R"], Start.of({"CLK": 0, "D": 1}, 1))
     start, _, _, length = sequence.edges["CLK"][0]
-    assert length == pytest.approx(SETUP_SLEW * 1.25)
-    assert sequence.edges["CLK"][1][0] == pytest.approx(start + length + DWELL)
+    assert length == pytest.approx(SETUP_SLEW * 1.25, rel=1e-6, abs=0)
+    assert sequence.edges["CLK"][1][0] == pytest.approx(start + length + DWELL, rel=1e-6, abs=0)
 
 
 def rows(delay, transition=0.0):
@@ -134,7 +134,7 @@ def test_stored_state_against_the_clocked_trial_just_past_the_limit(corner, cell
     engine = Runs({"hold": 80e-12, "after the clock": 80e-12 + gap})
     if passes:
         search, quick, full = confirm_start(engine, planner, searches)
-        assert (search.kind, search.direction) == ("hold", "fall") and full - quick == pytest.approx(gap)
+        assert (search.kind, search.direction) == ("hold", "fall") and full - quick == pytest.approx(gap, rel=1e-6, abs=0)
     else:
         with pytest.raises(SimulationError, match="more than 0.1 ps apart"):
             confirm_start(engine, planner, searches)

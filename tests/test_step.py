@@ -65,7 +65,7 @@ def test_step_matches_the_written_inverter_tables(corner, engine, inverter):
     assert abs(measured.fall_delay / written_fall - 1) < TOLERANCE, report
     gap = measured.rise_delay - measured.fall_delay
     assert abs(gap - (written_rise - written_fall)) < GAP_TOLERANCE, report
-    assert measured.step == pytest.approx((measured.rise_delay + measured.fall_delay) / 4)
+    assert measured.step == pytest.approx((measured.rise_delay + measured.fall_delay) / 4, rel=1e-6, abs=0)
     assert measured.slew == CLOCK_SLEW
 
 
@@ -78,8 +78,8 @@ def test_output_rise_is_timed_from_the_input_fall(corner, inverter):
     for rise, fall in ((12e-12, 8e-12), (8e-12, 12e-12)):
         step = step_from_figures(run(step_sweep(corner, inverter), corner.vdd, {"rise": rise, "fall": fall}),
                                  corner)
-        assert (step.rise_delay, step.fall_delay) == pytest.approx((rise, fall))
-        assert step.step == pytest.approx(5e-12)
+        assert (step.rise_delay, step.fall_delay) == pytest.approx((rise, fall), rel=1e-6, abs=0)
+        assert step.step == pytest.approx(5e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])

@@ -133,14 +133,14 @@ def test_rows_take_the_change_against_the_quiet_run(run, bus, corner):
     sweep = finished(run, bus, [400e-12, 390e-12, 380e-12, 350e-12, 401e-12],
                      {3: {"crossing2": 300e-12, "crossing3": 320e-12, "extreme": 0.45}})
     quiet, settled, rows = case_rows(run, sweep)
-    assert quiet["delay"] == pytest.approx(400e-12) and settled["delay"] == pytest.approx(390e-12)
-    assert [row["delay_change_ps"] for row in rows] == pytest.approx([-20.0, -50.0, 1.0])
+    assert quiet["delay"] == pytest.approx(400e-12, rel=1e-6, abs=0) and settled["delay"] == pytest.approx(390e-12, rel=1e-6, abs=0)
+    assert [row["delay_change_ps"] for row in rows] == pytest.approx([-20.0, -50.0, 1.0], rel=1e-6, abs=0)
     assert [row["skew_ps"] for row in rows] == [-100.0, 0.0, 100.0]
-    assert rows[1]["crossings"] == 3 and rows[1]["glitch_peak_mv"] == pytest.approx(450.0)
+    assert rows[1]["crossings"] == 3 and rows[1]["glitch_peak_mv"] == pytest.approx(450.0, rel=1e-6, abs=0)
     assert rows[0]["glitch_peak_mv"] == ""
-    assert rows[0]["disturbance_mv"] == pytest.approx(10.0)
-    assert rows[0]["near_delay_ps"] == pytest.approx(70.0)
-    assert rows[0]["far_slew_ps"] == pytest.approx(150.0 / corner.header.slew_derate)
+    assert rows[0]["disturbance_mv"] == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert rows[0]["near_delay_ps"] == pytest.approx(70.0, rel=1e-6, abs=0)
+    assert rows[0]["far_slew_ps"] == pytest.approx(150.0 / corner.header.slew_derate, rel=1e-6, abs=0)
 
 
 def test_point_without_a_figure_fails_the_case_and_is_named(run, bus):

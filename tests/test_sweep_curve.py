@@ -84,7 +84,7 @@ def test_window_edges_are_interpolated_at_the_threshold():
     start, end = summary.window
     assert start == pytest.approx(-100 * PS + 50 * PS * 0.8 / 2.8, abs=1e-18)
     assert end == pytest.approx(50 * PS + 50 * PS * 1.0 / 1.5, abs=1e-18)
-    assert summary.width == pytest.approx(end - start)
+    assert summary.width == pytest.approx(end - start, rel=1e-6, abs=0)
     assert summary.closed and not_closed_note(summary) is None
 
 

@@ -24,20 +24,20 @@ def test_grid_points_are_exact():
 
 
 def test_off_grid_in_both_axes():
-    assert TABLE.lookup(7.0, 1.5) == pytest.approx(bilinear(5, 10, 1, 2, 10, 13, 12, 17, 7.0, 1.5))
+    assert TABLE.lookup(7.0, 1.5) == pytest.approx(bilinear(5, 10, 1, 2, 10, 13, 12, 17, 7.0, 1.5), rel=1e-6, abs=0)
 
 
 def test_last_interval_of_both_axes():
     expected = bilinear(10, 20, 2, 4, 17, 26, 22, 40, 17.0, 3.5)
-    assert TABLE.lookup(17.0, 3.5) == pytest.approx(expected)
-    assert expected == pytest.approx(31.975)
+    assert TABLE.lookup(17.0, 3.5) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert expected == pytest.approx(31.975, rel=1e-6, abs=0)
 
 
 def test_one_dimension_is_linear():
     assert WIDTH.lookup(40.0) == 42.0
     assert WIDTH.lookup(320.0) == 103.0
-    assert WIDTH.lookup(12.0) == pytest.approx(38.0)
-    assert WIDTH.lookup(250.0) == pytest.approx(42.0 + 61.0 * 0.75)
+    assert WIDTH.lookup(12.0) == pytest.approx(38.0, rel=1e-6, abs=0)
+    assert WIDTH.lookup(250.0) == pytest.approx(42.0 + 61.0 * 0.75, rel=1e-6, abs=0)
 
 
 def test_outside_is_an_error():

@@ -1,7 +1,7 @@
 import pytest
 
 from irlpi.char.cells import Arc, Condition, consistent, leakage_states, when
-from irlpi.char.delay import arc_tables
+from irlpi.char.delay import SAMPLE_CURRENTS, SAMPLE_TIMES, arc_tables
 from irlpi.liberty.writer import CellModel, PinModel, write_library
 from irlpi.spice.runner import Point, Sweep
 
@@ -12,11 +12,19 @@ class Header:
     slew_derate = 1.0
     time_unit = 1e-12
     capacitance_unit = 1e-15
+    current_unit = 1e-3
+
+
+def samples(delay, sign):
+    """Load current samples a picosecond apart from the delay on, holding the charge of 1.44 fF at 0.7 V."""
+    times = {name: delay + number * 1e-12 for number, name in enumerate(SAMPLE_TIMES)}
+    current = 1.44e-15 * 0.7 / ((len(SAMPLE_TIMES) - 1) * 1e-12)
+    return times | {name: sign * current for name in SAMPLE_CURRENTS}
 
 
 def figures(delay):
     return {"tin": 0.0, "tout": delay, "tupper": 10e-12, "tlower": 30e-12, "vstart": 0.7, "vend": 0.0,
-            "supply": -1e-15, "loaded": 0.0}
+            "supply": -1e-15, "loaded": 0.0} | samples(delay, -1.0)
 
 
 def sweep_of(delays):
@@ -24,10 +32,12 @@ def sweep_of(delays):
     points, results = [], {}
     for number, delay in enumerate(delays):
         for direction in ("fall", "rise"):
-            points.append(Point((direction, number, 20.0, 1.44), "", (), {"step": 1e-12, "duration": 1e-10}))
+            points.append(Point((direction, number, 20.0, 1.44), "", (),
+                                {"step": 1e-12, "duration": 1e-10, "start": 0.0}))
             result = figures(delay)
             if direction == "rise":
                 result.update({"vstart": 0.0, "vend": 0.7, "tupper": 30e-12, "tlower": 10e-12})
+                result.update(samples(delay, 1.0))
             results[len(points) - 1] = result
     sweep = Sweep("arc", "", points)
     sweep.results = results
@@ -39,7 +49,11 @@ def test_slowest_side_state_is_written_in_either_order(delays):
     states = (Condition({}, None), Condition({}, None))
     arc = Arc("Y", "A", "combinational", "negative_unate", states, states)
     tables = arc_tables([sweep_of(delays)], arc, (20.0,), (1.44,), Header, lambda levels, storage: 0.0)
-    assert tables.cell_fall[0][0] == pytest.approx(80.0)
+    assert tables.cell_fall[0][0] == pytest.approx(80.0, rel=1e-6, abs=0)
+    # the current vector is the one of the state whose delay was written
+    vector = tables.fall_current.vector(20.0, 1.44)
+    assert vector.times[0] == pytest.approx(80.0, rel=1e-6, abs=0)
+    assert tables.left_out == []
 
 
 def test_transparent_states_follow_the_data(cells):
@@ -99,5 +113,5 @@ def test_constraint_tables_of_two_grids_read_back_between_their_points(cells, tm
     setup = library.timing_table(scan.name, "SE", "CLK", "setup_rising", "rise_constraint")
     assert setup.index_1 == denser
     # a plane is exact under bilinear lookup, inside the new interval and in the last one
-    assert setup.lookup(30.0, 120.0) == pytest.approx(30.0 + 240.0)
-    assert setup.lookup(300.0, 200.0) == pytest.approx(300.0 + 400.0)
+    assert setup.lookup(30.0, 120.0) == pytest.approx(30.0 + 240.0, rel=1e-6, abs=0)
+    assert setup.lookup(300.0, 200.0) == pytest.approx(300.0 + 400.0, rel=1e-6, abs=0)

@@ -32,9 +32,9 @@ def case_capacitance(name, spacing):
 
 def test_sakurai_tamaru_hand_figures():
     # thickness and height 2 * 0.032 um: 1.15 W / 0.064 + 2.80
-    assert sakurai_tamaru(0.032, 0.064, 0.064) == pytest.approx(3.375)
-    assert sakurai_tamaru(0.16, 0.064, 0.064) == pytest.approx(5.675)
-    assert sakurai_tamaru(0.16, 0.064, 0.032) == pytest.approx(1.15 * 5 + 2.80 * 2 ** 0.222)
+    assert sakurai_tamaru(0.032, 0.064, 0.064) == pytest.approx(3.375, rel=1e-6, abs=0)
+    assert sakurai_tamaru(0.16, 0.064, 0.064) == pytest.approx(5.675, rel=1e-6, abs=0)
+    assert sakurai_tamaru(0.16, 0.064, 0.032) == pytest.approx(1.15 * 5 + 2.80 * 2 ** 0.222, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("aspect_ratio, area_part, ground", [
@@ -48,20 +48,20 @@ def test_wide_wire_ground_for_each_aspect_ratio(kit, aspect_ratio, area_part, gr
     assert expected == pytest.approx(ground, abs=1e-5)
 
     bus = build_bus(kit, width_um=0.16, aspect_ratio=aspect_ratio)
-    assert bus.ground_ff_per_um == pytest.approx(expected, rel=1e-9)
-    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING, rel=1e-9)
-    assert dict(bus.ground_ff_per_um_by_aspect_ratio)[aspect_ratio] == pytest.approx(expected, rel=1e-9)
+    assert bus.ground_ff_per_um == pytest.approx(expected, rel=1e-9, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING, rel=1e-9, abs=0)
+    assert dict(bus.ground_ff_per_um_by_aspect_ratio)[aspect_ratio] == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_wide_wire_is_lighter_than_whole_width_scaling(kit):
     bus = build_bus(kit, width_um=0.16)
-    assert MINIMUM_GROUND * 5 == pytest.approx(0.53854)
+    assert MINIMUM_GROUND * 5 == pytest.approx(0.53854, rel=1e-6, abs=0)
     assert bus.ground_ff_per_um < 0.35 * MINIMUM_GROUND * 5
 
 
 def test_minimum_width_keeps_the_rules_figure():
-    assert wide_ground(0.1, 0.032, 0.032, 1.5) == pytest.approx(0.1, rel=1e-15)
-    assert wide_ground(0.1, 0.032, 0.032, 2.5) == pytest.approx(0.1, rel=1e-15)
+    assert wide_ground(0.1, 0.032, 0.032, 1.5) == pytest.approx(0.1, rel=1e-15, abs=0)
+    assert wide_ground(0.1, 0.032, 0.032, 2.5) == pytest.approx(0.1, rel=1e-15, abs=0)
 
 
 @pytest.mark.parametrize("aspect_ratio", [0, -2.0, float("nan"), float("inf")])
@@ -78,7 +78,7 @@ def test_bound_uses_the_bus_model(kit):
     bus = build_bus(kit, length_um=500, width_um=0.16)
     layer = read_tech_lef(kit.tech_lef)["M7"]
     bound = net_capacitance_bound(layer, read_rcx(kit.rcx_rules), 7, 0.16, 0.072, 500, 2.0)
-    assert bound == pytest.approx(500 * (bus.ground_ff_per_um + 4 * bus.coupling_ff_per_um), rel=1e-12)
+    assert bound == pytest.approx(500 * (bus.ground_ff_per_um + 4 * bus.coupling_ff_per_um), rel=1e-12, abs=0)
     assert bound == pytest.approx(500 * (0.18111 + 4 * 0.0370967), abs=0.01)
 
 
@@ -104,10 +104,10 @@ def test_default_context_is_the_lightest_coupling_at_minimum_spacing(kit):
     couplings = {name: context_capacitance(layer, rules, 7, 0.032, 0.032, name)[1]
                  for name in contexts_with_rows(rules, 7)}
     assert len(couplings) == 21
-    assert couplings["M6/M8"] == pytest.approx(0.1051023, rel=1e-6)
+    assert couplings["M6/M8"] == pytest.approx(0.1051023, rel=1e-6, abs=0)
     others = [value for name, value in couplings.items() if name != "M6/M8"]
-    assert min(others) == pytest.approx(couplings["M5/M8"]) == pytest.approx(0.10964, abs=1e-5)
-    assert max(others) == pytest.approx(couplings["substrate/none"]) == pytest.approx(0.12311, abs=1e-5)
+    assert min(others) == pytest.approx(couplings["M5/M8"], rel=1e-6, abs=0) == pytest.approx(0.10964, abs=1e-5)
+    assert max(others) == pytest.approx(couplings["substrate/none"], rel=1e-6, abs=0) == pytest.approx(0.12311, abs=1e-5)
 
 
 # coupling the rules folded into ground (R16)
@@ -126,7 +126,7 @@ def test_narrow_wire_gets_its_coupling_back(kit):
 
     # rows at 0.192 and 0.24 um, a sixth of the way to 0.2
     coupling = trend(0.192) + (trend(0.24) - trend(0.192)) / 6
-    assert bus.coupling_ff_per_um == pytest.approx(coupling, rel=1e-9)
+    assert bus.coupling_ff_per_um == pytest.approx(coupling, rel=1e-9, abs=0)
     assert bus.coupling_ff_per_um == pytest.approx(0.0045, abs=2.5e-4)
 
 
@@ -135,21 +135,21 @@ def test_narrow_wire_keeps_the_file_total(kit):
 
     # the file's coupling is zero at 0.192 and 0.24 um, so its total there is twice the fringe
     total = 2 * (7.64592e-5 + (7.92861e-5 - 7.64592e-5) / 6) * 1000
-    assert bus.ground_ff_per_um + 2 * bus.coupling_ff_per_um == pytest.approx(total, rel=1e-12)
+    assert bus.ground_ff_per_um + 2 * bus.coupling_ff_per_um == pytest.approx(total, rel=1e-12, abs=0)
     assert bus.ground_ff_per_um < total
 
 
 def test_rows_before_the_zeros_are_untouched(kit):
     rules = read_rcx(kit.rcx_rules)
     ground, coupling = wire_capacitance(rules, 7, 0.12, 6, 8)
-    assert (ground, coupling) == pytest.approx((2 * 6.21436e-5 * 1000, 1.6404e-5 * 1000))
+    assert (ground, coupling) == pytest.approx((2 * 6.21436e-5 * 1000, 1.6404e-5 * 1000), rel=1e-6, abs=0)
 
 
 def test_fringe_just_positive_is_restored():
     # rows halve per 0.02 um, so the 0.06 um row gets 2e-5 and keeps 1e-9 of fringe (fF per nm)
     ground, coupling = case_capacitance("fringe_just_positive.rules", 0.06)
-    assert coupling == pytest.approx(2e-5 * 1000, rel=1e-9)
-    assert ground == pytest.approx(2 * 1e-9 * 1000, rel=1e-5)
+    assert coupling == pytest.approx(2e-5 * 1000, rel=1e-9, abs=0)
+    assert ground == pytest.approx(2 * 1e-9 * 1000, rel=1e-5, abs=0)
 
 
 def test_fringe_just_negative_is_refused():
@@ -177,7 +177,7 @@ def test_flat_trend_refused():
 
 def test_slow_fall_is_restored():
     _, coupling = case_capacitance("slow_fall.rules", 0.06)
-    assert coupling == pytest.approx(4e-5 * 1000 * (4e-5 / 4.0001e-5), rel=1e-9)
+    assert coupling == pytest.approx(4e-5 * 1000 * (4e-5 / 4.0001e-5), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("spacing", [0.04, 0.05, 0.06])
@@ -194,7 +194,7 @@ def test_coupling_just_inside_the_zero_row_builds():
     layer = read_tech_lef(CASE_LEF)["M2"]
     rules = read_rcx(CASES / "inner_zero.rules")
     _, coupling = context_capacitance(layer, rules, 2, 0.02, 0.0399, "M1/M3")
-    assert coupling == pytest.approx(1e-4 * 0.0001 / 0.02 * 1000)
+    assert coupling == pytest.approx(1e-4 * 0.0001 / 0.02 * 1000, rel=1e-6, abs=0)
 
     # a lone wire needs no coupling
     _, coupling = context_capacitance(layer, rules, 2, 0.02, 0.04, "M1/M3", neighbours=False)

@@ -1,6 +1,6 @@
 #!/bin/sh
-# the test command: unit tests, the CI sample rebuilt afresh, the constraint check, the default bus and a
-# short sweep on it, signoff, the open items
+# the test command: unit tests, the CI sample rebuilt afresh, the constraint check, the output current
+# check, the default bus, the current-source driver and a short sweep on the bus, signoff, the open items
 set -eu
 times=""
 stage_start=$(date +%s)
@@ -12,6 +12,8 @@ stage() {
 }
 
 . "$(dirname "$0")/setup.sh"
+# numpy's solver threads fight over two cores in the driver playback
+export OPENBLAS_NUM_THREADS=1
 stage "set-up"
 
 python -m pytest -q
@@ -26,9 +28,17 @@ checked=0
 irlpi --work build/irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R --points short || checked=$?
 stage "constraint check on DFFHQNx1"
 
+currents=0
+irlpi --work build/irlpi check currents || currents=$?
+stage "output current check on lib/tt"
+
 irlpi --work build/irlpi bus --driver DFFHQNx1_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 \
     --return none --segments 20
 stage "quiet victim on the default bus"
+
+driver=0
+irlpi --work build/irlpi check driver --bus DFFHQNx1_ASAP7_75t_R_M7_300um_w0.032_s0.032 || driver=$?
+stage "driver playback on lib/tt and the bus"
 
 irlpi --work build/irlpi sweep --skew -100ps:200ps --step 100ps
 stage "short sweep on the default bus"
@@ -38,6 +48,14 @@ signoff run signoff/irlpi.toml || verdict=$?
 stage "signoff run"
 if [ "$checked" -ne 0 ]; then
     echo "check: irlpi check constraints failed (status $checked); see build/irlpi/check/constraints.csv"
+    verdict=1
+fi
+if [ "$currents" -ne 0 ]; then
+    echo "check: irlpi check currents failed (status $currents); see build/irlpi/check/currents.csv"
+    verdict=1
+fi
+if [ "$driver" -ne 0 ]; then
+    echo "check: irlpi check driver failed (status $driver); see build/irlpi/check/driver.csv"
     verdict=1
 fi
 

@@ -1,10 +1,12 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 from irlpi.char.cells import Start
 from irlpi.char.circuit import (
     OPPOSITE, START, circuit, edge_pair_source, ramp, ramp_parameters, ramp_source, require_side_state,
     side_state)
-from irlpi.errors import InputError, SimulationError
+from irlpi.errors import InputError, IrlpiError, SimulationError
+from irlpi.liberty.current import (
+    CHARGE_TOLERANCE, LEFT_OUT, SWING_FRACTIONS, CurrentTable, CurrentVector, charge_misses, check_vector)
 from irlpi.spice.deck import alter, farads, fill, seconds
 from irlpi.spice.runner import Point, Sweep
 
@@ -16,8 +18,16 @@ SETTLE = 100e-12
 MAX_STEP = 5e-12
 MIN_STEP = 0.1e-12
 EDGE_FIGURES = ("tin", "tout", "tlower", "tupper", "vstart", "vend", "supply", "loaded")
+SAMPLE_TIMES = tuple(f"wave_t{number:02d}" for number in range(len(SWING_FRACTIONS)))
+SAMPLE_CURRENTS = tuple(f"wave_i{number:02d}" for number in range(len(SWING_FRACTIONS)))
+# rough edge times in the window after the input ramp; the current samples reach
+# 99.5 percent of the swing, which a rising INVx1 output under 368 fF missed in four
+WINDOW_EDGES = 8
 # rough edge times that the output gets to settle after a preceding edge
 PRIOR_EDGES = 8
+# seconds by which the input crossings of one slew may differ between loads; the
+# clock gates' CLK to GCLK runs, whose edge starts later under a larger load, differed by 5 fs
+REFERENCE_SPREAD = 50e-15
 
 
 @dataclass
@@ -31,6 +41,9 @@ class ArcTables:
     fall_transition: list
     rise_power: list
     fall_power: list
+    rise_current: object = None
+    fall_current: object = None
+    left_out: list = field(default_factory=list)
 
 
 def related_edge(arc, direction):
@@ -54,7 +67,7 @@ def window(cell, slew_ramp, load):
     """Stop time and maximum step for one point, from the cell's rough edge rate."""
     edge = edge_estimate(cell, load)
     max_step = min(max(edge / 20, MIN_STEP), MAX_STEP)
-    stop = START + slew_ramp + SETTLE + 4 * edge
+    stop = START + slew_ramp + SETTLE + WINDOW_EDGES * edge
     return stop, max_step
 
 
@@ -140,9 +153,30 @@ def _edge_point(corner, cell, arc, direction, number, condition, slew, load):
         max_step=seconds(max_step), end=seconds(stop - max_step), related=arc.related,
         pin=arc.pin, input_level=input_level / 100 * vdd, input_edge=edge_in,
         output_level=output_level / 100 * vdd, output_edge=direction,
-        lower_level=lower / 100 * vdd, upper_level=upper / 100 * vdd, start=seconds(start))
-    return Point((direction, number, slew, load), block, EDGE_FIGURES,
-                 {"step": max_step, "duration": stop - max_step - start})
+        lower_level=lower / 100 * vdd, upper_level=upper / 100 * vdd, start=seconds(start),
+        samples=sample_measures(arc.pin, vdd, direction))
+    return Point((direction, number, slew, load), block, EDGE_FIGURES + SAMPLE_TIMES + SAMPLE_CURRENTS,
+                 {"step": max_step, "duration": stop - max_step - start, "start": start})
+
+
+def sample_measures(pin, vdd, direction):
+    """Time and load current where the output passes each fraction of its swing.
+
+    Below half the swing the last passage before the output reaches 90 percent
+    of its swing is taken and above it the first one after it has passed 10
+    percent, so that a bump of the output before its edge is not sampled. A
+    bound at the 50 percent crossing itself lost the 45 percent sample when
+    both fell in one time step (DFFHQNx1 fall at 11.52 fF).
+    """
+    early, late = ("tlower", "tupper") if direction == "rise" else ("tupper", "tlower")
+    lines = []
+    for number, fraction in enumerate(SWING_FRACTIONS):
+        level = fraction if direction == "rise" else 1.0 - fraction
+        window = f"cross=last to=$&{late}" if fraction < 0.5 else f"cross=1 td=$&{early}"
+        condition = f"v({pin})={level * vdd:.6g} {window}"
+        lines.append(f"meas tran {SAMPLE_TIMES[number]} when {condition}")
+        lines.append(f"meas tran {SAMPLE_CURRENTS[number]} find i(vload) when {condition}")
+    return "\n".join(lines)
 
 
 def check_rails(figures, direction, vdd, label):
@@ -214,6 +248,7 @@ def arc_tables(sweeps, arc, slews, loads, header, leakage):
     leakage(levels, storage) gives the DC leakage in watts of the state before the edge.
     """
     values = {}
+    vectors = {}
     for point, figures, delay, transition in edge_results(sweeps, header):
         direction, number, slew, load = point.value
         condition = (arc.rise if direction == "rise" else arc.fall)[number]
@@ -223,13 +258,70 @@ def arc_tables(sweeps, arc, slews, loads, header, leakage):
         for kind, value in (("delay", delay), ("transition", transition),
                             ("energy", energy / energy_unit(header))):
             values.setdefault((direction, kind, slew, load), []).append((number, value))
+        vectors[(direction, number, slew, load)] = current_vector(point, figures, header)
 
     def grid(direction, kind):
         return [[worst(values[(direction, kind, slew, load)])[1] for load in loads] for slew in slews]
 
-    return ArcTables(arc, tuple(slews), tuple(loads), grid("rise", "delay"), grid("rise", "transition"),
-                     grid("fall", "delay"), grid("fall", "transition"), grid("rise", "energy"),
-                     grid("fall", "energy"))
+    def currents(direction):
+        # the vector of the side state whose delay was written
+        chosen = {(slew, load): vectors[(direction, worst(values[(direction, "delay", slew, load)])[0], slew, load)]
+                  for slew in slews for load in loads}
+        return CurrentTable(direction, tuple(slews), tuple(loads), same_reference(chosen, header))
+
+    tables = ArcTables(arc, tuple(slews), tuple(loads), grid("rise", "delay"), grid("rise", "transition"),
+                       grid("fall", "delay"), grid("fall", "transition"), grid("rise", "energy"),
+                       grid("fall", "energy"), currents("rise"), currents("fall"))
+    return leave_out_misses(tables, header)
+
+
+def leave_out_misses(tables, header):
+    """Drop an edge's current vectors when one of them misses its charge, and say so in left_out."""
+    for direction in ("rise", "fall"):
+        table = getattr(tables, f"{direction}_current")
+        misses = charge_misses(table, header)
+        if not misses:
+            continue
+        slew, load, share = max(misses, key=lambda miss: abs(miss[2] - 1.0))
+        note = LEFT_OUT.format(direction=direction, related=tables.arc.related, pin=tables.arc.pin)
+        tables.left_out.append(
+            f"{note}{len(misses)} of {len(table.vectors)} vectors miss the load's charge by more than "
+            f"{CHARGE_TOLERANCE:.0%}, worst {share - 1.0:+.1%} at {slew:g} ps and {load:g} fF")
+        setattr(tables, f"{direction}_current", None)
+    return tables
+
+
+def current_vector(point, figures, header):
+    """The sampled load current of one point, with times from the start of its input ramp."""
+    direction, number, slew, load = point.value
+    start = point.extra["start"]
+    times = tuple((figures[name] - start) / header.time_unit for name in SAMPLE_TIMES)
+    currents = tuple(figures[name] / header.current_unit for name in SAMPLE_CURRENTS)
+    vector = CurrentVector(slew, load, (figures["tin"] - start) / header.time_unit, times, currents)
+    label = f"{direction} output current in side state {number} at {slew:g} and {load:g}"
+    try:
+        check_vector(vector, direction, label)
+    except IrlpiError as error:
+        raise SimulationError(str(error)) from None
+    return vector
+
+
+def same_reference(vectors, header):
+    """Give every vector of a slew the reference time of its first load, which the input ramp fixes.
+
+    A load changes only where the solver steps and where a prior edge ends, so
+    the reference times of one slew may differ by a few femtoseconds; a larger
+    difference is an error.
+    """
+    first = {}
+    fixed = {}
+    for (slew, load), vector in vectors.items():
+        reference = first.setdefault(slew, vector.reference_time)
+        if abs(vector.reference_time - reference) * header.time_unit > REFERENCE_SPREAD:
+            raise SimulationError(f"input threshold crossings at slew {slew:g} differ by "
+                                  f"{abs(vector.reference_time - reference):g} between loads")
+        fixed[(slew, load)] = replace(vector, reference_time=reference)
+    return fixed
 
 
 def worst(values):

@@ -176,8 +176,12 @@ def _banner(kit, corner, plan, engine, run_name, command):
 def _write_cell(kit, corner, plan, loads, lib_folder, banner):
     cell = plan["cell"]
     model = _cell_model(kit, corner, cell, plan, loads)
+    left_out = [note for pin in model.pins for tables in pin.timing for note in tables.left_out]
+    for note in left_out:
+        print(f"irlpi char: {cell.name} {note}", file=sys.stderr)
     path = Path(lib_folder) / corner.name / f"{cell.name}.lib"
-    write_library(path, f"irlpi_{cell.name}_{corner.name}", corner.header, model, banner)
+    write_library(path, f"irlpi_{cell.name}_{corner.name}", corner.header, model,
+                  banner[:-1] + left_out + banner[-1:])
     return path
 
 

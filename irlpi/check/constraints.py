@@ -1,7 +1,6 @@
-import csv
 import sys
 import tomllib
-from dataclasses import astuple, dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
 
 from irlpi.char.cells import Condition, load_cells, select, when
@@ -10,6 +9,7 @@ from irlpi.char.constraint import Planner, run_searches, take_states
 from irlpi.char.delay import window, worst
 from irlpi.char.pins import CHARGE_STEP, PIN_LOAD
 from irlpi.char.run import EDGE_NAMES
+from irlpi.check import write_csv
 from irlpi.check.energy import arc_sequence, pin_sequence, sequence_sweep, window_energies
 from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
@@ -280,14 +280,7 @@ def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jo
 
 def write_rows(path, rows, run):
     """The rows as CSV, each with the run's name and its counts of simulated and cached points."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow([item.name for item in fields(Row)] + ["run", "simulated", "cached"])
-        for row in rows:
-            writer.writerow([_cell_text(value) for value in astuple(row)] + list(run))
-    return path
+    return write_csv(path, Row, rows, dict(zip(("run", "simulated", "cached"), run)))
 
 
 def summary(rows):
@@ -307,10 +300,3 @@ def summary(rows):
 def _point(row):
     return f"({row.index_1:g})" if row.index_2 is None else f"({row.index_1:g}, {row.index_2:g})"
 
-
-def _cell_text(value):
-    if isinstance(value, float):
-        return f"{value:.6g}"
-    if value is None:
-        return ""
-    return str(value)

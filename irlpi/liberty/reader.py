@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from irlpi.errors import InputError, IrlpiError
+from irlpi.liberty.current import CurrentTable, CurrentVector, check_vector
 from irlpi.liberty.table import Table
 
 TOKEN = re.compile(r'"(?:[^"\\]|\\[\s\S])*"|[A-Za-z0-9_.+\-!*&|\[\]]+|[(){}:;,]|\\\n|\\')
@@ -59,12 +60,67 @@ class Library:
         return _only(owner, "pin", pins, f"({pin})")
 
     def timing_table(self, cell, pin, related_pin, timing_type, table):
+        arc = self._timing(cell, pin, related_pin, timing_type)
+        dimensions = 1 if timing_type in ONE_DIMENSIONAL_TIMING else 2
+        return self._table(_subgroup(arc, table), "lu_table_template", dimensions)
+
+    def output_current(self, cell, pin, related_pin, timing_type, direction):
+        """The arc's output_current_rise or _fall group as a CurrentTable, every vector checked."""
+        arc = self._timing(cell, pin, related_pin, timing_type)
+        group = _subgroup(arc, f"output_current_{direction}")
+        vectors = {}
+        for vector_group in group.groups:
+            if vector_group.name != "vector":
+                raise InputError(f"{group.label} holds a {vector_group.name} group", group.path, vector_group.line)
+            vector = self._vector(vector_group, direction)
+            key = (vector.slew, vector.load)
+            if key in vectors:
+                raise InputError(f"{group.label} has two vectors at {key[0]:g} and {key[1]:g}",
+                                 group.path, vector_group.line)
+            vectors[key] = vector
+        if not vectors:
+            raise InputError(f"{group.label} has no vector", group.path, group.line)
+        slews = tuple(sorted({slew for slew, _ in vectors}))
+        loads = tuple(sorted({load for _, load in vectors}))
+        try:
+            return CurrentTable(direction, slews, loads, vectors)
+        except IrlpiError as error:
+            raise InputError(f"{group.label}: {error}", group.path, group.line) from None
+
+    def _timing(self, cell, pin, related_pin, timing_type):
         owner = self.pin(cell, pin)
         arcs = [group for group in owner.groups if group.name == "timing"
                 and _related(group, related_pin) and _timing_type(group) == timing_type]
-        arc = _only(owner, "timing", arcs, f"with related_pin {related_pin} and timing_type {timing_type}")
-        dimensions = 1 if timing_type in ONE_DIMENSIONAL_TIMING else 2
-        return self._table(_subgroup(arc, table), "lu_table_template", dimensions)
+        return _only(owner, "timing", arcs, f"with related_pin {related_pin} and timing_type {timing_type}")
+
+    def _vector(self, group, direction):
+        if not group.arguments:
+            raise InputError(f"{group.label} names no output_current_template", group.path, group.line)
+        self._template(group, "output_current_template", "index_3")
+        indices = []
+        for name in ("index_1", "index_2", "index_3"):
+            attribute = group.attribute(name)
+            if attribute is None:
+                raise InputError(f"{group.label} has no {name}", group.path, group.line)
+            indices.append(_numbers(group, attribute, _arguments_of(attribute)))
+        for name, index in zip(("index_1", "index_2"), indices):
+            if len(index) != 1:
+                raise InputError(f"{name} of {group.label} holds {len(index)} values, not one",
+                                 group.path, group.attribute(name).line)
+        reference = group.attribute("reference_time")
+        if reference is None:
+            raise InputError(f"{group.label} has no reference_time", group.path, group.line)
+        values = group.attribute("values")
+        if values is None:
+            raise InputError(f"{group.label} has no values", group.path, group.line)
+        currents = _numbers(group, values, _arguments_of(values))
+        vector = CurrentVector(indices[0][0], indices[1][0],
+                               _numbers(group, reference, (_text(group, reference),))[0], indices[2], currents)
+        try:
+            check_vector(vector, direction, f"{group.label} at {vector.slew:g} and {vector.load:g}")
+        except IrlpiError as error:
+            raise InputError(str(error), group.path, group.line) from None
+        return vector
 
     def power_conditions(self, cell, pin):
         """The when strings of the pin's internal_power groups, as written and in file order."""

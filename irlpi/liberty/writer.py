@@ -98,13 +98,14 @@ class _Templates:
         "constraint": ("lu_table_template", ("constrained_pin_transition", "related_pin_transition")),
         "width": ("lu_table_template", ("constrained_pin_transition",)),
         "passive": ("power_lut_template", ("input_transition_time",)),
+        "current": ("output_current_template", ("input_net_transition", "total_output_net_capacitance", "time")),
     }
 
     def __init__(self):
         self.used = {}
 
     def name(self, kind, *indices):
-        name = f"{kind}_" + "x".join(str(len(index)) for index in indices)
+        name = f"{kind}_" + "x".join(str(len(index)) for index in indices) if indices else kind
         known = self.used.setdefault(name, (kind, indices))
         if known != (kind, indices):
             raise ValueError(f"two {kind} tables of one size with different indices")
@@ -254,6 +255,9 @@ def _pin(out, pin, templates, role=None, gate=None):
         out.table("rise_transition", delay, indices, tables.rise_transition)
         out.table("cell_fall", delay, indices, tables.cell_fall)
         out.table("fall_transition", delay, indices, tables.fall_transition)
+        for direction, currents in (("rise", tables.rise_current), ("fall", tables.fall_current)):
+            if currents is not None:
+                _currents(out, direction, currents, templates.name("current"))
         out.close()
     for tables in pin.timing:
         indices = (tables.slews, tables.loads)
@@ -293,4 +297,24 @@ def _pin(out, pin, templates, role=None, gate=None):
         out.table("rise_power", template, (power.slews,), power.rise)
         out.table("fall_power", template, (power.slews,), power.fall)
         out.close()
+    out.close()
+
+
+def _currents(out, direction, table, template):
+    """One vector for each point of the arc's grid, slew by slew."""
+    out.open(f"output_current_{direction}")
+    for slew in table.slews:
+        for load in table.loads:
+            vector = table.vector(slew, load)
+            times = [_number(time) for time in vector.times]
+            if any(float(later) <= float(earlier) for earlier, later in zip(times, times[1:])):
+                raise ValueError(f"output_current_{direction} at {slew:g} and {load:g}: sample times "
+                                 f"run together at six digits")
+            out.open("vector", template)
+            out.attribute("reference_time", float(vector.reference_time))
+            out.line(f"index_1 ({_quoted((slew,))}) ;")
+            out.line(f"index_2 ({_quoted((load,))}) ;")
+            out.line(f'index_3 ("{", ".join(times)}") ;')
+            out.line(f"values ({_quoted(vector.currents)}) ;")
+            out.close()
     out.close()

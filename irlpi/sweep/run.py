@@ -71,16 +71,22 @@ def read_bus_record(work, name=None):
     return found[0]
 
 
-def _load_record(path):
+def load_record(path, keys):
+    """A bus record as a dict, refused when it is not JSON, not an object or short of one of keys."""
     try:
         record = json.loads(path.read_text(encoding="utf-8"))
     except (OSError, UnicodeDecodeError, ValueError) as error:
         raise InputError(f"cannot be read as a bus record ({error})", path) from None
     if not isinstance(record, dict):
         raise InputError("is not a bus record (a JSON object)", path)
-    missing = [key for key in RECORD_KEYS if key not in record]
+    missing = [key for key in keys if key not in record]
     if missing:
         raise InputError(f"bus record has no {', '.join(missing)}", path)
+    return record
+
+
+def _load_record(path):
+    record = load_record(path, RECORD_KEYS)
     if not isinstance(record["run"], str) or not isinstance(record["bus"], dict):
         raise InputError("bus record has a garbled run or bus entry", path)
     return record

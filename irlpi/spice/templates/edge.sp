@@ -9,3 +9,4 @@ meas tran vstart find v($pin) at=$start
 meas tran vend find v($pin) at=$end
 meas tran supply integ i(vdd) from=$start to=$end
 meas tran loaded integ i(vload) from=$start to=$end
+$samples

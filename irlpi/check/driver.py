@@ -1,0 +1,74 @@
+from pathlib import Path
+
+from irlpi.bus.deck import victim_arc
+from irlpi.char.cells import load_cells, select
+from irlpi.char.delay import related_edge
+from irlpi.check import write_csv
+from irlpi.errors import IrlpiError
+from irlpi.kit.liberty_header import read_header
+from irlpi.reduce.driver import drive, measure_delay, measure_transition, read_driver
+from irlpi.reduce.holding import QUIET_RAIL, holding_resistance
+from irlpi.reduce.network import coupled_network, read_record, receiver_capacitance
+from irlpi.reduce.opensta import clock_transition
+from irlpi.reduce.playback import Row, judge, play_library
+
+PICOSECOND = 1e-12
+# quiet figures of a bus record and the factor that takes each to ps; the driver pin's are in seconds
+NET_FIGURES = (("pin delay", "near_delay", 1 / PICOSECOND, "delay", "pin"),
+               ("pin transition", "near_slew", 1 / PICOSECOND, "transition", "pin"),
+               ("far delay", "far_delay", 1.0, "delay", "far"),
+               ("far transition", "far_slew", 1.0, "transition", "far"))
+
+
+def net_playback(kit, corner_name, record_path, lib_folder, work, jobs, bound):
+    """The current-source driver of the record's victim cell on its coupled network, against the bus run.
+
+    The driver is read back from the victim cell's written library at the bus
+    deck's clock slew. The quiet aggressors hold their wires through their
+    inverters' output resistance at the quiet rail, and every far end carries
+    the receiver's input capacitance for the victim's edge.
+    """
+    record = read_record(record_path)
+    cells = load_cells()
+    cell = select(cells, [record["victim_driver"]])[0]
+    receiver = select(cells, [record["receiver"]])[0]
+    arc = victim_arc(cell)
+    holding = holding_resistance(kit, corner_name, work, record["aggressor_driver"], jobs)[QUIET_RAIL]
+    folder = Path(lib_folder) / corner_name
+    library = folder / f"{cell.name}.lib"
+    kit_header = read_header(kit.liberty(corner_name))
+    rows = []
+    for direction in ("rise", "fall"):
+        quiet = record["quiet"][direction]
+        slew = clock_transition(kit_header, read_header(library), related_edge(arc, direction))
+        network = coupled_network(record, holding, receiver_capacitance(folder, receiver.name, receiver.inputs[0],
+                                                                        direction))
+        driver = read_driver(library, cell.name, arc.pin, arc.related, arc.timing_type, direction, slew)
+        response = drive(driver, network.conductance, network.capacitance, nodes=(0, network.far))
+        nodes = {"pin": 0, "far": network.far}
+        label = f"{arc.related} to {arc.pin} {arc.timing_type} on {Path(record_path).parent.name}"
+        for figure, key, scale, kind, where in NET_FIGURES:
+            measure = measure_delay if kind == "delay" else measure_transition
+            value = measure(driver, response, node=nodes[where]) / PICOSECOND
+            reference = quiet[key] * scale
+            error, limit, passed = judge(bound, reference, value)
+            rows.append(Row(cell.name, label, direction, slew, None, figure, reference, value, error, limit, passed,
+                            True, f"against ngspice of run {record['run']}"))
+    return rows
+
+
+def check_driver(kit, corner_name, lib_folder, names, records, work, jobs, bound):
+    """Lumped playback of every named cell's library, then the net playback of every bus record."""
+    rows = []
+    for name in names:
+        path = Path(lib_folder) / corner_name / f"{name}.lib"
+        if not path.is_file():
+            raise IrlpiError(f"no library of {name} at {corner_name} ({path})")
+        rows += play_library(path, bound, off_grid=False)
+    for record in records:
+        rows += net_playback(kit, corner_name, record, lib_folder, work, jobs, bound)
+    return rows
+
+
+def write_rows(path, rows):
+    return write_csv(path, Row, rows)
