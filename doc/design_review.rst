@@ -187,7 +187,8 @@ simulated by their authors.
      - medium
      - Vectors sampled at 30 fixed fractions of the swing. ``irlpi check
        currents`` holds every vector's charge to the load times the supply
-       within 1 percent, refuses a wrong sign, and at one grid point of each
+       within 1 percent, holds the delay and transition that its running
+       charge gives to the tables, refuses a wrong sign, and at one grid point of each
        arc and edge holds OpenSTA's ccs_ceff delay on a split load to the
        table within 5 percent or 2 ps, with dmp_ceff_elmore beside it to show
        that the vectors were used. An edge whose vectors miss the charge is
@@ -195,8 +196,9 @@ simulated by their authors.
      - ``tests/test_check_currents.py``: swapped rise and fall fail, currents
        scaled by 1000 fail the charge and move ccs_ceff more than ten bounds,
        and scaled currents on a time axis shortened as much fail ccs_ceff
-       alone. On the libraries of run char-tt-20261221T165504Z all 1345 rows
-       pass. INVx2's rising vectors are left out (one of 110, at 80 ps and
+       alone. A vector tilted so that it keeps its charge fails its own delay
+       and transition against the tables. On the libraries of run
+       char-tt-20261221T165504Z all 3965 rows pass. INVx2's rising vectors are left out (one of 110, at 80 ps and
        0.72 fF, holds 3.3 percent too much charge) and stand in
        ``signoff/pending``. CI runs the check on every committed library.
    * - R23

@@ -53,23 +53,16 @@ INVx2_ASAP7_75t_R       1021 ohm      1379 ohm
 The small-signal AC impedance of the INVx1 output at VSS is 1979 ohm, within
 0.3 percent of the DC figure.
 
-Solver
-~~~~~~
+Network check
+~~~~~~~~~~~~~
 
-``ramp_response`` drives node 0 from an ideal unit ramp behind a resistance,
-and ``current_response`` drives it with a piecewise-linear current. Both use
-the trapezoidal rule at a fixed step of at most a fiftieth of the ramp (or of
-the shortest current segment) and a thousandth of the net's time constant.
-The run stops after twelve time constants. A ramp run starts from the DC
-state of the source's first value. A current run starts with the victim at a
-given level and everything else at 0 V, which is refused when the victim has
-a path to ground of its own. ``low_frequency_capacitance`` gives the charge
-per volt that node 0 draws at low frequency, which is the victim's ground and
-coupling capacitance plus its receiver.
-
-On a bus of three wires in four sections the solution agrees with an
-ngspice run of the same ladder within 0.01 percent in delay and slew and
-within 10 uV of a 1 V swing.
+The unit tests hold the network matrices to ngspice. A plain trapezoidal
+solver kept with the tests drives node 0 from an ideal ramp behind a
+resistance or with a piecewise-linear current, and on a bus of three wires in
+four sections its solution agrees with an ngspice run of the same ladder
+within 0.01 percent in delay and slew and within 10 uV of a 1 V swing. The
+charge per volt that node 0 draws at low frequency equals the victim's ground
+and coupling capacitance plus its receiver.
 
 Current-source driver
 ---------------------
@@ -105,7 +98,11 @@ percent of the swing, and fails after 100000 steps.
 
 * into a lumped load at every grid point of every arc and edge of each
   library, against the delay and transition tables of that point, which are
-  the transistor cell's own ngspice figures;
+  the transistor cell's own ngspice figures. The driver shapes the current
+  between samples so that a lumped table load passes every sample on time,
+  so this playback checks the reading, the interpolation and the stepping,
+  and passes whatever the currents are. The vectors themselves are judged by
+  ``irlpi check currents``;
 * on the coupled network of each bus it is given, at the bus deck's clock
   slew, against the driver-pin and far-end delay and slew of the bus run.
 

@@ -146,10 +146,20 @@ thousand times too large, and sign-off does not judge them.
 The charge of each vector, the trapezoidal integral of its current, must equal
 the load times the supply voltage within 1 percent. The vectors sample the edge
 from 0.2 to 99.5 percent of the swing, so a correct vector holds about 0.7
-percent less than the full charge. The vectors must cover exactly the grid of
+percent less than the full charge, and the window is in effect 0.3 percent
+below that and 1.7 percent above. A vector scaled up by 1.2 percent passes the
+charge. The vectors must cover exactly the grid of
 the arc's ``cell_rise`` or ``cell_fall`` table. A vector with the wrong sign, a
 number that cannot be read or a missing grid point is refused with its file and
 line.
+
+Each vector also gives its own delay and transition. Its running charge over
+the load, from zero at the first sample as a calculator that reads the vector
+builds it, crosses the output threshold and the slew thresholds, and the
+crossing times must match the arc's ``cell_rise`` or ``cell_fall`` and
+transition tables at that grid point within ``[direct]``. A vector whose
+current keeps its charge but leans early or late fails here, which the charge
+alone does not catch.
 
 At one grid point of each arc and edge, the ccs_ceff delay of OpenSTA must lie
 on the table value within ``[direct]`` of ``spec/accuracy.toml``. The point is
@@ -189,9 +199,12 @@ timing arc lacks a current group or when sta is missing, crashes, runs past
 characterisation left out, because one of its vectors missed the charge, passes
 only where the library's banner names it, and the row carries that note.
 
-On the libraries of run char-tt-20261221T165504Z all 1345 rows passed in
-0.9 s. ccs_ceff lay 0.04 to 0.41 ps from the tables, and INVx2's rising
-vectors were left out (``signoff/pending``).
+On the libraries of run char-tt-20261221T165504Z all 3965 rows passed in
+0.9 s. The vectors' own delays lay up to 6.1 ps (DFFHQNx1 rise at 5 ps and
+184.32 fF, of a 40 ps bound) and their transitions up to 6.3 ps (INVx1 rise at
+5120 ps and 0.72 fF, of 15.2 ps) from the tables, ccs_ceff lay 0.04 to
+0.41 ps from them, and INVx2's rising vectors were left out
+(``signoff/pending``).
 
 Planted faults
 --------------

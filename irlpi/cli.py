@@ -329,7 +329,8 @@ def _check_driver(arguments):
     rows = check_driver(kit, arguments.corner, lib, names, records, work, arguments.jobs, bound)
     path = write_rows(work / "check" / "driver.csv", rows)
     for row in worst(rows):
-        print(f"{row.cell:22} {row.arc:40} {row.edge:4} {row.figure:15} {row.error:+8.3f} ps of {row.bound:6.3f} "
+        error = "no figure" if row.error is None else f"{row.error:+8.3f} ps"
+        print(f"{row.cell:22} {row.arc:40} {row.edge:4} {row.figure:15} {error} of {row.bound:6.3f} "
               f"at {row.slew:g} ps{'' if row.load is None else f' and {row.load:g} fF'}")
     for row in rows:
         if not row.gate and row.note and row.driver_value is None:

@@ -9,9 +9,11 @@ from irlpi.char.cells import load_cells
 from irlpi.check.constraints import Bound
 from irlpi.check.currents import (
     ArcCheck, ccs_rows, check_currents, check_library, grid_point, judge_charge, judge_delay,
-    library_arcs, netlist, parasitics, path_delay, read_tables, run_sta, script, sensitise, summary)
+    library_arcs, netlist, parasitics, path_delay, read_tables, run_sta, script, sensitise, summary,
+    vector_figures)
 from irlpi.cli import main
 from irlpi.errors import IrlpiError
+from irlpi.kit.liberty_header import read_header
 from irlpi.liberty.current import SWING_FRACTIONS, CurrentVector
 from irlpi.liberty.reader import Library, parse_library, read_library
 from irlpi.liberty.table import Table
@@ -397,7 +399,8 @@ def test_command_passes_and_fails_by_the_rows(tmp_path, capsys):
     assert main(["--work", str(tmp_path / "work"), "check", "currents", "--lib", str(tmp_path / "good")]) == 0
     lines = (tmp_path / "work" / "check" / "currents.csv").read_text().splitlines()
     assert lines[0].startswith("cell,pin,related,timing_type,edge,part,slew,load,value,reference,dmp_ceff")
-    assert len(lines) == 1 + 2 * (1 + len(SLEWS) * len(LOADS) + 1)
+    # a grid row, a charge row and two shape rows for every vector, and a ccs_ceff row, on each edge
+    assert len(lines) == 1 + 2 * (1 + 3 * len(SLEWS) * len(LOADS) + 1)
     assert (tmp_path / "work" / "check" / "currents" / "CASE_INV" / "currents.tcl").is_file()
     swapped = inverter(tmp_path / "swapped", edges=("fall", "rise"))
     assert main(["check", "currents", "--lib", str(tmp_path / "swapped"), "--work", str(tmp_path / "work")]) == 1
@@ -419,3 +422,56 @@ def test_garbled_delay_table_fails_naming_the_file(tmp_path):
     refused = part(rows, "delays")
     assert [row.edge for row in refused] == ["fall"] and str(path) in refused[0].reason
     assert not part(rows, "ccs_ceff", "fall") and part(rows, "ccs_ceff", "rise")[0].passed
+
+
+
+# the vector's own delay and transition
+
+def test_vector_figures_of_a_straight_ramp_by_hand():
+    reference, times, currents = ramp("rise", 30.0, 3.0)
+    span = model("rise", "transition", 30.0, 3.0) / 0.8
+    vector = CurrentVector(30.0, 3.0, reference, times, currents)
+    delay, transition = vector_figures(vector, "rise", read_header(SAMPLE))
+    # the charge starts at the first sample, 0.2 percent of the swing late
+    assert delay == pytest.approx(model("rise", "delay", 30.0, 3.0) + SWING_FRACTIONS[0] * span, rel=1e-9, abs=0)
+    assert transition == pytest.approx(model("rise", "transition", 30.0, 3.0), rel=1e-9, abs=0)
+
+
+def shape_error(tmp_path, name, shift):
+    """The delay row at 30 ps and 3 fF rise with that vector's times moved by shift."""
+    reference, times, currents = ramp("rise", 30.0, 3.0)
+    path = inverter(tmp_path / name, {("rise", 30.0, 3.0): (tuple(time + shift for time in times), currents)})
+    rows = [row for row in part(checked(tmp_path / name, path), "delay", "rise")
+            if (row.slew, row.load) == (30.0, 3.0)]
+    return rows[0]
+
+
+def test_a_vector_delay_just_past_the_bound_fails(tmp_path):
+    baseline = shape_error(tmp_path, "base", 0.0)
+    assert baseline.passed and baseline.bound == pytest.approx(2.0, rel=1e-9, abs=0)
+    inside = shape_error(tmp_path, "inside", baseline.bound - baseline.error - 0.01)
+    past = shape_error(tmp_path, "past", baseline.bound - baseline.error + 0.01)
+    early = shape_error(tmp_path, "early", -baseline.bound - baseline.error - 0.01)
+    assert inside.passed and not past.passed and not early.passed
+    assert "misses the table" in past.reason
+
+
+def test_a_tilt_that_keeps_the_charge_fails_the_shape(tmp_path):
+    reference, times, currents = ramp("fall", 90.0, 9.0)
+    centre, half = (times[0] + times[-1]) / 2, (times[-1] - times[0]) / 2
+    # 30 percent more current at the start and less at the end, linear in time, so the same charge
+    tilted = tuple(current * (1 + 0.3 * (centre - time) / half) for time, current in zip(times, currents))
+    path = inverter(tmp_path, {("fall", 90.0, 9.0): (times, tilted)})
+    rows = checked(tmp_path, path)
+    charge, = [row for row in part(rows, "charge", "fall") if (row.slew, row.load) == (90.0, 9.0)]
+    shape = [row for row in rows if row.part in ("delay", "transition") and (row.slew, row.load) == (90.0, 9.0)
+             and row.edge == "fall"]
+    assert charge.passed
+    assert not all(row.passed for row in shape)
+
+
+@pytest.mark.parametrize("apart, used", [(0.99e-4, False), (1.01e-4, True), (-1.01e-4, True)])
+def test_ccs_just_apart_from_dmp_counts_as_used(apart, used):
+    error, limit, passed, why = judge_delay(BOUND, 100.0 + apart, 100.0, 100.0)
+    assert passed == used
+    assert ("vectors were not used" in why) == (not used)

@@ -76,3 +76,46 @@ def test_a_net_figure_just_past_the_bound_fails(tmp_path, monkeypatch, share, pa
     judged = {(row.edge, row.figure): row.passed for row in rows}
     assert judged.pop(("fall", "pin delay")) == passed
     assert all(judged.values())
+
+
+def without_group(text, header):
+    start = text.index(header)
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[:start] + text[position + 1:]
+    raise AssertionError(f"{header} does not close")
+
+
+def test_command_reports_an_edge_without_vectors_as_a_miss(tmp_path, monkeypatch, capsys):
+    from irlpi.cli import main
+    from irlpi.reduce import playback
+
+    written = Path(__file__).parents[1] / "lib" / "tt" / "INVx1_ASAP7_75t_R.lib"
+    folder = tmp_path / "lib" / "tt"
+    folder.mkdir(parents=True)
+    (folder / written.name).write_text(without_group(written.read_text(), "output_current_rise ()"))
+    # the fall edge is played elsewhere; here only the missing rise edge matters
+    monkeypatch.setattr(playback, "play_arc", lambda *arguments: [])
+    status = main(["--work", str(tmp_path / "work"), "check", "driver", "--lib", str(tmp_path / "lib"),
+                   "--cells", "INVx1_ASAP7_75t_R"])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert "no figure" in out
+    assert "miss: INVx1_ASAP7_75t_R A to Y combinational rise delay at 5 ps and 0.72 fF: no figure" in out
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.pop("quiet"), "no run name or no quiet figures"),
+    (lambda record: record.pop("run"), "no run name or no quiet figures"),
+    (lambda record: record["quiet"]["fall"].update(near_delay=None), "quiet fall near_delay is None"),
+    (lambda record: record["quiet"]["rise"].update(far_slew="970"), "quiet rise far_slew is '970'"),
+    (lambda record: record["quiet"]["rise"].pop("near_slew"), "quiet rise near_slew is None"),
+])
+def test_a_record_without_good_quiet_figures_is_refused(tmp_path, change, message):
+    from irlpi.errors import InputError
+    record = json.loads(RECORD.read_text()) | {"quiet": json.loads(json.dumps(QUIET)), "run": "bus-tt-test"}
+    change(record)
+    with pytest.raises(InputError, match=message):
+        check.quiet_figures(record, tmp_path / "bus.json")

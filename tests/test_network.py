@@ -12,7 +12,7 @@ from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.reduce.holding import QUIET_RAIL, holding_resistance
 from irlpi.reduce.network import (coupled_network, grounded_network, read_record, receiver_capacitance,
                                   record_bus)
-from irlpi.reduce.transient import current_response, edge_figures, low_frequency_capacitance, ramp_response
+from network_solver import current_response, edge_figures, low_frequency_capacitance, ramp_response
 
 CASES = Path(__file__).parent / "cases" / "network"
 LIBRARY = Path(__file__).parent.parent / "lib" / "tt"

@@ -13,8 +13,8 @@ from irlpi.errors import IrlpiError
 from irlpi.kit.liberty_header import read_header
 from irlpi.liberty.current import CHARGE_TOLERANCE, SIGN, banner_notes, left_out_note
 from irlpi.liberty.reader import read_library
+from irlpi.reduce.opensta import CALCULATORS
 
-CALCULATORS = ("dmp_ceff_elmore", "ccs_ceff")
 # the load is split in two halves joined by this resistance, because ccs_ceff
 # falls back to the table calculation without a pi model of positive resistance
 SPLIT_OHMS = 1.0
@@ -179,6 +179,63 @@ def charge_rows(arc, edge, header):
                                 value=value, reference=reference,
                                 unit="fC", error=error, bound=bound, passed=passed,
                                 reason="" if passed else "charge misses the load times the supply"))
+    return rows
+
+
+def vector_figures(vector, edge, header):
+    """Delay and transition of the vector's own charge into its lumped load, in library time units.
+
+    The voltage is the running trapezoidal charge over the load from zero at the
+    first sample, as a calculator that reads the vector builds it.
+    """
+    swing = header.voltage * header.voltage_unit
+    load = vector.load * header.capacitance_unit
+    scale = header.current_unit * header.time_unit / load / swing
+    shares = [0.0]
+    for index in range(1, len(vector.times)):
+        step = vector.times[index] - vector.times[index - 1]
+        shares.append(shares[-1] + 0.5 * SIGN[edge] * (vector.currents[index] + vector.currents[index - 1]) * step
+                      * scale)
+    if edge == "rise":
+        levels = (header.output_threshold_rise, header.slew_lower_rise, header.slew_upper_rise)
+    else:
+        levels = (header.output_threshold_fall, 100 - header.slew_upper_fall, 100 - header.slew_lower_fall)
+    half, lower, upper = (_share_time(vector.times, shares, level / 100) for level in levels)
+    return half - vector.reference_time, (upper - lower) / header.slew_derate
+
+
+def _share_time(times, shares, level):
+    for index in range(1, len(times)):
+        if shares[index - 1] < level <= shares[index]:
+            return times[index - 1] + (level - shares[index - 1]) / (shares[index] - shares[index - 1]) * (
+                times[index] - times[index - 1])
+    raise IrlpiError(f"the vector's charge never reaches {level:.0%} of the swing")
+
+
+def shape_rows(library, arc, edge, header, bound):
+    """Delay and transition of every vector against the tables at its grid point."""
+    table = arc.currents[edge]
+    tables = {"delay": arc.delays[edge],
+              "transition": library.timing_table(arc.cell, arc.pin, arc.related, arc.timing_type,
+                                                 f"{edge}_transition")}
+    rows = []
+    for slew in table.slews:
+        for load in table.loads:
+            try:
+                figures = dict(zip(("delay", "transition"), vector_figures(table.vector(slew, load), edge, header)))
+            except IrlpiError as error:
+                rows += [arc.row(edge, part, slew=slew * arc.units[0], load=load * arc.units[1], reason=str(error))
+                         for part in tables]
+                continue
+            for part, lookup in tables.items():
+                value = figures[part] * arc.units[0]
+                reference = lookup.lookup(slew, load) * arc.units[0]
+                error = value - reference
+                limit = bound.limit(reference, "ps")
+                rows.append(arc.row(edge, part, slew=slew * arc.units[0], load=load * arc.units[1], value=value,
+                                    reference=reference, unit="ps", error=error, bound=limit,
+                                    passed=abs(error) <= limit,
+                                    reason="" if abs(error) <= limit else f"the vector's {part} misses the table"))
     return rows
 
 
@@ -381,6 +438,7 @@ def check_library(path, folder, bound, known, timeout=STA_SECONDS):
         for edge in list(arc.delays):
             if edge in arc.currents:
                 rows += charge_rows(arc, edge, header)
+                rows += shape_rows(library, arc, edge, header, bound)
             else:
                 del arc.delays[edge]
         if not arc.delays:

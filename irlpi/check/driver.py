@@ -1,10 +1,11 @@
+import math
 from pathlib import Path
 
 from irlpi.bus.deck import victim_arc
 from irlpi.char.cells import load_cells, select
 from irlpi.char.delay import related_edge
 from irlpi.check import write_csv
-from irlpi.errors import IrlpiError
+from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
 from irlpi.reduce.driver import drive, measure_delay, measure_transition, read_driver
 from irlpi.reduce.holding import QUIET_RAIL, holding_resistance
@@ -29,6 +30,7 @@ def net_playback(kit, corner_name, record_path, lib_folder, work, jobs, bound):
     the receiver's input capacitance for the victim's edge.
     """
     record = read_record(record_path)
+    quiet = quiet_figures(record, record_path)
     cells = load_cells()
     cell = select(cells, [record["victim_driver"]])[0]
     receiver = select(cells, [record["receiver"]])[0]
@@ -39,7 +41,6 @@ def net_playback(kit, corner_name, record_path, lib_folder, work, jobs, bound):
     kit_header = read_header(kit.liberty(corner_name))
     rows = []
     for direction in ("rise", "fall"):
-        quiet = record["quiet"][direction]
         slew = clock_transition(kit_header, read_header(library), related_edge(arc, direction))
         network = coupled_network(record, holding, receiver_capacitance(folder, receiver.name, receiver.inputs[0],
                                                                         direction))
@@ -50,11 +51,25 @@ def net_playback(kit, corner_name, record_path, lib_folder, work, jobs, bound):
         for figure, key, scale, kind, where in NET_FIGURES:
             measure = measure_delay if kind == "delay" else measure_transition
             value = measure(driver, response, node=nodes[where]) / PICOSECOND
-            reference = quiet[key] * scale
+            reference = quiet[direction][key] * scale
             error, limit, passed = judge(bound, reference, value)
             rows.append(Row(cell.name, label, direction, slew, None, figure, reference, value, error, limit, passed,
                             True, f"against ngspice of run {record['run']}"))
     return rows
+
+
+def quiet_figures(record, path):
+    """The record's quiet figures of both edges, refused unless each is a positive number."""
+    quiet = record.get("quiet")
+    if not isinstance(record.get("run"), str) or not isinstance(quiet, dict):
+        raise InputError("bus record has no run name or no quiet figures", path)
+    for direction in ("rise", "fall"):
+        figures = quiet.get(direction)
+        for _, key, _, _, _ in NET_FIGURES:
+            value = figures.get(key) if isinstance(figures, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise InputError(f"bus record quiet {direction} {key} is {value!r}, not a positive number", path)
+    return quiet
 
 
 def check_driver(kit, corner_name, lib_folder, names, records, work, jobs, bound):

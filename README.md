@@ -44,7 +44,7 @@ The work folder is `build/irlpi` under the current folder unless `--work DIR` is
 
 One command at a time works in a work folder. A second command on the same folder is refused and told which process holds it. Ctrl-C or SIGTERM ends the running ngspice processes at once and keeps every finished point in the cache. The cache is keyed by what each deck contains, not by where the work folder lies, so a copied or moved work folder keeps its cache. Each entry carries its key, its point and a digest of its figures, and an entry that cannot be read or does not match stops the command with the file named; removing that file simulates the point again.
 
-`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 448 s on 2 cores in the `.ci/run` of commit bb5e079 while the machine's other cores were idle, 368 s of it in the constraint searches, against 1147 s and 1063 s in the `.ci/run` of commit 742c3d7 on the same machine, before the searches started from a clocked state (other cores partly busy). The method is described in `doc/characterisation.rst`.
+`irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 630 s on 2 cores in the `.ci/run` of commit 4d707b5 while other work ran on the machine's remaining cores, 517 s of it in the constraint searches and 88 s in the delay, power, capacitance and leakage runs, whose windows grew for the output current samples. The same stage took 448 s (368 s of constraint searches) in the `.ci/run` of commit bb5e079 on an otherwise idle machine, and 1147 s in that of commit 742c3d7, before the searches started from a clocked state. The `.ci/run` of commit 4d707b5 took 1180 s in all, 170 s of it in the driver playback. The method is described in `doc/characterisation.rst`.
 
 `irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim. It writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. Its cells, layer, widths, length and receiver load must lie within the study domain, held-out lengths and loads included. `--context` names the layers below and above the bus as BELOW/ABOVE (default `M6/M8`), with `none` for an open side.
 
