@@ -179,6 +179,24 @@ simulated by their authors.
        wire while its ground was scaled with width, with the same index.
        ``tests/test_domain_slew.py`` compares that far end with a linear
        ladder behind the cell's own output resistance.
+   * - R19
+     - On the default 300 um M7 nets of DFFHQNx1 and ICGx3, a ramp at Ceff, two
+       Ceffs or a ramp behind a resistance put the driver-pin slew up to 71
+       percent off the transistor cell on the whole bus, and the far-end
+       figures inside the bound got there by errors that cancelled.
+     - high
+     - A current-source driver built from the cell's own characterisation
+       currents, written to the Liberty as composite current source tables
+       and read back from them, and the moments of the coupled network with
+       the quiet neighbours held by their inverters. The moments and the pi
+       and Ceff iteration come with ``irlpi reduce``.
+     - ``irlpi check driver`` on the coupled network of each default net, in
+       CI on DFFHQNx1: driver-pin delay 256.0 against 252.0 ps in ngspice and
+       slew 808.5 against 805.0 ps rising, and ICGx3 52.2 against 50.3 ps
+       and 271.9 against 269.3 ps, all figures within 5 percent or 2 ps
+       (bus runs bus-tt-20261221T154707Z and bus-tt-20261221T154713Z,
+       ``reports/current_source.md``). The pi and Ceff check at the held-out
+       points is planned with ``irlpi reduce``.
    * - R22
      - OpenSTA 3.1.0 and Yosys read ``output_current`` vectors without a
        warning with rise and fall swapped or the currents a thousand times
