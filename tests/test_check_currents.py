@@ -18,6 +18,8 @@ from irlpi.liberty.current import SWING_FRACTIONS, CurrentVector
 from irlpi.liberty.reader import Library, parse_library, read_library
 from irlpi.liberty.table import Table
 
+from liberty_text import Units
+
 BOUND = Bound(5.0, 2.0)
 CASES = Path(__file__).parent / "cases" / "currents"
 SAMPLE = CASES / "tt" / "INVx1_ASAP7_75t_R.lib"
@@ -30,14 +32,6 @@ SIGNS = {"rise": 1.0, "fall": -1.0}
 # a pulse from 0.7 uA up to 69.3 uA and back over 20 ps holds 2 x 10 ps x 35 uA = 0.7 fC, which is 1 fF
 # times the template's 0.7 V
 TRIANGLE = ((0.0, 10.0, 20.0), (0.0007, 0.0693, 0.0007))
-
-
-class Header:
-    time_unit = 1e-12
-    current_unit = 1e-3
-    capacitance_unit = 1e-15
-    voltage = 0.7
-    voltage_unit = 1.0
 
 
 # template inverter
@@ -117,7 +111,7 @@ def test_template_inverter_passes_whole(tmp_path):
 
 def test_charge_by_hand():
     triangle = CurrentVector(10.0, 1.0, 6.25, *TRIANGLE)
-    value, reference, error, bound, passed = judge_charge(triangle, "rise", Header)
+    value, reference, error, bound, passed = judge_charge(triangle, "rise", Units)
     assert value == pytest.approx(0.7, rel=1e-6, abs=0) and reference == pytest.approx(0.7, rel=1e-6, abs=0)
     assert error == pytest.approx(0.0, abs=1e-12) and bound == pytest.approx(0.007, rel=1e-6, abs=0) and passed
 
@@ -132,7 +126,7 @@ def test_charge_by_hand_through_the_file(tmp_path):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_charge_just_inside_and_just_past_one_percent(scale, passed, edge):
     currents = tuple(SIGNS[edge] * scale * current for current in TRIANGLE[1])
-    assert judge_charge(CurrentVector(10.0, 1.0, 6.25, TRIANGLE[0], currents), edge, Header)[4] is passed
+    assert judge_charge(CurrentVector(10.0, 1.0, 6.25, TRIANGLE[0], currents), edge, Units)[4] is passed
 
 
 @pytest.mark.parametrize("scale, passed", [(1.0099, True), (1.0101, False), (0.9899, False)])
@@ -311,14 +305,15 @@ def test_sample_ccs_ceff_lands_on_the_table(sample_rows):
     assert rows[0].reference == pytest.approx(100.781, rel=1e-6, abs=0)
 
 
-@pytest.mark.xfail(strict=True, reason="the sample's 27 swing fractions leave the tail at 2560 and 5120 ps "
-                   "into 0.72 and 1.44 fF under-sampled, so the trapezoid over-counts five vectors by up to "
-                   "3.7 percent")
-def test_sample_passes_whole(sample_rows):
-    assert all(row.passed for row in sample_rows)
+def test_the_committed_library_passes_whole(tmp_path):
+    # the 30 swing fractions of the release cover the tails that the sample's 27 left under-sampled
+    rows = checked(tmp_path, Path(__file__).parents[1] / "lib" / "tt" / SAMPLE.name)
+    assert rows and all(row.passed for row in rows)
+    assert len(part(rows, "charge")) == 220 and len(part(rows, "ccs_ceff")) == 2
 
 
 def test_sample_misses_only_at_slow_slew_and_small_load(sample_rows):
+    # written with 27 swing fractions, whose trapezoid over-counts five slow tails by up to 3.7 percent
     misses = [(row.edge, row.slew, row.load) for row in sample_rows if not row.passed]
     assert misses == [("rise", 5120.0, 0.72), ("rise", 5120.0, 1.44), ("fall", 2560.0, 0.72),
                       ("fall", 5120.0, 0.72), ("fall", 5120.0, 1.44)]

@@ -6,6 +6,8 @@ import pytest
 from irlpi.check import driver as check
 from irlpi.check.constraints import Bound
 
+from liberty_text import without_group
+
 RECORD = Path(__file__).parent / "cases" / "network" / "three_wires.json"
 BOUND = Bound(5.0, 2.0)
 # the bus run's figures: the driver pin's in seconds, the far end's in ps
@@ -77,15 +79,6 @@ def test_a_net_figure_just_past_the_bound_fails(tmp_path, monkeypatch, share, pa
     assert judged.pop(("fall", "pin delay")) == passed
     assert all(judged.values())
 
-
-def without_group(text, header):
-    start = text.index(header)
-    depth = 0
-    for position in range(text.index("{", start), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        if depth == 0:
-            return text[:start] + text[position + 1:]
-    raise AssertionError(f"{header} does not close")
 
 
 def test_command_reports_an_edge_without_vectors_as_a_miss(tmp_path, monkeypatch, capsys):

@@ -12,17 +12,11 @@ from irlpi.liberty.reader import read_library
 from irlpi.liberty.writer import CellModel, PinModel, write_library
 from irlpi.spice.runner import Point
 
+from liberty_text import Units
+
 SLEWS = (10.0, 40.0)
 LOADS = (1.44, 5.76)
 TIMES = tuple(10.0 + 2.0 * number for number in range(len(SWING_FRACTIONS)))
-
-
-class Header:
-    time_unit = 1e-12
-    current_unit = 1e-3
-    capacitance_unit = 1e-15
-    voltage = 0.7
-    voltage_unit = 1.0
 
 
 def vector(slew, load, sign, reference=7.5):
@@ -127,7 +121,7 @@ def sampled(direction, times, currents, start=20e-12):
 
 def test_sampled_currents_become_a_vector_from_the_ramp_start():
     point, figures = sampled("fall", TIMES, [-1.0] * len(TIMES))
-    made = current_vector(point, figures, Header)
+    made = current_vector(point, figures, Units)
     assert made.reference_time == pytest.approx(7.5, rel=1e-6, abs=0)
     assert made.times == pytest.approx(TIMES, rel=1e-6, abs=0)
     assert made.currents == pytest.approx([-1.0] * len(TIMES), rel=1e-6, abs=0)
@@ -140,19 +134,19 @@ def test_sampled_currents_become_a_vector_from_the_ramp_start():
 def test_a_bad_sampled_transient_fails(times, currents, message):
     point, figures = sampled("rise", times, currents)
     with pytest.raises(SimulationError, match=message):
-        current_vector(point, figures, Header)
+        current_vector(point, figures, Units)
 
 
 def test_reference_spread_between_loads():
-    inside = REFERENCE_SPREAD / Header.time_unit * 0.9
-    past = REFERENCE_SPREAD / Header.time_unit * 1.1
+    inside = REFERENCE_SPREAD / Units.time_unit * 0.9
+    past = REFERENCE_SPREAD / Units.time_unit * 1.1
     for first, second in ((7.5, 7.5 + inside), (7.5 + inside, 7.5)):
         fixed = same_reference({(10.0, 1.44): vector(10.0, 1.44, 1.0, first),
-                                (10.0, 5.76): vector(10.0, 5.76, 1.0, second)}, Header)
+                                (10.0, 5.76): vector(10.0, 5.76, 1.0, second)}, Units)
         assert {item.reference_time for item in fixed.values()} == {first}
     with pytest.raises(SimulationError, match="differ"):
         same_reference({(10.0, 1.44): vector(10.0, 1.44, 1.0, 7.5),
-                        (10.0, 5.76): vector(10.0, 5.76, 1.0, 7.5 + past)}, Header)
+                        (10.0, 5.76): vector(10.0, 5.76, 1.0, 7.5 + past)}, Units)
 
 
 def test_sample_measures_follow_the_edge():
@@ -188,7 +182,7 @@ def test_an_edge_whose_charge_misses_is_left_out(direction, share, kept):
     tables = ArcTables(arc, SLEWS, LOADS, grid, grid, grid, grid, grid, grid)
     setattr(tables, f"{direction}_current", charged(direction, share))
     setattr(tables, f"{other}_current", charged(other, 1.0))
-    tables = leave_out_misses(tables, Header)
+    tables = leave_out_misses(tables, Units)
     assert getattr(tables, f"{other}_current") is not None
     assert (getattr(tables, f"{direction}_current") is not None) == kept
     if kept:
@@ -207,6 +201,6 @@ def test_the_note_names_the_worst_miss_in_either_order(first, second):
     span = TIMES[-1] - TIMES[0]
     rise.vectors[(10.0, 1.44)] = CurrentVector(10.0, 1.44, 7.5, TIMES, (1.44 * 0.7 * second / span,) * len(TIMES))
     tables = leave_out_misses(ArcTables(arc, SLEWS, LOADS, grid, grid, grid, grid, grid, grid, rise,
-                                        charged("fall", 1.0)), Header)
+                                        charged("fall", 1.0)), Units)
     note, = tables.left_out
     assert "2 of 4 vectors" in note and "worst -3.0% at" in note

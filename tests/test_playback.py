@@ -10,6 +10,8 @@ from irlpi.reduce.driver import Driver, read_conventions
 from irlpi.reduce.playback import (OFF_GRID_NOTE, Arc, Row, judge, library_arcs, missing_rows, play_library,
                                    play_point, worst)
 
+from liberty_text import without_group
+
 SAMPLE = Path(__file__).parent / "cases" / "currents" / "tt" / "INVx1_ASAP7_75t_R.lib"
 CELL = "INVx1_ASAP7_75t_R"
 # the swing fractions irlpi sampled at when the sample library was written
@@ -21,16 +23,6 @@ def row(error, bound, figure="delay", gate=True, arc="A to Y combinational"):
     return Row(CELL, arc, "rise", 5.0, 0.72, figure, 10.0, None if error is None else 10.0 + error, error, bound,
                error is not None and abs(error) <= bound, gate)
 
-
-def without_group(text, header):
-    """The text with the first group that opens with header cut out, braces balanced."""
-    start = text.index(header)
-    depth = 0
-    for position in range(text.index("{", start), len(text)):
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        if depth == 0:
-            return text[:start] + text[position + 1:]
-    raise AssertionError(f"{header} does not close")
 
 
 # the comparison
@@ -139,13 +131,6 @@ def test_every_grid_point_of_the_sample_passes(rows):
     assert all(item.passed for item in gated)
     # on the grid the driver stays within a fiftieth of the bound (0.1 percent of a value)
     assert max(abs(item.error) / item.bound for item in gated) < 0.02
-
-
-@pytest.mark.xfail(strict=True, reason="the first threshold tried, a hundredth of the bound; slow inputs into heavy "
-                                      "loads reach 0.0126 (rise transition at 5120 ps and 184.32 fF, 0.063 percent)")
-def test_every_grid_point_of_the_sample_within_a_hundredth_of_the_bound(rows):
-    gated = [item for item in rows if item.gate]
-    assert max(abs(item.error) / item.bound for item in gated) < 0.01
 
 
 def test_off_grid_points_of_the_sample_are_information(rows):

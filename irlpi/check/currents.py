@@ -11,7 +11,7 @@ from irlpi.check import write_csv
 from irlpi.check.constraints import read_bound
 from irlpi.errors import IrlpiError
 from irlpi.kit.liberty_header import read_header
-from irlpi.liberty.current import CHARGE_TOLERANCE, SIGN, banner_notes, left_out_note
+from irlpi.liberty.current import CHARGE_TOLERANCE, SIGN, banner_notes, charge_share, left_out_note
 from irlpi.liberty.reader import read_library
 from irlpi.reduce.opensta import CALCULATORS
 
@@ -77,12 +77,11 @@ class ArcCheck:
 
 def judge_charge(vector, edge, header):
     """Charge of one vector in fC against the load times the supply, signed for the edge."""
-    value = vector.charge() * header.current_unit * header.time_unit / 1e-15
-    swing = header.voltage * header.voltage_unit
-    reference = SIGN[edge] * vector.load * header.capacitance_unit * swing / 1e-15
-    error = value - reference
-    bound = CHARGE_TOLERANCE * abs(reference)
-    return value, reference, error, bound, abs(error) <= bound
+    share = charge_share(vector, edge, header)
+    reference = SIGN[edge] * vector.load * header.capacitance_unit * header.voltage * header.voltage_unit / 1e-15
+    value = share * reference
+    passed = abs(share - 1.0) <= CHARGE_TOLERANCE
+    return value, reference, value - reference, CHARGE_TOLERANCE * abs(reference), passed
 
 
 def judge_delay(bound, ccs, dmp, table):
