@@ -36,6 +36,8 @@ simulated by their authors.
        step refuses a net beyond it.
      - ``tests/test_index.py``: a net just inside is covered and one just
        beyond is refused, and the study domain fits the index it sizes.
+       ``tests/test_reduce_ceff.py``: the Ceff iteration refuses a net just
+       beyond the load index.
    * - R3
      - ``--width 0.16um`` with spacing as pitch minus width gives a negative
        spacing.
@@ -118,8 +120,12 @@ simulated by their authors.
      - A single ramp at Ceff gives ICGx3 a driver slew of 144 ps against
        446 ps on the ladder.
      - high
-     - A ramp behind a resistance fitted to the cell's own tables at Ceff.
-     - Planned: the pi and Ceff check at the held-out points.
+     - A ramp behind a resistance fitted to the cell's own tables at Ceff,
+       which R19 replaced by the cell's own current.
+     - ``irlpi check pi-ceff`` at the held-out points. The ramp at Ceff and
+       the ramp behind a resistance are reported beside irlpi's figures, and
+       on the held-out nets they missed 5 percent or 2 ps in driver-pin slew
+       on every net (``reports/pi_ceff.md``).
    * - R14
      - Same-direction aggressors make the victim faster than quiet, so a quiet
        SDF min is not the least delay.
@@ -188,15 +194,34 @@ simulated by their authors.
      - A current-source driver built from the cell's own characterisation
        currents, written to the Liberty as composite current source tables
        and read back from them, and the moments of the coupled network with
-       the quiet neighbours held by their inverters. The moments and the pi
-       and Ceff iteration come with ``irlpi reduce``.
+       the quiet neighbours held by their inverters. The textbook results are
+       reported beside.
      - ``irlpi check driver`` on the coupled network of each default net, in
        CI on DFFHQNx1: driver-pin delay 256.0 against 252.0 ps in ngspice and
        slew 808.5 against 805.0 ps rising, and ICGx3 52.2 against 50.3 ps
-       and 271.9 against 269.3 ps, all figures within 5 percent or 2 ps
-       (bus runs bus-tt-20261221T154707Z and bus-tt-20261221T154713Z,
-       ``reports/current_source.md``). The pi and Ceff check at the held-out
-       points is planned with ``irlpi reduce``.
+       and 271.9 against 269.3 ps (bus runs bus-tt-20261221T154707Z and
+       bus-tt-20261221T154713Z, ``reports/current_source.md``).
+       ``irlpi check pi-ceff`` on the 24 held-out nets and the six default
+       nets: 240 of 240 figures within 5 percent or 2 ps, where the usual
+       model missed every driver-pin slew (``reports/pi_ceff.md``).
+   * - R20
+     - On the default DFFHQNx1 net (textbook pi 13.5 fF, 1832 ohm, 67.6 fF)
+       the figures held to the bound came from the current source driving
+       the whole coupled network, so swapping C near and C far or returning
+       the total 81.1 fF as Ceff moved them by 0 ps, and neither planted
+       fault could fail the check.
+     - high
+     - The far-end figures go through the coupled pi and Ceff: the cell's
+       current at Ceff drives the pi, and the pi's pin waveform drives the
+       coupled network. The driver-pin figures stay with the current source
+       on the coupled network, because through the pi they were up to 70
+       percent late (ICGx3 at 500 um), and are reported beside.
+     - ``tests/test_reduce_faults.py`` on the held-out ICGx3 net at 500 um
+       (C near 38.5 fF, C far 95.9 fF, Ceff 45.4 of 134.4 fF rising): the
+       swapped pi moves the far-end delay by 92.4 ps and Ceff at the total by
+       -108.7 ps against a bound of 19.4 ps, and signoff's planted faults
+       ``swap_c_near_far`` and ``ceff_is_total`` fail the check on that
+       net.
    * - R22
      - OpenSTA 3.1.0 and Yosys read ``output_current`` vectors without a
        warning with rise and fall swapped or the currents a thousand times

@@ -69,8 +69,11 @@ Yosys mapping                  ``sta/map.ys`` maps ``sta/small.v`` (four        
 load index                     the largest net of ``study.toml``                covers it, or refuses
 table lookup                   a table whose corners all differ, off the grid   exact bilinear value
                                in both axes and in the last interval
-pi and Ceff delay and slew     the transistor cell on the full ladder, at the   5 percent or 2 ps
-                               held-out loads and lengths                       (not built yet)
+pi and Ceff delay and slew     ``irlpi check pi-ceff``: the transistor cell on  5 percent or 2 ps
+                               the whole bus, at the held-out loads and
+                               lengths (Bus net for timing tools, Reduction)
+reduction playback             ``irlpi check pi-ceff --playback``: ngspice of   0.01 percent or 0.05 ps,
+                               the same linear decks, and the transistor cell   and 5 percent or 2 ps
 surrogate delay change         fresh ngspice at unseen points                   1 ps (not built yet)
 timed paths                    ngspice on the whole path                        10 percent (not built yet)
 constraints and energy         ``irlpi check constraints``: fresh searches      5 percent or 2 ps

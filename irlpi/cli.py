@@ -346,6 +346,95 @@ def _check_driver(arguments):
     return 1 if misses else 0
 
 
+def _records(arguments, work):
+    from irlpi.sweep.run import read_bus_record
+
+    paths = [Path(path) for path in arguments.record or []]
+    paths += [read_bus_record(work, name)[0] for name in arguments.bus or []]
+    if not paths:
+        paths = [read_bus_record(work)[0]]
+    return paths
+
+
+def _reduce(arguments):
+    from irlpi.check.pi_ceff import net_name
+    from irlpi.reduce.run import reduce_record, write_reduction
+
+    work = _common(arguments)
+    lib = _checked_lib(arguments, [])
+    records = _records(arguments, work)
+    kit = _kit(arguments)
+    _hold(work)
+    for path in records:
+        reduction = reduce_record(kit, arguments.corner, path, lib, work, arguments.jobs, _command_line(arguments))
+        written = write_reduction(work, net_name(path), reduction)
+        for edge, result in reduction["edges"].items():
+            pi, ceff, ours = result["pi"]["coupled"], result["ceff"]["coupled"], result["figures"]["irlpi"]
+            print(f"{net_name(path)} {edge}: pi {pi['near_ff']:.2f} fF, {pi['resistance_ohm']:.0f} ohm, "
+                  f"{pi['far_ff']:.2f} fF; Ceff {ceff['ceff_ff']:.2f} fF in {ceff['steps']} steps; driver pin "
+                  f"{ours['pin_delay_ps']:.1f} ps, {ours['pin_transition_ps']:.1f} ps; far end "
+                  f"{ours['far_delay_ps']:.1f} ps, {ours['far_transition_ps']:.1f} ps")
+        print(f"irlpi reduce: wrote {written}", file=sys.stderr)
+    return 0
+
+
+def _check_pi_ceff(arguments):
+    from irlpi.check.constraints import read_bound
+    from irlpi.check.pi_ceff import BOUNDED, TEXTBOOK, check_pi_ceff, missing_held_out, worst, write_rows
+
+    work = _common(arguments)
+    lib = _checked_lib(arguments, [])
+    records = _records(arguments, work)
+    bound = read_bound(section="pi_ceff")
+    study = _study(arguments)
+    kit = _kit(arguments)
+    _hold(work)
+
+    rows, reductions, _ = check_pi_ceff(kit, arguments.corner, lib, records, work, arguments.jobs, bound, study,
+                                        _command_line(arguments))
+    path = write_rows(work / "check" / "pi_ceff.csv", rows)
+    for method in (BOUNDED, TEXTBOOK):
+        for row in worst(rows, method):
+            print(f"{method:20} worst {row.figure:18} {row.error:+8.2f} ps of {row.limit:6.2f} on {row.net} "
+                  f"{row.edge} ({row.value:.1f} against {row.transistor:.1f} ps)")
+    misses = [row for row in rows if row.gate and not row.passed]
+    for row in misses:
+        print(f"miss: {row.net} {row.edge} {row.figure}: {row.value:.2f} ps against {row.transistor:.2f} ps, "
+              f"error {row.error:+.2f} ps beyond {row.limit:.2f} ps")
+    absent = missing_held_out(study, reductions) if arguments.held_out else []
+    for driver, length, load in absent:
+        print(f"miss: held-out net {driver} at {length:g} um and {load:g} receiver loads was not checked")
+    played = _linear_playback(arguments, kit, lib, records, work, bound) if arguments.playback else True
+    gated = [row for row in rows if row.gate]
+    print(f"irlpi check pi-ceff: {len(gated) - len(misses)} of {len(gated)} figures of {len(reductions)} nets "
+          f"within {bound.error_pct:g} percent or {bound.error_ps:g} ps; wrote {path}", file=sys.stderr)
+    return 1 if misses or absent or not played else 0
+
+
+def _linear_playback(arguments, kit, lib, records, work, bound):
+    """The reduction's linear decks in ngspice against numpy and the transistor cell; whether all held."""
+    from irlpi.check import write_csv
+    from irlpi.reduce.linear import Row, disagreements, play_record
+
+    rows = []
+    for record in records:
+        rows += play_record(kit, arguments.corner, record, lib, work, arguments.jobs, bound)
+    path = write_csv(work / "check" / "pi_ceff_playback.csv", Row, rows)
+    apart = disagreements(rows)
+    misses = [row for row in rows if row.gate and not row.passed]
+    largest = max(rows, key=lambda row: abs(row.difference) / row.tolerance)
+    print(f"playback: {len(rows)} figures of {len(records)} nets, ngspice against numpy at most "
+          f"{largest.difference:+.4f} ps ({largest.net} {largest.edge} {largest.deck} {largest.figure})")
+    for row in apart:
+        print(f"miss: playback {row.net} {row.edge} {row.deck} {row.figure}: ngspice {row.ngspice:.4f} ps against "
+              f"numpy {row.numpy:.4f} ps, beyond {row.tolerance:.4f} ps")
+    for row in misses:
+        print(f"miss: playback {row.net} {row.edge} {row.deck} {row.figure}: {row.ngspice:.2f} ps against the "
+              f"transistor cell's {row.transistor:.2f} ps, beyond {row.limit:.2f} ps")
+    print(f"irlpi check pi-ceff: wrote {path}", file=sys.stderr)
+    return not apart and not misses
+
+
 def _work_option(parser):
     # suppressed when absent, so that the form irlpi --work DIR COMMAND keeps its value
     parser.add_argument("--work", default=argparse.SUPPRESS,
@@ -402,6 +491,11 @@ def parser():
     _run_options(bus)
     bus.set_defaults(run=_bus)
 
+    reduce = commands.add_parser("reduce", help="pi model and Ceff of bus nets, with the figures of irlpi's driver "
+                                 "and of the usual model")
+    _reduce_options(reduce)
+    reduce.set_defaults(run=_reduce)
+
     sweep = commands.add_parser("sweep", help="run the bus over aggressor skew")
     sweep.add_argument("--bus", default=None, metavar="NAME",
                        help="bus folder in WORK/bus (default: the one irlpi bus wrote last)")
@@ -451,7 +545,24 @@ def parser():
     driver.add_argument("--bus", nargs="+", metavar="NAME", help="buses of the work folder to play back on")
     _run_options(driver, study=False)
     driver.set_defaults(run=_check_driver)
+
+    pi_ceff = checks.add_parser("pi-ceff", help="irlpi's reduction against the transistor cell on the whole bus, "
+                                "with the usual model's figures beside")
+    _reduce_options(pi_ceff, study=True)
+    pi_ceff.add_argument("--held-out", action="store_true", help="fail unless the records cover every held-out "
+                         "driver, length and receiver load of the study")
+    pi_ceff.add_argument("--playback", action="store_true", help="also run the reduction's linear decks in "
+                         "ngspice, against numpy and the transistor cell")
+    pi_ceff.set_defaults(run=_check_pi_ceff)
     return top
+
+
+def _reduce_options(parser, study=False):
+    parser.add_argument("--bus", nargs="+", metavar="NAME", help="buses of the work folder (default the latest)")
+    parser.add_argument("--record", nargs="+", metavar="PATH", help="bus.json files written by irlpi bus")
+    parser.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
+                        "(default lib of the project root)")
+    _run_options(parser, study=study)
 
 
 def _joined_ranges(words):

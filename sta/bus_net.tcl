@@ -21,12 +21,19 @@ set_load $load [get_ports $load_port]
 set_output_delay 0 -clock clock [get_ports $load_port]
 
 # report_dcalc crashes under ccs_ceff in OpenSTA 3.1.0, so the figures come from path reports
+# a calculator takes up a reduced model that an earlier one or report_net left on the net, and
+# dmp_ceff_two_pole then gives no wire delay, so the SPEF is read again for each calculator
 foreach calculator $calculators {
-  set_delay_calculator $calculator
+  read_spef $parasitics
   foreach edge {rise fall} {
     puts "irlpi report $calculator $edge"
-    report_checks -path_delay max -${edge}_through [get_pins $driver_pin] -through [get_pins $far_pin] \
-      -format full_clock_expanded -fields {input_pins slew cap} -digits 4
+    if {[catch {
+      set_delay_calculator $calculator
+      report_checks -path_delay max -${edge}_through [get_pins $driver_pin] -through [get_pins $far_pin] \
+        -format full_clock_expanded -fields {input_pins slew cap} -digits 4
+    } message]} {
+      puts "irlpi failed $calculator $edge: [string map {"\n" " "} $message]"
+    }
   }
 }
 puts "irlpi done"

@@ -231,7 +231,7 @@ def test_constant_current_into_a_resistor_and_capacitor_is_an_exponential():
 
 def test_a_pin_held_below_the_stop_level_fails_by_count():
     source = Piecewise((0.0, 1e-9), (35e-6, 35e-6), 0.7)
-    with pytest.raises(IrlpiError, match=r"after 500 steps the network has not passed 90% of the swing \(node 0 50"):
+    with pytest.raises(IrlpiError, match=r"after 500 steps the network has not passed 90.0% of the swing \(node 0 50"):
         drive(source, [[1 / 10e3]], [[10e-15]], max_steps=500)
 
 

@@ -10,8 +10,8 @@ from irlpi.char.cells import select
 from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
 from irlpi.reduce.network import read_record, record_bus
-from irlpi.reduce.opensta import (CALCULATORS, clock_transition, net_figures, run_opensta, run_sta, side_cases,
-                                  write_inputs)
+from irlpi.reduce.opensta import (NET_CALCULATORS, clock_transition, net_figures, run_opensta, run_sta,
+                                  side_cases, write_inputs)
 from irlpi.reduce.spef import net_pins, victim_spef
 
 CASES = Path(__file__).parent / "cases" / "network"
@@ -105,11 +105,17 @@ def test_opensta_reads_the_spef_without_warning(record, kit_header, tmp_path):
     log = Path(result["log"]).read_text()
     assert not re.search(r"warning|error", log, re.IGNORECASE)
     assert result["wire_f"] == pytest.approx(25e-15, rel=1e-5, abs=0)
-    for calculator in CALCULATORS:
+    for calculator in NET_CALCULATORS:
         for edge in ("rise", "fall"):
             figures = result["calculators"][calculator][edge]
+            assert figures["reason"] == ""
             assert 0 < figures["driver_delay"] < figures["far_delay"] < 1e-9
             assert 0 < figures["driver_slew"] < 1e-9 and 0 < figures["far_slew"] < 1e-9
+    # dmp_ceff_two_pole shares the dmp driver model, and gives a wire delay of its own only on a fresh SPEF
+    for edge in ("rise", "fall"):
+        elmore, two_pole = (result["calculators"][name][edge] for name in ("dmp_ceff_elmore", "dmp_ceff_two_pole"))
+        assert two_pole["driver_delay"] == pytest.approx(elmore["driver_delay"], rel=1e-6, abs=0)
+        assert two_pole["far_delay"] != pytest.approx(elmore["far_delay"], rel=1e-3, abs=0)
 
 
 def test_spef_pin_that_is_not_in_the_netlist_fails(record, kit_header, tmp_path):
@@ -141,3 +147,65 @@ def test_failed_opensta_run_fails_clearly(record, kit_header, tmp_path, body, ti
     program = str(tmp_path / "no-such-sta") if body is None else fake_sta(tmp_path, body)
     with pytest.raises(IrlpiError, match=re.escape(words)):
         run_opensta(record, LIBRARY, tmp_path / "run", kit_header, program=program, timeout_s=timeout)
+
+
+# a path report of the three-wire net as OpenSTA prints it, with the far end's Incr and a failure to fill in
+REPORT = """irlpi net
+ Wire capacitance: 25
+irlpi report {calculator} rise
+            20.0000    0.0000    0.0000 ^ driver/CLK (DFFHQNx1_ASAP7_75t_R)
+  26.1733  259.2662  157.1586  157.1586 ^ driver/QN (DFFHQNx1_ASAP7_75t_R)
+           {far_slew}  {far_incr}  {far_time} ^ receiver/A (INVx2_ASAP7_75t_R)
+irlpi report {calculator} fall
+{failure}
+irlpi done
+"""
+
+
+def parsed(record, kit_header, tmp_path, calculator="arnoldi", **fields):
+    values = dict(calculator=calculator, far_slew="262.7202", far_incr="16.8493", far_time="174.0079",
+                  failure="irlpi failed arnoldi fall: Error 2500: delay calculator arnoldi not found.") | fields
+    _, total_ff, header, pins = write_inputs(record, LIBRARY, tmp_path, kit_header)
+    return net_figures(REPORT.format(**values), tmp_path / "sta.log", 25.0, header, pins, (calculator,))
+
+
+def test_failed_calculator_is_reported_with_its_reason(record, kit_header, tmp_path):
+    figures = parsed(record, kit_header, tmp_path)["calculators"]["arnoldi"]
+    assert figures["rise"]["reason"] == ""
+    assert figures["rise"]["far_delay"] == pytest.approx(174.0079e-12, rel=1e-9, abs=0)
+    assert figures["rise"]["far_slew"] == pytest.approx(262.7202e-12, rel=1e-9, abs=0)
+    assert figures["fall"]["reason"] == "OpenSTA failed: Error 2500: delay calculator arnoldi not found."
+    assert [figures["fall"][name] for name in ("driver_delay", "driver_slew", "far_delay", "far_slew")] == [None] * 4
+
+
+def test_zero_wire_delay_is_no_far_end_figure(record, kit_header, tmp_path):
+    figures = parsed(record, kit_header, tmp_path, far_slew="259.2662", far_incr="0.0000",
+                     far_time="157.1586")["calculators"]["arnoldi"]["rise"]
+    assert figures["reason"] == "no wire delay (0 to receiver/A)"
+    assert figures["driver_delay"] == pytest.approx(157.1586e-12, rel=1e-9, abs=0)
+    assert figures["far_delay"] is None and figures["far_slew"] is None
+    # just past zero the far end counts
+    figures = parsed(record, kit_header, tmp_path, far_incr="0.0001")["calculators"]["arnoldi"]["rise"]
+    assert figures["reason"] == "" and figures["far_delay"] is not None
+
+
+def test_path_on_the_wrong_edge_is_reported(record, kit_header, tmp_path):
+    text = REPORT.replace("^ receiver/A", "v receiver/A")
+    _, total_ff, header, pins = write_inputs(record, LIBRARY, tmp_path, kit_header)
+    values = dict(calculator="arnoldi", far_slew="262.7202", far_incr="16.8493", far_time="174.0079", failure="")
+    figures = net_figures(text.format(**values), tmp_path / "sta.log", 25.0, header, pins, ("arnoldi",))
+    assert figures["calculators"]["arnoldi"]["rise"]["reason"] == "receiver/A moves v, not ^"
+    assert figures["calculators"]["arnoldi"]["fall"]["reason"] == "the path report has no line for driver/CLK, " \
+                                                                 "driver/QN, receiver/A"
+
+
+def test_required_calculator_without_a_figure_fails(record, kit_header, tmp_path):
+    body = REPORT.format(calculator="ccs_ceff", far_slew="262.7202", far_incr="16.8493", far_time="174.0079",
+                         failure="irlpi failed ccs_ceff fall: Error 1: nokit")
+    program = fake_sta(tmp_path, f"cat <<'END'\n{body}END")
+    with pytest.raises(IrlpiError, match=r"OpenSTA ccs_ceff fall: OpenSTA failed: Error 1: nokit \(log "):
+        run_opensta(record, LIBRARY, tmp_path / "run", kit_header, program=program, calculators=("ccs_ceff",),
+                    required=("ccs_ceff",))
+    result = run_opensta(record, LIBRARY, tmp_path / "run", kit_header, program=program, calculators=("ccs_ceff",),
+                         required=())
+    assert result["calculators"]["ccs_ceff"]["fall"]["reason"] == "OpenSTA failed: Error 1: nokit"

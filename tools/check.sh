@@ -1,6 +1,7 @@
 #!/bin/sh
 # the test command: unit tests, the CI sample rebuilt afresh, the constraint check, the output current
-# check, the default bus, the current-source driver and a short sweep on the bus, signoff, the open items
+# check, the default bus, the current-source driver and a short sweep on the bus, the pi and Ceff check on
+# the default bus and the held-out ICGx3 net, signoff, the open items
 set -eu
 times=""
 stage_start=$(date +%s)
@@ -43,6 +44,16 @@ stage "driver playback on lib/tt and the bus"
 irlpi --work build/irlpi sweep --skew -100ps:200ps --step 100ps
 stage "short sweep on the default bus"
 
+# the strongest study driver on the longest held-out wire
+irlpi --work build/irlpi bus --driver ICGx3_ASAP7_75t_R --layer M7 --length 500um --aggressors 8 \
+    --return none --receiver-load 16 --name ICGx3_ASAP7_75t_R_M7_500um_load16
+stage "quiet victim on the held-out ICGx3 net"
+
+reduced=0
+irlpi --work build/irlpi check pi-ceff --playback --bus DFFHQNx1_ASAP7_75t_R_M7_300um_w0.032_s0.032 \
+    ICGx3_ASAP7_75t_R_M7_500um_load16 || reduced=$?
+stage "pi and Ceff check on two nets"
+
 verdict=0
 signoff run signoff/irlpi.toml || verdict=$?
 stage "signoff run"
@@ -56,6 +67,10 @@ if [ "$currents" -ne 0 ]; then
 fi
 if [ "$driver" -ne 0 ]; then
     echo "check: irlpi check driver failed (status $driver); see build/irlpi/check/driver.csv"
+    verdict=1
+fi
+if [ "$reduced" -ne 0 ]; then
+    echo "check: irlpi check pi-ceff failed (status $reduced); see build/irlpi/check/pi_ceff.csv"
     verdict=1
 fi
 

@@ -74,22 +74,22 @@ class Bound:
         return max(share, self.error_ps) if unit == "ps" else share
 
 
-def read_bound(path=SPEC):
+def read_bound(path=SPEC, section="direct"):
     path = Path(path)
     try:
         with open(path, "rb") as stream:
-            table = tomllib.load(stream).get("direct")
+            table = tomllib.load(stream).get(section)
     except FileNotFoundError:
         raise InputError("accuracy bounds not found", path) from None
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"not valid TOML ({error})", path) from None
     if not isinstance(table, dict):
-        raise InputError("[direct] is missing", path)
+        raise InputError(f"[{section}] is missing", path)
     values = {}
     for key in ("error_pct", "error_ps"):
         value = table.get(key)
         if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-            raise InputError(f"direct.{key} must be a positive number", path)
+            raise InputError(f"{section}.{key} must be a positive number", path)
         values[key] = float(value)
     return Bound(**values)
 

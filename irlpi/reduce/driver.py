@@ -359,7 +359,7 @@ class Response:
     regions: np.ndarray
 
 
-def drive(source, conductance, capacitance, nodes=(0,), max_steps=MAX_STEPS):
+def drive(source, conductance, capacitance, nodes=(0,), max_steps=MAX_STEPS, stop_level=None):
     """Drive a passive linear network (SI nodal matrices) from node 0 with a driver.
 
     The network starts at rest on the rail the edge leaves and is stepped by the
@@ -367,10 +367,11 @@ def drive(source, conductance, capacitance, nodes=(0,), max_steps=MAX_STEPS):
     breakpoints, where the current may step, and end on the current just
     before them. The pin is always returned, first if it was not asked for.
     The run stops once every node returned has passed the driver's stop level,
-    and fails after max_steps tries.
+    or the one given, and fails after max_steps tries.
     """
     conductance, capacitance = _check_network(conductance, capacitance)
     nodes = _check_nodes(nodes, len(capacitance))
+    stop_level = source.stop_level if stop_level is None else stop_level
     updates = _Updates(conductance, capacitance)
     base = source.time_scale / STEPS_PER_EDGE
     swing = source.edge.swing
@@ -401,12 +402,12 @@ def drive(source, conductance, capacitance, nodes=(0,), max_steps=MAX_STEPS):
         progress.append(state[nodes])
         regions.append(region)
         reached = np.maximum(reached, state[nodes])
-        if np.all(reached >= source.stop_level * swing):
+        if np.all(reached >= stop_level * swing):
             voltages = source.edge.start_rail + source.edge.sign * np.array(progress)
             return Response(np.array(times), voltages, tuple(nodes), np.array(regions))
         rung = _next_rung(rung, load)
     short = ", ".join(f"node {node} {share:.1%}" for node, share in zip(nodes, reached / swing))
-    raise IrlpiError(f"after {max_steps} steps the network has not passed {source.stop_level:.0%} of the swing "
+    raise IrlpiError(f"after {max_steps} steps the network has not passed {stop_level:.1%} of the swing "
                      f"({short})")
 
 

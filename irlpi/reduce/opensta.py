@@ -12,12 +12,16 @@ from irlpi.kit.liberty_header import read_header
 from irlpi.project import default_input
 from irlpi.reduce.spef import DESIGN, DRIVER, LOAD_PORT, NET, RECEIVER, bus_netlist, net_pins, victim_spef
 
+# the calculators of irlpi check currents, which the bus net figures must also give
 CALCULATORS = ("dmp_ceff_elmore", "ccs_ceff")
+NET_CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "ccs_ceff")
+FIGURES = ("driver_delay", "driver_slew", "far_delay", "far_slew")
 SCRIPT = "sta/bus_net.tcl"
 TIMEOUT_S = 120
 PERIOD_S = 10e-9
 EDGES = ("rise", "fall")
 MARKER = re.compile(r"^irlpi report (\S+) (rise|fall)$")
+FAILED = re.compile(r"^irlpi failed (\S+) (rise|fall): (.*)$")
 PATH_LINE = re.compile(r"^\s*((?:-?\d+\.\d+\s+){3,4})([\^v])\s+(\S+)\s+\(\S+\)\s*$")
 WIRE_CAPACITANCE = re.compile(r"^\s*Wire capacitance:\s*(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 MARKS = {"rise": "^", "fall": "v"}
@@ -54,7 +58,7 @@ def side_cases(cell, pins):
     return {pin: rise[pin] for pin in pins.side if pin in rise and rise[pin] == fall.get(pin)}
 
 
-def write_inputs(record, library_folder, folder, kit_header, source="bus record"):
+def write_inputs(record, library_folder, folder, kit_header, source="bus record", calculators=NET_CALCULATORS):
     """Netlist, SPEF and Tcl settings of the bus net in folder; gives the settings path and the SPEF total."""
     cells = load_cells()
     pins = net_pins(record, cells)
@@ -83,7 +87,7 @@ def write_inputs(record, library_folder, folder, kit_header, source="bus record"
         "load": f"{record['receiver_load_f'] / header.capacitance_unit:.6g}",
         "driver_pin": f"{DRIVER}/{pins.driver_output}",
         "far_pin": f"{RECEIVER}/{pins.receiver_input}",
-        "calculators": " ".join(CALCULATORS),
+        "calculators": " ".join(calculators),
     }
     lines = [f"set {name} {{{value}}}" for name, value in settings.items()]
     lines.append(f"source {{{default_input(SCRIPT, 'the OpenSTA script')}}}")
@@ -93,11 +97,20 @@ def write_inputs(record, library_folder, folder, kit_header, source="bus record"
 
 
 def run_opensta(record, library_folder, folder, kit_header, program="sta", timeout_s=TIMEOUT_S,
-                source="bus record"):
-    """Driver-pin and far-end delay and slew of the victim under each calculator, in seconds."""
-    settings, total_ff, header, pins = write_inputs(record, library_folder, folder, kit_header, source)
+                source="bus record", calculators=NET_CALCULATORS, required=CALCULATORS):
+    """Driver-pin and far-end delay and slew of the victim under each calculator, in seconds.
+
+    A figure that a calculator did not give is None with the reason beside it. For the
+    calculators in required it is an error instead.
+    """
+    settings, total_ff, header, pins = write_inputs(record, library_folder, folder, kit_header, source, calculators)
     text, log = run_sta(settings, program, timeout_s)
-    figures = net_figures(text, log, total_ff, header, pins)
+    figures = net_figures(text, log, total_ff, header, pins, calculators)
+    for calculator in required:
+        for edge in EDGES:
+            reason = figures["calculators"][calculator][edge]["reason"]
+            if reason:
+                raise IrlpiError(f"OpenSTA {calculator} {edge}: {reason} (log {log})")
     return {"library_folder": str(library_folder), "log": str(log)} | figures
 
 
@@ -122,7 +135,7 @@ def run_sta(settings, program="sta", timeout_s=TIMEOUT_S):
     return text, log
 
 
-def net_figures(text, log, total_ff, header, pins):
+def net_figures(text, log, total_ff, header, pins, calculators=NET_CALCULATORS):
     """The net's annotated wire capacitance and each calculator's figures, from the output of run_sta."""
     complaints = [line.strip() for line in text.splitlines() if re.match(r"\s*(Warning|Error)\b", line)]
     if complaints:
@@ -133,10 +146,9 @@ def net_figures(text, log, total_ff, header, pins):
                          f"SPEF, so the parasitics were not annotated (log {log})")
 
     pin_names = (f"{DRIVER}/{pins.clock}", f"{DRIVER}/{pins.driver_output}", f"{RECEIVER}/{pins.receiver_input}")
-    figures = {calculator: {} for calculator in CALCULATORS}
-    for (calculator, edge), lines in _reports(text, log).items():
-        figures[calculator][edge] = _path_figures(lines, pin_names, edge, header.time_unit,
-                                                  f"{calculator} {edge} report in {log}")
+    figures = {calculator: {} for calculator in calculators}
+    for (calculator, edge), lines in _reports(text, log, calculators).items():
+        figures[calculator][edge] = _path_figures(lines, pin_names, edge, header.time_unit)
     return {"wire_f": wire_ff * 1e-15, "calculators": figures}
 
 
@@ -149,7 +161,7 @@ def _wire_capacitance(text, log):
     raise IrlpiError(f"no wire capacitance in the net report of {log}")
 
 
-def _reports(text, log):
+def _reports(text, log, calculators):
     if "irlpi done" not in text:
         raise IrlpiError(f"the OpenSTA run stopped before its last report (log {log})")
     reports = {}
@@ -161,32 +173,36 @@ def _reports(text, log):
             reports[current] = []
         elif current is not None:
             reports[current].append(line)
-    wanted = [(calculator, edge) for calculator in CALCULATORS for edge in EDGES]
+    wanted = [(calculator, edge) for calculator in calculators for edge in EDGES]
     missing = [f"{calculator} {edge}" for calculator, edge in wanted if (calculator, edge) not in reports]
     if missing:
         raise IrlpiError(f"no path report for {', '.join(missing)} (log {log})")
     return reports
 
 
-def _path_figures(lines, pin_names, edge, time_unit, label):
-    """Arrival less the clock pin's, and slew, at the driver pin and the far end."""
+def _path_figures(lines, pin_names, edge, time_unit):
+    """Arrival less the clock pin's, and slew, at the driver pin and the far end, or None and the reason."""
+    figures = dict.fromkeys(FIGURES) | {"reason": ""}
+    failed = [FAILED.match(line.strip()) for line in lines]
+    failed = [match.group(3) for match in failed if match]
+    if failed:
+        return figures | {"reason": f"OpenSTA failed: {failed[0]}"}
     found = {}
     for line in lines:
         match = PATH_LINE.match(line)
         if match and match.group(3) in pin_names and match.group(3) not in found:
             numbers = [float(word) for word in match.group(1).split()]
-            slew, _, arrival = numbers[-3:]
-            found[match.group(3)] = (match.group(2), slew, arrival)
+            found[match.group(3)] = (match.group(2), *numbers[-3:])
     missing = [name for name in pin_names if name not in found]
     if missing:
-        raise IrlpiError(f"{label}: the path has no line for {', '.join(missing)}")
+        return figures | {"reason": f"the path report has no line for {', '.join(missing)}"}
     clock, driver, far = (found[name] for name in pin_names)
-    for name, (mark, _, _) in zip(pin_names[1:], (driver, far)):
+    for name, (mark, *_) in zip(pin_names[1:], (driver, far)):
         if mark != MARKS[edge]:
-            raise IrlpiError(f"{label}: {name} moves {mark}, not {MARKS[edge]}")
-    return {
-        "driver_delay": (driver[2] - clock[2]) * time_unit,
-        "driver_slew": driver[1] * time_unit,
-        "far_delay": (far[2] - clock[2]) * time_unit,
-        "far_slew": far[1] * time_unit,
-    }
+            return figures | {"reason": f"{name} moves {mark}, not {MARKS[edge]}"}
+
+    figures |= {"driver_delay": (driver[3] - clock[3]) * time_unit, "driver_slew": driver[1] * time_unit}
+    # a calculator that finds no model of its own for the load passes the driver pin's arrival and slew on
+    if far[2] <= 0:
+        return figures | {"reason": f"no wire delay ({far[2]:g} to {pin_names[2]})"}
+    return figures | {"far_delay": (far[3] - clock[3]) * time_unit, "far_slew": far[1] * time_unit}
