@@ -205,7 +205,8 @@ simulated by their authors.
        nets: 240 of 240 figures within 5 percent or 2 ps, where the usual
        model missed every driver-pin slew (``reports/pi_ceff.md``).
    * - R20
-     - On the default DFFHQNx1 net (textbook pi 13.5 fF, 1832 ohm, 67.6 fF)
+     - On the default DFFHQNx1 net (grounded pi 13.6 fF, 1834 ohm, 67.5 fF in
+       ``irlpi reduce``)
        the figures held to the bound came from the current source driving
        the whole coupled network, so swapping C near and C far or returning
        the total 81.1 fF as Ceff moved them by 0 ps, and neither planted
@@ -219,9 +220,10 @@ simulated by their authors.
      - ``tests/test_reduce_faults.py`` on the held-out ICGx3 net at 500 um
        (C near 38.5 fF, C far 95.9 fF, Ceff 45.4 of 134.4 fF rising): the
        swapped pi moves the far-end delay by 92.4 ps and Ceff at the total by
-       -108.7 ps against a bound of 19.4 ps, and signoff's planted faults
+       -59.5 ps against a bound of 19.4 ps, and signoff's planted faults
        ``swap_c_near_far`` and ``ceff_is_total`` fail the check on that
-       net.
+       net. Half the right Ceff moves it by 5.4 ps only, which stands in
+       ``signoff/pending``.
    * - R22
      - OpenSTA 3.1.0 and Yosys read ``output_current`` vectors without a
        warning with rise and fall swapped or the currents a thousand times

@@ -174,8 +174,12 @@ The figures held to the bound are taken as follows.
   coupled network itself.
 
 The pi and Ceff therefore set the far-end figures. Swapping C near and C far
-or taking the total as Ceff moves the far-end delay of the held-out ICGx3
-net by more than the bound, which the planted faults show. The driver pin is
+or taking the total as Ceff moves the far-end delay of the ICGx3 net at
+500 um by more than the bound, which the planted faults show. A Ceff that
+errs low moves them little, because once the input has settled the cell's
+current depends on its output voltage alone. Half the right Ceff moved that
+far-end delay by 5.4 ps against a bound of 19.4 ps, so the check cannot see
+such an error, and it stands in ``signoff/pending``. The driver pin is
 not taken through the pi, because the three moments place too much of a
 resistive coupled net at the pin for a strong driver. The Ceff source on the
 pi alone put the driver pin of ICGx3 13 to 70 percent late, of DHLx2 6 to 44
@@ -215,7 +219,13 @@ percent or 0.05 ps and to the transistor cell at the bound. The decks are the
 Ceff source's current into the pi, the pi's pin waveform into the whole
 coupled network, and the driver's current into the whole coupled network,
 each written from the nodal matrices and not from the bus ladder code. On
-the two CI nets ngspice and numpy parted by 0.015 ps at most.
+the two CI nets and the default ICGx3 net ngspice and numpy parted by
+0.0173 ps at most.
+
+The receiver load sits on the receiver's output, while the far end carries
+the receiver's input capacitance from its Liberty file. The two held-out
+loads of a net therefore give the same reduction and differ only in the
+ngspice figures, by about 1 ps, so the 24 held-out nets are 12 reductions.
 
 The form of irlpi's figures was chosen on the default nets of DFFHQNx1 and
 ICGx3 and on the ICGx3 and DFFHQNx3 nets at the held-out lengths, whose

@@ -19,6 +19,11 @@ from irlpi.reduce.network import read_record
 from irlpi.reduce.opensta import NET_CALCULATORS, run_opensta
 from irlpi.study import read_study
 
+# nets whose results were read while the form of irlpi's figures was chosen, so they are not unseen by it
+SEEN = tuple(f"{cell}_ASAP7_75t_R_M7_{length}" for cell in ("ICGx3", "DFFHQNx3")
+             for length in ("250um_load2", "250um_load16", "500um_load2", "500um_load16")) + tuple(
+    f"{cell}_ASAP7_75t_R_M7_300um_w0.032_s0.032" for cell in ("DFFHQNx1", "ICGx3"))
+
 EDGES = ("rise", "fall")
 SUFFIX = "_ASAP7_75t_R"
 FIGURE_NAMES = {"pin_delay_ps": "driver-pin delay", "pin_transition_ps": "driver-pin slew",
@@ -365,10 +370,12 @@ def summary_lines(nets, bound):
 
 
 def net_lines(nets):
-    lines = ["| net | bus folder | held out | bus run | segments | aggressor driver | reduction run | library run |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| net | bus folder | held out | read while the method was chosen | bus run | segments | "
+             "aggressor driver | reduction run | library run |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for net in nets:
-        lines.append(f"| {net.label} | {net.name} | {'yes' if net.held_out else 'no'} | {net.record['run']} | "
+        lines.append(f"| {net.label} | {net.name} | {'yes' if net.held_out else 'no'} | "
+                     f"{'yes' if net.name in SEEN else 'no'} | {net.record['run']} | "
                      f"{net.record['segments']} | {short(net.record['aggressor_driver'])} | {net.reduction['run']} | "
                      f"{library_run(net.reduction['library'])} |")
     return lines
@@ -506,6 +513,7 @@ def report(nets, bound, rows, words):
     checks = sorted({net.reduction["generated_by"].split(": ", 1)[-1] for net in nets})
     gated = [passed for net in nets for passed in net.passed.values()]
     held_out = sum(net.held_out for net in nets)
+    unseen = sum(net.held_out and net.name not in SEEN for net in nets)
     ranges, kinds = range_lines(rows)
     lines = [
         "# Pi model and Ceff on the bus nets",
@@ -532,7 +540,10 @@ def report(nets, bound, rows, words):
         f"Each cell gives the worst error over {_count(len(nets), 'checked net')} ({_held_out(held_out)}) and both "
         "edges, which is the error that takes the largest share of its bound, in percent and ps of the ngspice "
         f"figure, with the net and edge where it occurs. irlpi is within the bound on {sum(gated)} of "
-        f"{len(gated)} figures.",
+        f"{len(gated)} figures. Of the nets at held-out points of the study, {unseen} were first run with the "
+        "method as it stands, and the others were read while it was chosen (Nets). The receiver load sits on the "
+        "receiver's output, so the two held-out loads of a net give the same reduction and differ only in "
+        "ngspice's figures.",
         "",
         *summary_lines(nets, bound),
         "",
@@ -585,7 +596,7 @@ def _count(number, noun):
 
 
 def _held_out(count):
-    return "none held out" if count == 0 else f"{count} of them held out"
+    return "none at held-out points of the study" if count == 0 else f"{count} of them at held-out points of the study"
 
 
 def _range_summary(kinds):

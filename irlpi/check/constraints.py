@@ -1,3 +1,4 @@
+import math
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -88,7 +89,7 @@ def read_bound(path=SPEC, section="direct"):
     values = {}
     for key in ("error_pct", "error_ps"):
         value = table.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
             raise InputError(f"{section}.{key} must be a positive number", path)
         values[key] = float(value)
     return Bound(**values)

@@ -61,6 +61,7 @@ def effective_capacitance(pi, delay_table, transition_table, slew, conventions, 
         except OffTableError as error:
             raise IrlpiError(f"Ceff step {step} at {capacitance / unit:.4g} library units: {error}") from None
 
+    # iteration
     for step in range(1, STEPS + 1):
         _, transition = read(step, value)
         following = ramp_share(pi, transition * conventions.slew_derate / span, edge.delay_level)

@@ -30,12 +30,14 @@ def follow(times, progress, conductance, capacitance, nodes, stop, step=None):
     if step is None:
         step = _edge_time(times, progress) / STEPS_PER_EDGE
 
+    # trapezoidal update of the free nodes
     rest = slice(1, None)
     storage = capacitance[rest, rest] / step
     inner = conductance[rest, rest] / 2
     propagate = np.linalg.solve(storage + inner, storage - inner)
     inject = np.linalg.solve(storage + inner, np.column_stack([conductance[rest, 0] / 2, capacitance[rest, 0] / step]))
 
+    # stepping
     count = int(np.floor((times[-1] - times[0]) / step))
     grid = times[0] + step * np.arange(count + 1)
     pin = np.interp(grid, times, progress)

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from irlpi.check.constraints import Bound, read_bound
+from irlpi.check.pi_ceff import net_name
 from irlpi.errors import IrlpiError, SimulationError
 from irlpi.reduce.driver import drive
 from irlpi.reduce.net import EDGES, PI_STOP, edge_models, irlpi_figures, open_net, through_pi, transistor_figures
@@ -80,12 +81,12 @@ FIGURE_KEYS = ("delay", "transition")
 def play_record(kit, corner_name, record_path, lib_folder, work, jobs, bound=None):
     """Rows of every playback deck of one bus record, both edges, on an engine of its own."""
     net = open_net(kit, corner_name, record_path, lib_folder, work, jobs)
-    return playback(net, Engine(work, kit.osdi, jobs, progress=False), bound=bound)
+    return playback(net, Engine(work, kit.osdi, jobs, progress=False), name=net_name(record_path), bound=bound)
 
 
 def playback(net, engine, name=None, bound=None, directions=EDGES):
     """Rows of every playback deck of a net, both edges by default, run together on the engine."""
-    name = name or net.path.parent.name
+    name = name or net_name(net.path)
     bound = bound or read_bound(section="pi_ceff")
     decks = [deck for direction in directions for deck in edge_decks(net, direction)]
     return deck_rows(name, decks, run_decks(decks, engine, name), net.record, bound)

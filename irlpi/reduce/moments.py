@@ -57,6 +57,7 @@ def admittance_moments(conductance, capacitance, count=COUNT):
     def solve(vector):
         return np.linalg.solve(factor.T, np.linalg.solve(factor, vector))
 
+    # moments order by order
     previous = solve(-conductance[rest, 0])
     moments = [conductance[0, 0] + conductance[0, rest] @ previous]
     for order in range(1, count):

@@ -58,12 +58,14 @@ def open_net(kit, corner_name, record_path, lib_folder, work, jobs):
 @dataclass(frozen=True)
 class EdgeModels:
     """What one victim edge of a net is reduced with: networks, moments, pi models and Ceff by network name
-    (coupled, miller_0, miller_1, miller_2), the cell's tables, and the two drivers of irlpi's figures."""
+    (coupled, miller_0, miller_1, miller_2), the cell's delay and transition tables and output current, and
+    the two drivers of irlpi's figures."""
     edge: object
     conventions: object
     slew: float
     receiver_f: float
     tables: tuple
+    current: object
     networks: dict
     moments: dict
     pis: dict
@@ -90,6 +92,7 @@ def edge_models(net, direction):
                    for name in (f"cell_{direction}", f"{direction}_transition"))
     current = net.library.output_current(cell.name, arc.pin, arc.related, arc.timing_type, direction)
 
+    # networks and their reductions
     networks = {"coupled": coupled_network(net.record, net.holding_ohm, receiver)}
     for factor in MILLER:
         networks[_miller(factor)] = grounded_network(net.record, receiver, factor)
@@ -98,10 +101,12 @@ def edge_models(net, direction):
     pis = {name: pi_model(values) for name, values in moments.items()}
     ceffs = {name: effective_capacitance(pi, *tables, slew, conventions, edge) for name, pi in pis.items()}
 
+    # drivers of the bounded figures
     driver = Driver.from_table(current, slew, conventions)
     source = CeffSource.at(current, slew, ceffs["coupled"].capacitance_f / conventions.capacitance_unit,
                            conventions)
-    return EdgeModels(edge, conventions, slew, receiver, tables, networks, moments, pis, ceffs, driver, source)
+    return EdgeModels(edge, conventions, slew, receiver, tables, current, networks, moments, pis, ceffs, driver,
+                      source)
 
 
 def reduce_edge(net, direction):
@@ -109,6 +114,7 @@ def reduce_edge(net, direction):
     models = edge_models(net, direction)
     edge, conventions, networks, ceffs = models.edge, models.conventions, models.networks, models.ceffs
     reference = models.driver.reference_time
+    # irlpi's figures, then the usual model's beside them
     figures = {"irlpi": irlpi_figures(models.driver, models.source, models.pi, models.network, edge, conventions),
                "through_pi": through_pi(models.source, models.pi, edge, conventions)}
     for name in networks:
@@ -134,9 +140,11 @@ def irlpi_figures(driver, source, pi, network, edge, conventions):
     The Ceff source drives the pi, and the pi's pin waveform drives the coupled
     network for the far end and the receiver input.
     """
+    # driver pin
     response = drive(driver, network.conductance, network.capacitance, nodes=(0,))
     pin = textbook.figures(edge, conventions, driver.reference_time, response.times,
                            edge.sign * (response.voltages[:, 0] - edge.start_rail))
+    # far end through the pi
     times, progress = _pi_pin(source, pi, edge)
     grid, _, far = follow(times, progress, network.conductance, network.capacitance, [network.far],
                           edge.upper_level * edge.swing)

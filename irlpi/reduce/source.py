@@ -8,10 +8,13 @@ class CeffSource(Driver):
     """The cell's output current at one input slew and one load, Ceff, as a source for any network.
 
     While the pin runs ahead of the Ceff run it takes the current that the Ceff
-    run had at the same time, which the input ramp sets. Once it falls behind,
-    it takes the current that the Ceff run had at the same voltage, which is the
-    cell's resistive tail. A Ceff that is too large gives too much current late
-    in the edge, and one too small too little, so the figures follow Ceff.
+    run had at the same time, which the input ramp sets, brought down to nothing
+    at the far rail past the last sample. Once it falls behind, it takes the
+    current that the Ceff run had at the same voltage, which is the cell's
+    resistive tail. A Ceff that is too large
+    gives too much current late in the edge. One too small changes little once
+    the input has settled, because the tail current depends on the voltage
+    alone.
     """
 
     def __init__(self, vectors, edge, conventions, fractions=SWING_FRACTIONS):
@@ -30,7 +33,9 @@ class CeffSource(Driver):
         arrivals, currents = self.arrivals(progress)
         if time >= arrivals[0]:
             return float(currents[0]), -1
-        return self.timed_current(time, left), 1
+        # ahead past the last sample the time current falls to nothing at the far rail, and past it pulls back
+        remaining = (self.edge.swing - progress) / (self.edge.swing - self.levels[-1])
+        return self.timed_current(time, left) * min(remaining, 1.0), 1
 
     def timed_current(self, time, left=False):
         """Current of the Ceff run at a time: a straight line between its samples plus a parabola that gives
