@@ -45,7 +45,10 @@ Resistance per micron comes from ``setRC.tcl`` (kohm per micron in the units
 of the platform's Liberty) and scales as the minimum width over the width.
 Ground and coupling capacitance per micron come from ``rcx_patterns.rules``,
 the rules of the platform's own extraction (OpenRCX), from the table of the
-routing layer in the coupling context, interpolated linearly in spacing.
+routing layer in the coupling context, interpolated linearly in spacing as
+OpenRCX itself does (its source builds a table at a fixed distance unit by
+straight lines between rows, in ``extDistRC::interpolate``), so the default
+wire's coupling at 32 nm is 0.1051 fF/um between the rows at 24 and 48 nm.
 OpenRCX stores, for each spacing, the coupling to one neighbour and half of
 the ground capacitance, so the ground column is doubled.
 
@@ -67,35 +70,48 @@ built.
 Capacitance of wide wires
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rules hold one width for each layer, the minimum. For a wider wire the
-ground capacitance is split into an area part, which grows with width, and a
-fringe part, which does not, by the Sakurai and Tamaru formula for a single
-line over a plane:
+The rules hold one width for each layer, the minimum, and the platform's
+extraction treats every width as the minimum. A wider wire therefore takes
+its capacitance from a cross-section fitted to the rules. The section is the
+victim between one neighbour on each side at the spacing, the context's
+layers as grounded planes below and above, and one dielectric. Its field is
+solved by finite differences (``irlpi.kit.section``), with the mesh packed
+near the conductor edges, and the charges are taken by Gauss's law. The
+metal thickness, the two heights and the relative permittivity are fitted by
+least squares to the rules' minimum-width ground and coupling over every row
+that carries coupling. A wide wire's ground and coupling are then the rules'
+figures at its spacing times the solve's ratio of the wide wire to the
+minimum width, each on its own. At the minimum width they are the rules'
+figures exactly.
 
-.. math::
+For M7 in M6/M8 the fit took 1.8 s and 18 evaluations and gave a thickness
+of 73.6 nm, heights of 63.2 nm below and above, and a relative permittivity
+of 3.66. Coupling is matched within 3 percent at every row from 24 to
+120 nm, and ground within -5 to -13 percent from 48 to 120 nm. The 24 nm
+ground row misses by +39 percent, which one dielectric cannot reach, and it
+is kept in the fit. The residuals of every row, the rules' line of each, and
+the wide wire with the heights halved and doubled are in
+``reports/wire_capacitance.md``. The fit depends only on the rules file and
+the context, so it is cached under the file's digest in ``WORK/section`` and
+in the running process, and a damaged cache file is refused.
 
-   C / \varepsilon = 1.15 \, W / H + 2.80 \, (T / H)^{0.222}
-
-The permittivity is fitted so that the formula gives the rules' figure at the
-minimum width and the same spacing, so the ground capacitance at width
-:math:`W` is the rules' figure times :math:`C(W) / C(W_{min})`. The metal
-thickness :math:`T` is the aspect ratio times the minimum width (default 2,
-the same parameter as the inductance). The tech LEF and the rules give
-neither the thickness nor the dielectric height, so the height :math:`H` is
-taken equal to the thickness. Coupling to a neighbour is a sidewall effect
-and keeps the rules' figure for the spacing at every width.
+The thickness is written to ``bus.json`` with the heights and the
+permittivity, for the inductance of the second release. With one dielectric
+the section turned upside down is the same, so the two heights may come out
+either way round. Contexts far from the wire fit poorly (M5/M9 gave a
+permittivity of 1.6), so the thickness is only as good as the default
+context's residuals show.
 
 For the 0.16 um M7 wire at 0.072 um the rules give 0.1077 fF/um of ground at
-the minimum width, and the formula takes it to 0.2003, 0.1811 and
-0.1685 fF/um at aspect ratios 1.5, 2 and 2.5. A first version scaled the
-whole ground capacitance with width and gave 0.5385 fF/um. With SDFHx1
-driving 300 um of 0.16 um M7, the quiet far end lies at 383.4 ps rising and
-336.8 ps falling (run bus-tt-20261221T051714Z). The code of that first
-version (commit 40d8280) put it at 840.9 and 722.9 ps on the same bus (run
-bus-tt-20261221T051657Z). ``bus.json``
-carries the context, the aspect ratio and the ground capacitance at each of
-the three aspect ratios. The load index of ``irlpi char`` is sized with the
-same model.
+the minimum width, and the fitted section takes it to 0.2587 fF/um, with
+0.0378 fF/um of coupling to each neighbour against the rules' 0.0371. A
+second calculation at design review, a section of 64 nm thickness and height
+at a permittivity of 3.9, gave 0.259 fF/um. The Sakurai and Tamaru
+single-line formula that a second version used gave 0.181 fF/um, because
+the isolated line lets its fringe grow with width while the neighbours at
+72 nm screen most of it. A first version scaled the whole ground capacitance
+with width and gave 0.5385 fF/um. The load index of ``irlpi char`` is sized
+with the same model.
 
 Coupling folded into ground
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -125,13 +141,13 @@ width (um)              0.032       0.16          0.032
 spacing (um)            0.032       0.072         0.2
 pitch (um)              0.064       0.232         0.232
 R (ohm/um)              12.53       2.506         12.53
-ground C (fF/um)        0.0562      0.1811        0.1445
-coupling C (fF/um)      0.1051      0.0371        0.00467
-quiet total, 300 um     79.93 fF    76.59 fF      46.16 fF
+ground C (fF/um)        0.0562      0.2587        0.1445
+coupling C (fF/um)      0.1051      0.0378        0.00467
+quiet total, 300 um     79.93 fF    100.27 fF     46.16 fF
 ======================  ==========  ============  =====================
 
 The per-micron figures are those of ``python tools/wire_report.py
-reports/wire_capacitance.md``, in the M6/M8 context at aspect ratio 2. The
+reports/wire_capacitance.md``, in the M6/M8 context. The
 quiet total is the ground capacitance plus both couplings. ``setRC.tcl``
 gives 0.147 fF/um for M7 at every width, 44.1 fF over 300 um, which is
 55 percent of the default bus's quiet total, and ``bus.json`` reports both.
@@ -141,9 +157,9 @@ In every other context that has rows for M7 the default wire's coupling is
 The platform's own sign-off extraction treats every width of a layer as the
 minimum. At design review OpenRCX gave 3755 ohm and 54.6 fF for 300 um of
 0.16 um M7. That figure was measured at design review and has not been
-rerun by irlpi. For the same wire irlpi gives 751.9 ohm and 76.59 fF (72.81
-to 82.35 fF over aspect ratios 2.5 to 1.5), so the flow's SPEF gives this
-wire five times irlpi's resistance and 25 to 34 percent less capacitance.
+rerun by irlpi. For the same wire irlpi gives 751.9 ohm and 100.27 fF, so
+the flow's SPEF gives this wire five times irlpi's resistance and 46 percent
+less capacitance.
 
 The resistance is the DC value. The reference paper extracts R and L at
 17 GHz; that is not reproduced.
@@ -208,6 +224,6 @@ crossing, so the first crossing is not the delay. The direction of a run is
 that of the far end; the receiver's output moves the other way.
 
 ``bus.json`` in ``WORK/bus/NAME`` holds the configuration, the bus geometry
-and per-micron figures with the context and aspect ratio, the segment count and its refinement, the ladder
+and per-micron figures with the context and the fitted section, the segment count and its refinement, the ladder
 totals, the quiet total beside the ``setRC.tcl`` figure, and the quiet victim
 figures of both directions. ``rc.sp`` holds the deck of the quiet run.

@@ -286,14 +286,15 @@ at Miller factor 2, plus the input capacitance of the largest receiver.
 
 The wire's ground and coupling capacitance per micron are those of
 ``irlpi bus`` in its default context (M7 over M6 and under M8), with the
-ground capacitance of a wide wire from the Sakurai and Tamaru split at aspect
-ratio 2 (see the bus page). This bound only sizes the load index, and
+ground and coupling capacitance of a wide wire from the cross-section fitted
+to the rules (see the bus page). This bound only sizes the load index, and
 ``irlpi reduce`` will refuse any net beyond the index. For the study domain
 the largest net is 500 um of 0.032 um wire at 0.032 um spacing, 238.3 fF by
 this bound, and the receiver INVx2 adds 1.17 fF (239.5 fF in run
 char-tt-20261221T044610Z). The load index therefore ends at 368.64 fF with
-ten points. The 0.16 um wire came to 343.5 fF while its whole ground
-capacitance was scaled with width, and the index was the same.
+ten points. The 0.16 um wire comes to 204.9 fF with the fitted section, and
+came to 343.5 fF while its whole ground capacitance was scaled with width,
+and the index was the same.
 
 Constraint and pulse-width tables use the kit's slew index in both axes, 7 by
 7 points. On the earlier 3 by 3 grid (5, 40 and 320 ps) of run

@@ -267,6 +267,25 @@ simulated by their authors.
        between grid points to fresh searches within the bound, after SDFHx1's
        SE setup table gained a point in each axis
        (``reports/constraint_check.md``). DHLx2's delay tables start clocked.
+   * - R24
+     - The Sakurai and Tamaru single-line ratio gave the 0.16 um M7 wire at
+       0.072 um spacing 0.181 fF/um of ground, where a field solve fitted to
+       the rules gave 0.259 fF/um anchored at them, because the neighbours
+       screen the fringe that the isolated-line formula lets grow. The wide
+       wire's total was 17 to 24 percent low, and the inductance had only an
+       assumed thickness.
+     - medium
+     - One cross-section (victim between neighbours, the context's layers as
+       planes, one dielectric) solved by finite differences and fitted to
+       the rules' minimum-width ground and coupling. It gives the wide wire's
+       ground and coupling as ratios to the minimum width and the thickness
+       written to ``bus.json``.
+     - ``tests/test_section.py``: the solve against wide plates (0.03
+       percent) and Cohn's shielded strip (0.4 percent), a halved mesh under
+       0.5 percent, the fit recovering its own section within 1 percent, and
+       the 0.16 um wire at 0.2587 against 0.259 fF/um. The fit (73.6 nm
+       thick, heights 63.2 nm, permittivity 3.66) and its residuals are in
+       ``reports/wire_capacitance.md``.
    * - R28
      - A clock pulse before every constraint trial costs 1.5 to 2 times a
        trial, and with 13 trials a value of plain bisection the CI sample's

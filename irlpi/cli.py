@@ -8,6 +8,9 @@ from irlpi import __version__
 from irlpi.errors import IrlpiError
 from irlpi.kit.paths import BUILT_CORNERS
 
+# fitted cross-sections, cached in the work folder
+SECTION_CACHE = "section"
+
 
 def _command_line(arguments):
     return "irlpi " + " ".join(shlex.quote(word) for word in arguments.words)
@@ -171,7 +174,7 @@ def _bus(arguments):
     kit = _kit(arguments, study)
     # width, spacing and context are checked against the kit's rules before the work folder is taken
     bus = build_bus(kit, study.layer, sizes["length"], sizes["width"], sizes["spacing"], arguments.aggressors,
-                    sizes["keep_pitch_of"], arguments.context)
+                    sizes["keep_pitch_of"], arguments.context, work / SECTION_CACHE)
     _hold(work)
 
     options = argparse.Namespace(
@@ -186,10 +189,11 @@ def _bus(arguments):
               f"{figures['far_delay']:.2f} ps, far-end slew {figures['far_slew']:.2f} ps, "
               f"{figures['crossings']} crossing(s)", file=sys.stderr)
     bus = record["bus"]
-    grounds = ", ".join(f"{ground:.4g} at {ratio}"
-                        for ratio, ground in bus["ground_ff_per_um_by_aspect_ratio"].items())
-    print(f"irlpi bus: ground {grounds} fF/um by aspect ratio, coupling {bus['coupling_ff_per_um']:.4g} fF/um "
-          f"to each neighbour in context {bus['context']}", file=sys.stderr)
+    print(f"irlpi bus: ground {bus['ground_ff_per_um']:.4g} fF/um, coupling {bus['coupling_ff_per_um']:.4g} fF/um "
+          f"to each neighbour in context {bus['context']}, " + ("no fitted section" if bus["thickness_um"] is None
+                                                                  else f"fitted metal thickness "
+                                                                       f"{bus['thickness_um'] * 1e3:.1f} nm"),
+          file=sys.stderr)
     print(f"irlpi bus: {record['segments']} segments; wrote {folder / 'bus.json'}", file=sys.stderr)
     return 0
 
@@ -208,7 +212,7 @@ def _sweep(arguments):
     path, record = read_bus_record(work, arguments.bus)
     if record["corner"] != arguments.corner:
         raise IrlpiError(f"--corner {arguments.corner}: bus {path.parent.name} was built at {record['corner']}")
-    bus = rebuilt_bus(kit, record, path)
+    bus = rebuilt_bus(kit, record, path, work / SECTION_CACHE)
     active = None
     if arguments.active is not None:
         active = tuple(sorted(aggressor_indices(bus.wires - 1, arguments.active)))

@@ -1,9 +1,12 @@
+import dataclasses
 import json
 
 import pytest
 
 from irlpi.bus.geometry import build_bus
 from irlpi.errors import InputError, IrlpiError
+from irlpi.kit.layers import read_rcx
+from irlpi.kit.section import fitted_section, wide_figures
 from irlpi.units import parse_quantity, parse_range
 
 # M7 OVER 6 UNDER 8 rows at 0.024 and 0.048 um, a third of the way to 0.032; fF per nm
@@ -15,11 +18,18 @@ SETRC_OHM_PER_UM = 12.5311
 SETRC_FF_PER_UM = 0.14703
 
 # M7 OVER 6 UNDER 8 row at 0.072 um: coupling, and the per-side fringe doubled, fF per um
-WIDE_COUPLING_FF_PER_UM = 0.0370967
-WIDE_MINIMUM_GROUND_FF_PER_UM = 2 * 0.053854
+MINIMUM_COUPLING_AT_WIDE_SPACING = 0.0370967
+MINIMUM_GROUND_AT_WIDE_SPACING = 2 * 0.053854
 
-# sakurai and tamaru with thickness = height = 2 * 0.032 um: 1.15 W / H + 2.80
-WIDE_GROUND_FF_PER_UM = WIDE_MINIMUM_GROUND_FF_PER_UM * (1.15 * 0.16 / 0.064 + 2.80) / (1.15 * 0.032 / 0.064 + 2.80)
+SECTION_FIELDS = ("thickness_um", "below_um", "above_um", "permittivity")
+
+
+def fitted(kit, context="M6/M8"):
+    return fitted_section(read_rcx(kit.rcx_rules), 7, context, 0.032, None)
+
+
+def section_of(bus):
+    return tuple(getattr(bus, name) for name in SECTION_FIELDS)
 
 
 # units
@@ -100,12 +110,11 @@ def test_default_bus(kit):
     assert bus.ground_ff_per_um == pytest.approx(GROUND_FF_PER_UM, rel=1e-12, abs=0)
     assert bus.coupling_ff_per_um == pytest.approx(0.1051023, rel=1e-9, abs=0)
     assert bus.ground_ff_per_um == pytest.approx(0.0562278667, rel=1e-9, abs=0)
-    assert (bus.context, bus.aspect_ratio) == ("M6/M8", 2.0)
+    assert bus.context == "M6/M8"
 
-    # at the minimum width every aspect ratio gives the rules' figure
-    assert [ratio for ratio, _ in bus.ground_ff_per_um_by_aspect_ratio] == [1.5, 2.0, 2.5]
-    assert all(ground == pytest.approx(GROUND_FF_PER_UM, rel=1e-12, abs=0)
-               for _, ground in bus.ground_ff_per_um_by_aspect_ratio)
+    # the section fitted to the M6/M8 rows, with a plane on each side
+    assert section_of(bus) == dataclasses.astuple(fitted(kit).section)
+    assert bus.below_um > 0 and bus.above_um > 0
 
 
 def test_bus_json(kit):
@@ -117,17 +126,26 @@ def test_bus_json(kit):
     assert set(record) == {
         "layer", "layer_number", "width_um", "spacing_um", "pitch_um", "length_um", "wires", "victim",
         "resistance_ohm_per_um", "ground_ff_per_um", "coupling_ff_per_um", "setrc_capacitance_ff_per_um",
-        "context", "aspect_ratio", "ground_ff_per_um_by_aspect_ratio",
+        "context", "thickness_um", "below_um", "above_um", "permittivity",
     }
-    assert (record["context"], record["aspect_ratio"]) == ("M6/M8", 2.0)
+    assert record["context"] == "M6/M8"
+    assert tuple(record[name] for name in SECTION_FIELDS) == section_of(bus)
 
 
-def test_wide_bus_json_gives_three_aspect_ratios(kit):
+def test_wide_bus_json_carries_the_section_of_its_context(kit):
+    narrow = build_bus(kit)
     record = json.loads(json.dumps(build_bus(kit, width_um=0.16).to_json()))
-    grounds = record["ground_ff_per_um_by_aspect_ratio"]
-    assert sorted(grounds) == ["1.5", "2", "2.5"]
-    assert grounds["2"] == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12, abs=0)
-    assert grounds["1.5"] > grounds["2"] > grounds["2.5"]
+    assert tuple(record[name] for name in SECTION_FIELDS) == section_of(narrow)
+    assert record["ground_ff_per_um"] == pytest.approx(0.2587, rel=2e-4, abs=0)
+    assert record["coupling_ff_per_um"] == pytest.approx(0.03776, rel=2e-4, abs=0)
+
+
+@pytest.mark.parametrize("context, open_side", [("M6/none", "above_um"), ("none/M8", "below_um")])
+def test_open_side_json_has_no_height(kit, context, open_side):
+    record = json.loads(json.dumps(build_bus(kit, context=context).to_json()))
+    assert record[open_side] is None
+    other = "below_um" if open_side == "above_um" else "above_um"
+    assert record[other] > 0 and record["thickness_um"] > 0 and record["permittivity"] > 0
 
 
 @pytest.mark.parametrize("aggressors, wires, victim", [(0, 1, 0), (2, 3, 1), (6, 7, 3)])
@@ -184,6 +202,11 @@ def test_open_side_contexts_take_one_sided_tables(kit):
     assert under.ground_ff_per_um == pytest.approx(2 * (1.96967e-5 + (2.10208e-5 - 1.96967e-5) / 3) * 1000, rel=1e-6, abs=0)
     assert (over.context, under.context) == ("M6/none", "none/M8")
 
+    # each takes the section fitted to its own table
+    assert section_of(over) == dataclasses.astuple(fitted(kit, "M6/none").section)
+    assert section_of(under) == dataclasses.astuple(fitted(kit, "none/M8").section)
+    assert (over.above_um, under.below_um) == (None, None)
+
 
 @pytest.mark.parametrize("context, reason", [
     ("M7/M8", "M7 is not below M7"),
@@ -218,10 +241,13 @@ def test_wide_bus_takes_table_spacing(kit):
     assert bus.pitch_um == pytest.approx(0.232, rel=1e-6, abs=0)
     assert bus.resistance_ohm_per_um == pytest.approx(SETRC_OHM_PER_UM * 0.032 / 0.16, rel=1e-6, abs=0)
 
-    # row at 0.072 um; 0.107708 fF/um at the minimum width times 5.675 / 3.375
-    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING_FF_PER_UM, rel=1e-6, abs=0)
-    assert bus.ground_ff_per_um == pytest.approx(WIDE_GROUND_FF_PER_UM, rel=1e-12, abs=0)
-    assert bus.ground_ff_per_um == pytest.approx(0.18111, abs=1e-5)
+    # row at 0.072 um, times the fitted section's wide-to-minimum ratios
+    ground, coupling = wide_figures(fitted(kit), MINIMUM_GROUND_AT_WIDE_SPACING, MINIMUM_COUPLING_AT_WIDE_SPACING,
+                                    0.032, 0.16, 0.072)
+    assert bus.ground_ff_per_um == pytest.approx(ground, rel=1e-6, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(coupling, rel=1e-6, abs=0)
+    # 0.259 fF/um in the Design review of the irlpi plan, R24
+    assert bus.ground_ff_per_um == pytest.approx(0.259, rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("spacing", [0.071, 0.05])

@@ -3,7 +3,9 @@ import dataclasses
 import pytest
 
 from irlpi.char.index import TableIndexError, domain_capacitance, domain_nets, extend_index, require_covered
+from irlpi.kit.layers import read_rcx
 from irlpi.kit.lef import read_tech_lef
+from irlpi.kit.section import fitted_section, wide_figures
 from irlpi.study import read_study
 
 KIT_INDEX = (0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08)
@@ -49,9 +51,15 @@ def test_domain_nets_keep_the_baseline_pitch(kit):
 # 500 um of M7 in M6/M8 at Miller factor 2, fF; the narrow wire at its own spacing is the largest
 # narrow: ground 0.0562279 fF/um and coupling 0.1051023 fF/um at 0.032 um
 NARROW_FF = 500 * (0.0562279 + 4 * 0.1051023)
-# wide: 0.107708 fF/um at the minimum width times (1.15 * 2.5 + 2.80) / (1.15 * 0.5 + 2.80) with
-# thickness and height twice the minimum width, and coupling 0.0370967 fF/um at 0.072 um
-WIDE_FF = 500 * (0.107708 * 5.675 / 3.375 + 4 * 0.0370967)
+# wide: ground 0.107708 and coupling 0.0370967 fF/um at the minimum width and 0.072 um, times the
+# fitted section's wide-to-minimum ratios
+MINIMUM_AT_WIDE_SPACING = (0.107708, 0.0370967)
+
+
+def wide_ff(kit):
+    fit = fitted_section(read_rcx(kit.rcx_rules), 7, "M6/M8", 0.032, None)
+    ground, coupling = wide_figures(fit, *MINIMUM_AT_WIDE_SPACING, 0.032, 0.16, 0.072)
+    return 500 * (ground + 4 * coupling)
 
 
 def test_study_domain_fits_the_index_it_sizes(kit):
@@ -71,5 +79,7 @@ def test_largest_net_in_either_order_of_widths(kit):
     assert domain_capacitance(kit, backward) == pytest.approx(NARROW_FF, rel=1e-6, abs=0)
 
     wide_only = dataclasses.replace(study, widths_um=(0.16,))
-    assert domain_capacitance(kit, wide_only) == pytest.approx(WIDE_FF, rel=1e-6, abs=0)
-    assert WIDE_FF == pytest.approx(164.75, abs=0.01)
+    assert domain_capacitance(kit, wide_only) == pytest.approx(wide_ff(kit), rel=1e-6, abs=0)
+    # measured, with ground 0.2587 and coupling 0.03776 fF/um
+    assert wide_ff(kit) == pytest.approx(204.89, rel=1e-4, abs=0)
+    assert wide_ff(kit) < NARROW_FF

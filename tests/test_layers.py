@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 from irlpi.errors import InputError
-from irlpi.kit.layers import net_capacitance_bound, read_rcx, read_setrc, wire_capacitance
+from irlpi.kit.layers import read_rcx, read_setrc, wire_capacitance
+from irlpi.kit.section import net_capacitance_bound
 from irlpi.kit.lef import RoutingLayer, cell_size, check_width, read_tech_lef
 
 CASES = Path(__file__).parent / "cases" / "layers"
@@ -294,12 +295,18 @@ def test_net_capacitance_bound_kit(kit_layers, kit_rcx):
 
 
 def test_net_capacitance_bound_case(case_layers, case_rcx):
-    # rows at 0.04 and 0.08 um, halfway to 0.06; width 0.1 um with thickness and height
-    # 2 * 0.02 um takes the ground by (1.15 * 2.5 + 2.80) / (1.15 * 0.5 + 2.80)
-    expected = 100 * (2 * 2.5e-05 * 1000 * 5.675 / 3.375 + 2 * 1.5 * 6e-05 * 1000)
-    bound = net_capacitance_bound(case_layers["M2"], case_rcx, 2, 0.1, 0.06, 100, 1.5, "M1/M3")
+    # rows at 0.04 and 0.08 um, halfway to 0.06, at the minimum width 0.02 um
+    expected = 100 * (2 * 2.5e-05 * 1000 + 2 * 1.5 * 6e-05 * 1000)
+    bound = net_capacitance_bound(case_layers["M2"], case_rcx, 2, 0.02, 0.06, 100, 1.5, "M1/M3")
     assert bound == pytest.approx(expected, rel=1e-6, abs=0)
-    assert bound == pytest.approx(26.4074, abs=1e-4)
+    assert bound == pytest.approx(23.0, rel=1e-6, abs=0)
+
+
+def test_net_capacitance_bound_case_too_few_rows_for_a_wide_wire(case_layers, case_rcx):
+    # three rows with coupling cannot settle thickness, two heights and permittivity
+    with pytest.raises(InputError, match="3 rows with coupling, fewer than the 4 fitted parameters") as caught:
+        net_capacitance_bound(case_layers["M2"], case_rcx, 2, 0.1, 0.06, 100, 1.5, "M1/M3")
+    assert_names(caught.value, CASES / "rcx.rules", line_of(CASES / "rcx.rules", "Metal 2 OVER 1 UNDER 3"))
 
 
 def test_net_capacitance_bound_refusals(kit_layers, kit_rcx):

@@ -1,3 +1,4 @@
+import json
 import re
 import shutil
 import subprocess
@@ -185,6 +186,99 @@ def test_bad_record_fails_clearly(name, words):
     with pytest.raises(InputError, match=re.escape(words)) as error:
         read_record(CASES / name)
     assert name in str(error.value)
+
+
+@pytest.mark.parametrize("name, repair", [
+    ("short.json", lambda record: record.update(segments=4, receiver="INVx2_ASAP7_75t_R")),
+    ("even_wires.json", lambda record: record["bus"].update(wires=3)),
+    ("text_resistance.json", lambda record: record["bus"].update(resistance_ohm_per_um=12.5)),
+    ("return_sides.json", lambda record: record.update({"return": "none"})),
+])
+def test_bad_record_has_only_its_own_defect(tmp_path, name, repair):
+    record = json.loads((CASES / name).read_text())
+    repair(record)
+    path = tmp_path / name
+    path.write_text(json.dumps(record))
+    assert read_record(path) == json.loads(THREE_WIRES.read_text())
+
+
+def test_garbled_record_is_a_cut_good_one():
+    text = (CASES / "garbled.json").read_text()
+    assert THREE_WIRES.read_text().startswith(text) and '"bus": {' in text
+
+
+def edited_record(folder, change):
+    record = json.loads(THREE_WIRES.read_text())
+    change(record["bus"])
+    path = folder / "bus.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def set_field(name, value):
+    return lambda bus: bus.__setitem__(name, value)
+
+
+def old_section(bus):
+    for name in ("thickness_um", "below_um", "above_um", "permittivity"):
+        del bus[name]
+    bus["aspect_ratio"] = 2.0
+    bus["ground_ff_per_um_by_aspect_ratio"] = {"1.5": 0.05, "2": 0.05, "2.5": 0.05}
+
+
+@pytest.mark.parametrize("change, words", [
+    (old_section, "bus entry has no thickness_um, below_um, above_um, permittivity"),
+    (lambda bus: bus.pop("permittivity"), "bus entry has no permittivity"),
+    (set_field("thickness_um", 0.0), "bus.thickness_um 0.0 is not a positive number"),
+    (set_field("thickness_um", "0.07"), "bus.thickness_um '0.07' is not a positive number"),
+    (set_field("permittivity", -3.9), "bus.permittivity -3.9 is not a positive number"),
+    (set_field("permittivity", float("nan")), "bus.permittivity nan is not a positive number"),
+])
+def test_bad_section_fails_clearly(tmp_path, change, words):
+    path = edited_record(tmp_path, change)
+    with pytest.raises(InputError, match=re.escape(words)) as error:
+        read_record(path)
+    assert error.value.path == path
+
+
+def test_section_just_positive_is_read(tmp_path):
+    path = edited_record(tmp_path, lambda bus: bus.update(thickness_um=1e-300, permittivity=1e-300))
+    bus = record_bus(read_record(path))
+    assert (bus.thickness_um, bus.permittivity) == (1e-300, 1e-300)
+
+
+def test_open_side_is_read(tmp_path):
+    path = edited_record(tmp_path, set_field("above_um", None))
+    assert record_bus(read_record(path)).above_um is None
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("below_um", "garbled", "bus.below_um 'garbled' is not a positive number"),
+    ("above_um", -0.06, "bus.above_um -0.06 is not a positive number"),
+    ("below_um", 0.0, "bus.below_um 0.0 is not a positive number"),
+])
+def test_garbled_height_fails_clearly(tmp_path, name, value, words):
+    path = edited_record(tmp_path, set_field(name, value))
+    with pytest.raises(InputError, match=re.escape(words)):
+        read_record(path)
+
+
+@pytest.mark.parametrize("name", ["thickness_um", "permittivity"])
+def test_missing_thickness_or_permittivity_is_refused(tmp_path, name):
+    # only a bus without any fitted section, whose context's fit failed, may leave them out
+    path = edited_record(tmp_path, set_field(name, None))
+    with pytest.raises(InputError, match=f"bus.{name} None is not a positive number"):
+        read_record(path)
+
+
+def test_a_bus_without_any_section_is_read(tmp_path):
+    edits = [set_field(name, None) for name in ("thickness_um", "below_um", "above_um", "permittivity")]
+
+    def clear(record):
+        for edit in edits:
+            edit(record)
+    path = edited_record(tmp_path, clear)
+    assert record_bus(read_record(path)).thickness_um is None
 
 
 def test_bad_solver_inputs(coupled):

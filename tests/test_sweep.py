@@ -257,6 +257,30 @@ def test_bus_that_the_kit_no_longer_gives_is_refused(kit, bus, tmp_path):
         rebuilt_bus(kit, read_bus_record(tmp_path)[1], path)
 
 
+@pytest.mark.parametrize("name, factor, refused", [
+    ("thickness_um", 1 + 2e-9, True), ("thickness_um", 1 + 0.5e-9, False),
+    ("below_um", 1 + 2e-9, True), ("permittivity", 1 - 2e-9, True)])
+def test_bus_of_another_section_is_refused(kit, bus, tmp_path, name, factor, refused):
+    stored = bus.to_json()
+    stored[name] *= factor
+    path = record(tmp_path, "a", "bus-tt-20261221T050000Z", stored)
+    if not refused:
+        assert rebuilt_bus(kit, read_bus_record(tmp_path)[1], path) == bus
+        return
+    with pytest.raises(InputError, match=f"bus.{name} is .* but the kit now gives"):
+        rebuilt_bus(kit, read_bus_record(tmp_path)[1], path)
+
+
+def test_bus_of_the_aspect_ratio_model_is_refused(kit, bus, tmp_path):
+    stored = {key: value for key, value in bus.to_json().items()
+              if key not in ("thickness_um", "below_um", "above_um", "permittivity")}
+    stored.update(aspect_ratio=2.0, ground_ff_per_um_by_aspect_ratio={"2": bus.ground_ff_per_um})
+    path = record(tmp_path, "a", "bus-tt-20261221T050000Z", stored)
+    with pytest.raises(InputError, match="bus.thickness_um is None in the record, but the kit now gives .*"
+                                         "run irlpi bus again"):
+        rebuilt_bus(kit, read_bus_record(tmp_path)[1], path)
+
+
 # command line
 
 SWEEP = ["sweep", "--skew", "-100ps:200ps"]

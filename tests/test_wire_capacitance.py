@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -5,16 +6,18 @@ import pytest
 
 from irlpi.bus.geometry import build_bus
 from irlpi.errors import InputError, IrlpiError
-from irlpi.kit.layers import (context_capacitance, context_name, contexts_with_rows, net_capacitance_bound,
-                              parse_context, read_rcx, sakurai_tamaru, wide_ground, wire_capacitance)
+from irlpi.kit.layers import (context_name, contexts_with_rows, minimum_width_capacitance, parse_context, read_rcx,
+                              wire_capacitance)
 from irlpi.kit.lef import read_tech_lef
+from irlpi.kit.section import context_capacitance, fitted_section, net_capacitance_bound, solve, wide_figures
 
 CASES = Path(__file__).parent / "cases" / "coupling"
 CASE_LEF = Path(__file__).parent / "cases" / "layers" / "tech.lef"
 
+MINIMUM_WIDTH = 0.032
 # M7 OVER 6 UNDER 8 at 0.072 um: the per-side fringe doubled, and the coupling, fF per um
 MINIMUM_GROUND = 2 * 5.3854e-5 * 1000
-WIDE_COUPLING = 3.70967e-5 * 1000
+MINIMUM_COUPLING = 3.70967e-5 * 1000
 
 
 def line_of(path, text):
@@ -30,56 +33,102 @@ def case_capacitance(name, spacing):
 
 # wide wire
 
-def test_sakurai_tamaru_hand_figures():
-    # thickness and height 2 * 0.032 um: 1.15 W / 0.064 + 2.80
-    assert sakurai_tamaru(0.032, 0.064, 0.064) == pytest.approx(3.375, rel=1e-6, abs=0)
-    assert sakurai_tamaru(0.16, 0.064, 0.064) == pytest.approx(5.675, rel=1e-6, abs=0)
-    assert sakurai_tamaru(0.16, 0.064, 0.032) == pytest.approx(1.15 * 5 + 2.80 * 2 ** 0.222, rel=1e-6, abs=0)
+@pytest.fixture(scope="module")
+def rules(kit):
+    return read_rcx(kit.rcx_rules)
 
 
-@pytest.mark.parametrize("aspect_ratio, area_part, ground", [
-    (1.5, 1.15 / 0.048, 0.20032),
-    (2.0, 1.15 / 0.064, 0.18111),
-    (2.5, 1.15 / 0.080, 0.16850),
-])
-def test_wide_wire_ground_for_each_aspect_ratio(kit, aspect_ratio, area_part, ground):
-    # thickness = height = aspect ratio * 0.032 um, fitted to the rules at 0.032 um
-    expected = MINIMUM_GROUND * (area_part * 0.16 + 2.80) / (area_part * 0.032 + 2.80)
-    assert expected == pytest.approx(ground, abs=1e-5)
+@pytest.fixture(scope="module")
+def m7(kit):
+    return read_tech_lef(kit.tech_lef)["M7"]
 
-    bus = build_bus(kit, width_um=0.16, aspect_ratio=aspect_ratio)
-    assert bus.ground_ff_per_um == pytest.approx(expected, rel=1e-9, abs=0)
-    assert bus.coupling_ff_per_um == pytest.approx(WIDE_COUPLING, rel=1e-9, abs=0)
-    assert dict(bus.ground_ff_per_um_by_aspect_ratio)[aspect_ratio] == pytest.approx(expected, rel=1e-9, abs=0)
+
+@pytest.fixture(scope="module")
+def fit(rules):
+    return fitted_section(rules, 7, "M6/M8", MINIMUM_WIDTH, None)
+
+
+def test_wide_wire_takes_the_fitted_ratio(kit, fit):
+    bus = build_bus(kit, width_um=0.16)
+    ground, coupling = wide_figures(fit, MINIMUM_GROUND, MINIMUM_COUPLING, MINIMUM_WIDTH, 0.16, 0.072)
+    assert bus.ground_ff_per_um == pytest.approx(ground, rel=1e-12, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(coupling, rel=1e-12, abs=0)
+
+    # measured, and within 5 percent of the 0.259 fF/um in the Design review of the irlpi plan, R24
+    assert bus.ground_ff_per_um == pytest.approx(0.2587, rel=2e-4, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(0.03776, rel=2e-4, abs=0)
+    assert bus.ground_ff_per_um == pytest.approx(0.259, rel=0.05, abs=0)
+
+    # coupling moves with the ratio too, by less than 5 percent of the rules' figure at the same spacing
+    assert bus.coupling_ff_per_um != pytest.approx(MINIMUM_COUPLING, rel=1e-3, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(MINIMUM_COUPLING, rel=0.05, abs=0)
+
+
+def test_wide_wire_ratio_is_the_solve_at_both_widths(kit, fit):
+    bus = build_bus(kit, width_um=0.16)
+    wide = solve(fit.section, 0.16, 0.072, fit.mesh)
+    narrow = solve(fit.section, MINIMUM_WIDTH, 0.072, fit.mesh)
+    assert bus.ground_ff_per_um == pytest.approx(MINIMUM_GROUND * wide[0] / narrow[0], rel=1e-12, abs=0)
+    assert bus.coupling_ff_per_um == pytest.approx(MINIMUM_COUPLING * wide[1] / narrow[1], rel=1e-12, abs=0)
 
 
 def test_wide_wire_is_lighter_than_whole_width_scaling(kit):
     bus = build_bus(kit, width_um=0.16)
     assert MINIMUM_GROUND * 5 == pytest.approx(0.53854, rel=1e-6, abs=0)
-    assert bus.ground_ff_per_um < 0.35 * MINIMUM_GROUND * 5
+    # measured 0.48 of the whole-width figure
+    assert MINIMUM_GROUND < bus.ground_ff_per_um < 0.5 * MINIMUM_GROUND * 5
 
 
-def test_minimum_width_keeps_the_rules_figure():
-    assert wide_ground(0.1, 0.032, 0.032, 1.5) == pytest.approx(0.1, rel=1e-15, abs=0)
-    assert wide_ground(0.1, 0.032, 0.032, 2.5) == pytest.approx(0.1, rel=1e-15, abs=0)
+@pytest.mark.parametrize("context", ["M6/M8", "M6/none", "none/M8"])
+@pytest.mark.parametrize("spacing, keep_pitch", [(0.032, None), (0.05, None), (None, 0.16)])
+def test_minimum_width_keeps_the_rules_figures(kit, rules, m7, context, spacing, keep_pitch):
+    # on a row, off the rows, and among the rows whose coupling the rules folded into ground
+    bus = build_bus(kit, width_um=MINIMUM_WIDTH, spacing_um=spacing, keep_pitch_of_um=keep_pitch, context=context)
+    wanted = minimum_width_capacitance(m7, rules, 7, bus.spacing_um, context)
+    assert (bus.ground_ff_per_um, bus.coupling_ff_per_um) == wanted
+    fitted = fitted_section(rules, 7, context, MINIMUM_WIDTH, None).section
+    assert (bus.thickness_um, bus.below_um, bus.above_um, bus.permittivity) == dataclasses.astuple(fitted)
 
 
-@pytest.mark.parametrize("aspect_ratio", [0, -2.0, float("nan"), float("inf")])
-def test_aspect_ratio_refused(kit, aspect_ratio):
-    with pytest.raises(IrlpiError, match="aspect ratio must be positive"):
-        build_bus(kit, width_um=0.16, aspect_ratio=aspect_ratio)
+def test_open_context_takes_its_own_fit(kit, rules, m7):
+    bus = build_bus(kit, width_um=0.16, context="M6/none")
+    fitted = fitted_section(rules, 7, "M6/none", MINIMUM_WIDTH, None)
+    assert (bus.thickness_um, bus.below_um, bus.above_um, bus.permittivity) == dataclasses.astuple(fitted.section)
+    assert bus.above_um is None and bus.below_um > 0
+
+    minimum = minimum_width_capacitance(m7, rules, 7, 0.072, "M6/none")
+    wanted = wide_figures(fitted, *minimum, MINIMUM_WIDTH, 0.16, 0.072)
+    assert (bus.ground_ff_per_um, bus.coupling_ff_per_um) == pytest.approx(wanted, rel=1e-12, abs=0)
+    closed = build_bus(kit, width_um=0.16)
+    assert bus.ground_ff_per_um != pytest.approx(closed.ground_ff_per_um, rel=0.01, abs=0)
 
 
-def test_just_positive_aspect_ratio_builds(kit):
-    assert build_bus(kit, width_um=0.16, aspect_ratio=1e-3).ground_ff_per_um > 0
+def test_aspect_ratio_is_no_longer_an_input(kit):
+    with pytest.raises(TypeError, match="aspect_ratio"):
+        build_bus(kit, width_um=0.16, aspect_ratio=2.0)
 
 
-def test_bound_uses_the_bus_model(kit):
+def test_context_capacitance_is_the_bus_model(kit, rules, m7):
+    bus = build_bus(kit, width_um=0.16)
+    figures = context_capacitance(m7, rules, 7, 0.16, 0.072)
+    assert figures == pytest.approx((bus.ground_ff_per_um, bus.coupling_ff_per_um), rel=1e-12, abs=0)
+
+
+def test_bound_uses_the_bus_model(kit, rules, m7):
     bus = build_bus(kit, length_um=500, width_um=0.16)
-    layer = read_tech_lef(kit.tech_lef)["M7"]
-    bound = net_capacitance_bound(layer, read_rcx(kit.rcx_rules), 7, 0.16, 0.072, 500, 2.0)
+    bound = net_capacitance_bound(m7, rules, 7, 0.16, 0.072, 500, 2.0)
     assert bound == pytest.approx(500 * (bus.ground_ff_per_um + 4 * bus.coupling_ff_per_um), rel=1e-12, abs=0)
-    assert bound == pytest.approx(500 * (0.18111 + 4 * 0.0370967), abs=0.01)
+    assert bound == pytest.approx(500 * (0.2587 + 4 * 0.03776), rel=2e-4, abs=0)
+
+
+def test_bound_off_the_rows(rules, m7, fit):
+    # rows at 0.072 and 0.084 um, half way to 0.078; Miller factor 1.5 over 100 um
+    ground = 2 * (5.3854e-5 + (5.47219e-5 - 5.3854e-5) / 2) * 1000
+    coupling = (3.70967e-5 + (2.97092e-5 - 3.70967e-5) / 2) * 1000
+    assert wire_capacitance(rules, 7, 0.078, 6, 8) == pytest.approx((ground, coupling), rel=1e-6, abs=0)
+    wide_ground, wide_coupling = wide_figures(fit, ground, coupling, MINIMUM_WIDTH, 0.16, 0.078)
+    bound = net_capacitance_bound(m7, rules, 7, 0.16, 0.078, 100, 1.5)
+    assert bound == pytest.approx(100 * (wide_ground + 3 * wide_coupling), rel=1e-6, abs=0)
 
 
 # coupling context

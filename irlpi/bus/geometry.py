@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass
 
 from irlpi.errors import InputError, IrlpiError
-from irlpi.kit.layers import (ASPECT_RATIO, DEFAULT_CONTEXT, REPORTED_ASPECT_RATIOS, context_fault,
-                               minimum_width_capacitance, read_rcx, read_setrc, wide_ground)
+from irlpi.kit.layers import DEFAULT_CONTEXT, context_fault, minimum_width_capacitance, read_rcx, read_setrc
 from irlpi.kit.lef import TOLERANCE_UM, check_width, read_tech_lef
+from irlpi.kit.section import fitted_section, wide_figures
 
 MAX_AGGRESSORS = 8
 
@@ -31,31 +31,29 @@ class Bus:
     coupling_ff_per_um: float
     setrc_capacitance_ff_per_um: float
     context: str
-    aspect_ratio: float
-    # (aspect ratio, ground fF/um) for each reported ratio
-    ground_ff_per_um_by_aspect_ratio: tuple
+    # cross-section fitted to the rules of the context; a height is None on an open side, and all four
+    # are None for a minimum-width bus in a context whose fit fails
+    thickness_um: float | None
+    below_um: float | None
+    above_um: float | None
+    permittivity: float | None
 
     @property
     def neighbours(self):
         return 2 if self.wires > 1 else 0
 
     def to_json(self):
-        record = dataclasses.asdict(self)
-        record["ground_ff_per_um_by_aspect_ratio"] = {
-            f"{ratio:g}": ground for ratio, ground in self.ground_ff_per_um_by_aspect_ratio}
-        return record
+        return dataclasses.asdict(self)
 
 
 def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, aggressors=8,
-              keep_pitch_of_um=None, context=DEFAULT_CONTEXT, aspect_ratio=ASPECT_RATIO):
+              keep_pitch_of_um=None, context=DEFAULT_CONTEXT, cache_folder=None):
     if not (isinstance(length_um, (int, float)) and math.isfinite(length_um) and length_um > 0):
         raise IrlpiError(f"bus length must be positive, not {length_um}")
     if not isinstance(aggressors, int) or aggressors % 2 or not 0 <= aggressors <= MAX_AGGRESSORS:
         raise IrlpiError(f"aggressors must be an even number from 0 to {MAX_AGGRESSORS}, not {aggressors}")
     if spacing_um is not None and keep_pitch_of_um is not None:
         raise IrlpiError("give a spacing or a pitch to keep, not both")
-    if not (isinstance(aspect_ratio, (int, float)) and math.isfinite(aspect_ratio) and aspect_ratio > 0):
-        raise IrlpiError(f"aspect ratio must be positive, not {aspect_ratio}")
 
     # layer and context
     layers = read_tech_lef(kit.tech_lef)
@@ -82,11 +80,14 @@ def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, ag
     resistance, setrc_capacitance = setrc[layer]
     scale = width / routing.width
 
-    # capacitance
-    ground_minimum, coupling = minimum_width_capacitance(routing, rules, number, spacing, context,
-                                                         neighbours=aggressors > 0)
-    grounds = tuple((ratio, wide_ground(ground_minimum, routing.width, width, ratio))
-                    for ratio in REPORTED_ASPECT_RATIOS)
+    # capacitance: the rules' figures at the minimum width, scaled for a wider wire by the fitted section
+    ground_minimum, coupling_minimum = minimum_width_capacitance(routing, rules, number, spacing, context,
+                                                                 neighbours=aggressors > 0)
+    section = _section(rules, number, context, routing.width, width, cache_folder)
+    if abs(width - routing.width) <= TOLERANCE_UM:
+        ground, coupling = ground_minimum, coupling_minimum
+    else:
+        ground, coupling = wide_figures(section, ground_minimum, coupling_minimum, routing.width, width, spacing)
 
     return Bus(
         layer=layer,
@@ -98,13 +99,30 @@ def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, ag
         wires=aggressors + 1,
         victim=aggressors // 2,
         resistance_ohm_per_um=resistance / scale,
-        ground_ff_per_um=wide_ground(ground_minimum, routing.width, width, aspect_ratio),
+        ground_ff_per_um=ground,
         coupling_ff_per_um=coupling,
         setrc_capacitance_ff_per_um=setrc_capacitance,
         context=context,
-        aspect_ratio=float(aspect_ratio),
-        ground_ff_per_um_by_aspect_ratio=grounds,
+        thickness_um=None if section is None else section.section.thickness_um,
+        below_um=None if section is None else section.section.below_um,
+        above_um=None if section is None else section.section.above_um,
+        permittivity=None if section is None else section.section.permittivity,
     )
+
+
+def _section(rules, number, context, minimum_width, width, cache_folder):
+    """The fitted cross-section, or None at the minimum width where the rules' figures need none.
+
+    A context whose fit fails (M1/M9 ends on a bound) can still carry a
+    minimum-width bus, whose capacitance is the rules' own, but no wide wire
+    and no thickness.
+    """
+    try:
+        return fitted_section(rules, number, context, minimum_width, cache_folder)
+    except IrlpiError:
+        if abs(width - minimum_width) <= TOLERANCE_UM:
+            return None
+        raise
 
 
 def _width(option, routing, width_um):

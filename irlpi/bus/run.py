@@ -188,7 +188,8 @@ def domain_far_slew(kit, corner_name, study, work, jobs):
     for driver in study.drivers:
         run = BusRun(kit, corner_name, work, jobs, driver, study.aggressor_drivers[0], receiver, load)
         for width, spacing in domain_nets(study, layer):
-            bus = build_bus(kit, study.layer, length, width, spacing, study.aggressors)
+            bus = build_bus(kit, study.layer, length, width, spacing, study.aggressors,
+                            cache_folder=Path(work) / "section")
             sweep, _ = run.quiet(grounded(bus, study.miller), DOMAIN_SEGMENTS, max_step=DOMAIN_MAX_STEP)
             runs.append((run, sweep, (driver, width, spacing)))
     runs[0][0].engine.run([sweep for _, sweep, _ in runs])

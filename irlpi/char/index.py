@@ -1,5 +1,6 @@
 from irlpi.errors import InputError, IrlpiError
-from irlpi.kit.layers import net_capacitance_bound, read_rcx
+from irlpi.kit.layers import read_rcx
+from irlpi.kit.section import net_capacitance_bound
 from irlpi.kit.lef import read_tech_lef
 
 MAX_DOUBLINGS = 8

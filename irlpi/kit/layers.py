@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from irlpi.errors import InputError, IrlpiError
-from irlpi.kit.lef import TOLERANCE_UM, _number, _read_lines, check_width
+from irlpi.kit.lef import TOLERANCE_UM, _number, _read_lines
 
 # set_layer_rc carries no units of its own: it takes those of the first liberty read,
 # per micron; the asap7 libraries use kohm and ff
@@ -23,20 +23,11 @@ OPEN_SIDE = "none"
 # level 0 of the rules is the substrate
 SUBSTRATE = "substrate"
 
-# metal thickness over the layer's minimum width; the inductance takes the same figure
-ASPECT_RATIO = 2.0
-REPORTED_ASPECT_RATIOS = (1.5, 2.0, 2.5)
-
-# sakurai and tamaru single line over a plane: C / eps = 1.15 (W / H) + 2.80 (T / H) ** 0.222
-AREA_FACTOR = 1.15
-FRINGE_FACTOR = 2.80
-FRINGE_EXPONENT = 0.222
-
 # non-zero coupling rows fitted to restore the rows the rules folded into ground
 TREND_ROWS = 3
 
 _HEADER_KEYWORDS = {"Extraction", "Version", "DIAGMODEL", "LayerCount", "DensityRate", "Corners", "COMMENT"}
-_LAYER_NAME = re.compile(r"M(\d+)")
+LAYER_NAME = re.compile(r"M(\d+)")
 
 
 @dataclass(frozen=True)
@@ -250,58 +241,6 @@ def restore_coupling(path, table):
     return dataclasses.replace(table, coupling=tuple(coupling), fringe=tuple(fringe))
 
 
-def sakurai_tamaru(width, thickness, height):
-    """Single-line capacitance over a plane, in units of the permittivity."""
-    return AREA_FACTOR * width / height + FRINGE_FACTOR * (thickness / height) ** FRINGE_EXPONENT
-
-
-def wide_ground(ground_minimum, minimum_width, width, aspect_ratio=ASPECT_RATIO):
-    """Ground capacitance per micron of a wider wire, from the figure at the minimum width.
-
-    The permittivity is fitted so that the formula gives the rules' figure at the
-    minimum width. The kit gives neither thickness nor dielectric height, so the
-    thickness is the aspect ratio times the minimum width and the height equals it.
-    """
-    if not aspect_ratio > 0:
-        raise ValueError(f"aspect ratio must be positive, not {aspect_ratio}")
-    thickness = aspect_ratio * minimum_width
-    height = thickness
-    return ground_minimum * (sakurai_tamaru(width, thickness, height)
-                             / sakurai_tamaru(minimum_width, thickness, height))
-
-
-def net_capacitance_bound(lef_layer, rcx, layer_number, width, spacing, length_um, miller,
-                          context=DEFAULT_CONTEXT, aspect_ratio=ASPECT_RATIO):
-    match = _LAYER_NAME.fullmatch(lef_layer.name)
-    if match and int(match.group(1)) != layer_number:
-        raise ValueError(f"layer {lef_layer.name} is not Metal {layer_number}")
-    if length_um < 0 or miller < 0:
-        raise ValueError("length and Miller factor must not be negative")
-
-    check_width(lef_layer, width)
-    minimum = lef_layer.min_spacing(width)
-    if spacing < minimum - TOLERANCE_UM:
-        raise InputError(
-            f"{lef_layer.name} spacing {spacing:g} um is below {minimum:g} um required at width {width:g} um",
-            lef_layer.path,
-            lef_layer.line,
-        )
-
-    ground, coupling = context_capacitance(lef_layer, rcx, layer_number, width, spacing, context, aspect_ratio)
-    return length_um * (ground + 2.0 * miller * coupling)
-
-
-def context_capacitance(lef_layer, rcx, layer_number, width, spacing, context=DEFAULT_CONTEXT,
-                        aspect_ratio=ASPECT_RATIO, neighbours=True):
-    """Ground and one neighbour's coupling per micron of a wire of the given width.
-
-    Coupling to a neighbour is a sidewall effect and keeps the rules' figure for
-    the spacing at every width.
-    """
-    ground, coupling = minimum_width_capacitance(lef_layer, rcx, layer_number, spacing, context, neighbours)
-    return wide_ground(ground, lef_layer.width, width, aspect_ratio), coupling
-
-
 def minimum_width_capacitance(lef_layer, rcx, layer_number, spacing, context=DEFAULT_CONTEXT, neighbours=True):
     table = context_table(rcx, layer_number, context)
     if abs(table.width - lef_layer.width) > TOLERANCE_UM:
@@ -383,7 +322,7 @@ def _context_level(side, text):
         return None
     if side == SUBSTRATE:
         return 0
-    match = _LAYER_NAME.fullmatch(side)
+    match = LAYER_NAME.fullmatch(side)
     if match is None or side != f"M{int(match.group(1))}" or int(match.group(1)) == 0:
         raise IrlpiError(f"--context {text}: {side!r} is not a layer name such as M6, {SUBSTRATE} or {OPEN_SIDE}")
     return int(match.group(1))

@@ -74,11 +74,6 @@ def record_bus(record, path=None):
     if missing:
         raise InputError(f"bus record's bus entry has no {', '.join(missing)}", path)
     values = {name: stored[name] for name in names}
-    try:
-        values["ground_ff_per_um_by_aspect_ratio"] = tuple(
-            (float(ratio), float(ground)) for ratio, ground in stored["ground_ff_per_um_by_aspect_ratio"].items())
-    except (AttributeError, TypeError, ValueError):
-        raise InputError("bus record has a garbled ground_ff_per_um_by_aspect_ratio", path) from None
 
     for name in ("wires", "victim", "layer_number"):
         if not isinstance(values[name], int) or isinstance(values[name], bool):
@@ -88,8 +83,21 @@ def record_bus(record, path=None):
                          f"a bus has an odd count with the victim in the middle", path)
     for name in ("length_um", "resistance_ohm_per_um", "ground_ff_per_um"):
         _positive(stored, name, path, prefix="bus.")
+    _section_entry(stored, path)
     _positive(stored, "coupling_ff_per_um", path, prefix="bus.", allow_zero=values["wires"] == 1)
     return Bus(**values)
+
+
+def _section_entry(stored, path):
+    """A fitted section, or none at all: thickness and permittivity positive, each height positive or open."""
+    names = ("thickness_um", "below_um", "above_um", "permittivity")
+    if all(stored[name] is None for name in names):
+        return
+    for name in ("thickness_um", "permittivity"):
+        _positive(stored, name, path, prefix="bus.")
+    for name in ("below_um", "above_um"):
+        if stored[name] is not None:
+            _positive(stored, name, path, prefix="bus.")
 
 
 def _positive(entries, name, path, prefix="", allow_zero=False):

@@ -92,12 +92,12 @@ def _load_record(path):
     return record
 
 
-def rebuilt_bus(kit, record, path):
+def rebuilt_bus(kit, record, path, cache_folder=None):
     """The bus of a record, built again from the kit and refused if any figure differs from the record's."""
     stored = record["bus"]
     try:
         bus = build_bus(kit, stored["layer"], stored["length_um"], stored["width_um"], stored["spacing_um"],
-                        stored["wires"] - 1, None, stored["context"], stored["aspect_ratio"])
+                        stored["wires"] - 1, None, stored["context"], cache_folder)
     except (KeyError, TypeError) as error:
         raise InputError(f"bus record has a missing or garbled bus entry ({error})", path) from None
     for key, value in bus.to_json().items():
