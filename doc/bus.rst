@@ -21,13 +21,13 @@ option                  meaning                                          default
 ``--width``             wire width, one of the layer's width table       layer minimum
 ``--spacing``           edge-to-edge spacing                             the spacing table's value
 ``--keep-pitch-of``     keep the centre pitch of a bus of this width     none
-``--aggressors``        aggressor wires, an even count up to 8           8
+``--aggressors``        aggressor wires, the study's count               8
 ``--return``            return conductors; only ``none`` is built        none
 ``--aggressor-driver``  inverter on each aggressor                       by drive strength
 ``--receiver``          inverter at each far end                         INVx2_ASAP7_75t_R
 ``--receiver-load``     receiver output load in INVx1 inputs             1
 ``--context``           layers below and above, ``BELOW/ABOVE``          M6/M8
-``--segments``          a fixed segment count in place of refinement     refined
+``--segments``          a fixed segment count, 1 to 160                  refined
 ======================  ===============================================  ==========================
 
 A quantity without its unit, or with a unit of the wrong kind, is refused. A
@@ -224,6 +224,11 @@ crossing, so the first crossing is not the delay. The direction of a run is
 that of the far end; the receiver's output moves the other way.
 
 ``bus.json`` in ``WORK/bus/NAME`` holds the configuration, the bus geometry
-and per-micron figures with the context and the fitted section, the segment count and its refinement, the ladder
-totals, the quiet total beside the ``setRC.tcl`` figure, and the quiet victim
-figures of both directions. ``rc.sp`` holds the deck of the quiet run.
+and per-micron figures with the context and the fitted section, the segment
+count and its refinement, the ladder totals, the quiet total beside the
+``setRC.tcl`` figure, and the quiet victim figures of both edges, every time
+in ps. Its ``units`` entry names the unit of every figure, and its ``digest``
+is the SHA-256 of the record's own content. A sweep or a reduction refuses a
+record whose digest does not match, naming ``bus.json``, and a sweep also
+refuses a record whose values lie outside the study domain, as the command
+line would. ``rc.sp`` holds the deck of the quiet run.

@@ -352,7 +352,8 @@ simulated by their authors.
        and listed, so CI would pass while the main proof fails.
      - high
      - Only a cell, an arc or a corner may be left out and listed. A held-out
-       net beyond the bound fails the check and CI.
+       net beyond the bound fails the check, and a failed check fails CI and
+       the release job.
      - Fixed in the verification chapter's open-items rule.
    * - C5
      - Same-direction and opposite-direction switching give the surrogate

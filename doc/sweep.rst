@@ -31,17 +31,18 @@ option              meaning                                              default
 The range must lie within ``domain.skew_ps`` of the study file, and it always
 ends on its high value, so a step that does not divide it adds one shorter
 interval at the top. ``auto`` is half the mean of the rise and fall delays of
-a kit INVx1 driving one INVx1 input at the corner, with a 20 ps input slew,
-which is the resolution of the paper's phase interpolator. The command prints
-it with the run that measured it. An index that is the victim, lies outside
-the bus, is negative or is given twice is refused with its value named.
-Aggressors that do not switch are held where the switching ones start.
+a kit INVx1 at the corner with a 20 ps input slew, which is the resolution of
+the paper's phase interpolator. Its load is a second INVx1 gate at transistor
+level, not a capacitor, and the output of that gate is left open. The command
+prints the step with the run that measured it. An index that is the victim,
+lies outside the bus, is negative or is given twice is refused with its value
+named. Aggressors that do not switch are held where the switching ones start.
 
 ``same`` switches the aggressor wires the way the victim wire goes, and
 ``opposite`` the other way. Each pair of direction and victim edge is a case,
-and each case is written as ``WORK/sweep/BUS/CASE.csv`` with a
-``CASE.json`` beside it that holds the command, the run, the bus, the step,
-the quiet and settled figures and the curve summary.
+and each case has one file, ``WORK/sweep/BUS/CASE.csv``, with a ``CASE.json``
+beside it that holds every range swept into the file, the runs that made its
+points, the quiet and settled figures and the curve summary.
 
 Runs
 ----
@@ -53,16 +54,24 @@ four, with at least as many chunks as workers, and each chunk is one ngspice
 session that steps through its points with ``alterparam``. Every finished
 point is cached under a key of its deck, so a stopped sweep resumes where it
 left off, and each cached point keeps the name of the run that made it.
-Progress is printed as points done of points asked. A point that fails, or a
+Progress is printed as points done of points asked. On a terminal the line is
+rewritten in place. In a log a line is written for every tenth of the points,
+or when a minute has passed since the last line. The closing line counts the
+sweep points, references included, apart from the other runs of the command
+(receiver load and auto step). A point that fails, or a
 cache entry that cannot be read or lacks a figure, stops the sweep with the
 point named, and no point is given a value it did not measure.
 
 The victim clock starts late enough that the aggressors of the lowest skew
 start after the first 20 ps of the run, on a 50 ps grid. Every run keeps a
-5 ps maximum time step. On the default net a 1 ps step moved the delay change
-by at most 0.15 ps at five skews from -150 to 250 ps, for 3.5 times the CPU
-time. A run ends when the victim and every aggressor far end have settled,
-eight time constants of their nets after their edges.
+5 ps maximum time step. The step was chosen on a net other than the default
+ICGx3 net, where a 1 ps step moved the delay change by at most 0.15 ps at five
+skews from -150 to 250 ps, for 3.5 times the CPU time. On the default ICGx3
+net, at skews of 23 and 58 ps, the 5 ps step put the delay 0.18 ps from a
+second simulation at a 0.2 ps step (same direction, victim rising), and a 1 ps
+step moved the delay change by at most 0.14 ps over the four cases. A run
+ends when the victim and every aggressor far end have settled, eight time
+constants of their nets after their edges.
 
 Measurement
 -----------
@@ -71,8 +80,9 @@ The victim's quiet state is checked before the earliest stimulus edge, victim
 clock or aggressor input, and both ends of the victim wire must lie within
 0.1 percent of the supply of their rail there. Aggressors that switch before
 the victim clock pull the victim wire off its rail by up to a few hundred
-millivolts at its own clock edge. That offset is recorded as the disturbance
-of the point, and it is not an error.
+millivolts by the time its clock moves. That offset is read at the start of
+the victim clock ramp and recorded as the disturbance of the point, and it is
+not an error.
 
 Each point records:
 
@@ -89,8 +99,12 @@ column                  meaning
 ``crossings``           threshold crossings of the receiver output
 ``glitch_peak_mv``      peak of the receiver output back toward its start, with
                         more than one crossing
-``disturbance_mv``      far-end offset from its rail at the victim clock edge
+``disturbance_mv``      far-end offset from its rail at the start of the victim
+                        clock ramp
+``lead_ps``             victim clock start after the first 20 ps of the run
 ``run``                 the run that simulated the point
+``ladder``              wire model of the bus, ``rc``
+``bus_digest``          digest of the bus record the point was run on
 ======================  ===========================================================
 
 A slew runs from the last crossing of its first threshold before the delay
@@ -113,6 +127,35 @@ aggressors can push the receiver back across its threshold after the victim
 has settled. Such a point counts more than one crossing and its delay runs to
 the last, so a curve whose glitch crosses the receiver threshold at every late
 skew cannot close.
+
+Case files
+----------
+
+A sweep adds its points to the case's file, in order of skew. A skew that the
+file already holds is run again with the lead it was run with, so its deck is
+the same and its figures come from the cache, and the row must agree with the
+file: every figure of the row, written as the file writes it (six significant
+digits, skew and lead to the femtosecond), must be the text in the file. The
+quiet and settled runs of a lead that the file holds must give its record's
+figures exactly. A disagreement stops the command with the case and skew
+named, before any file is written. Every row thus keeps the run that first
+simulated it.
+
+The lead of the new skews is the shortest lead of the file that serves them,
+or the one that the range needs when none does. A file can therefore hold rows
+of more than one lead, and each row's delay change is taken against the quiet
+run of its own lead. The summary settles at the settled change of the lowest
+skew's lead.
+
+A file takes rows of one bus record digest and one ladder only. A bus built
+again carries another digest, even with the same figures, because the digest
+covers the record's run name, and the sweep moves the case's file to
+``WORK/sweep/BUS/superseded/LADDER_DIGEST/`` (the first 12 digits of the
+digest), starts a new file and names the old one in its ``supersedes`` entry.
+A file written before rows carried a digest is moved to
+``superseded/no_digest/`` in the same way. A file that cannot be read, or whose
+record does not match its rows, is refused with the file and line named before
+the first run.
 
 Checks
 ------

@@ -21,14 +21,19 @@ Continuous integration
 #. rebuilds DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R and INVx2_ASAP7_75t_R at
    tt afresh in ``build/irlpi``;
 #. runs ``irlpi check constraints`` on the committed DFFHQNx1_ASAP7_75t_R at
-   the short point list;
+   the short point list, and ``irlpi check currents`` on ``lib/tt``;
+#. builds the default DFFHQNx1 bus, runs ``irlpi check driver`` on it and
+   sweeps it from -100 to 200 ps at a 100 ps step;
+#. builds the held-out ICGx3 net at 500 um with a receiver load of 16 and
+   runs ``irlpi check pi-ceff --playback`` on it and on the default bus;
 #. runs ``signoff run signoff/irlpi.toml`` whole, which also compares the
    rebuilt files with the committed ones (1 percent or 0.5 ps);
 #. prints ``signoff/pending`` and the time of each stage.
 
-CI fails when signoff fails or the constraint check misses. The other release cells are characterised by a
-release run and committed, because characterising all of them takes longer
-than a CI run on two cores may.
+CI fails when signoff fails, when a stage stops with an error, or when the
+constraint, current, driver or pi and Ceff check misses. The other release
+cells are characterised by a release run and committed, because
+characterising all of them takes longer than a CI run on two cores may.
 
 The project's own checks
 ------------------------
@@ -224,14 +229,21 @@ fault             patch                                       command
 skew_on_victim    the skew moves the victim clock, and the    ``tests/test_skew_fault.py``: four runs of
                   aggressor inputs stay at the base time      the default ICGx3 net, the quiet and settled
                                                               references, a skew 2.2 ns early and -200 ps
+swap_c_near_far   the pi's C near and C far trade places      ``tests/test_reduce_faults.py``: irlpi's
+                                                              figures on the held-out ICGx3 net at 500 um
+                                                              with a receiver load of 16, at the pi and
+                                                              Ceff bound
+ceff_is_total     Ceff stays at the net's total capacitance   as for swap_c_near_far
 ================  ==========================================  ===========================================
 
-The fault test fails when the point 2.2 ns early lies more than 0.5 ps from
-the settled run, when the change at -200 ps lies more than 1 ps from the
+The skew fault test fails when the point 2.2 ns early lies more than 0.5 ps
+from the settled run, when the change at -200 ps lies more than 1 ps from the
 measured curve, or when the victim clock source differs between skews. The
-patch fails all three. The test also checks that the code it imports is the
-copy's own. The other three faults come with the RLC ladder and
-``irlpi reduce`` and stand on ``signoff/pending``.
+patch fails all three. Both reduction faults move the far-end delay of the
+ICGx3 net past the bound (Bus net for timing tools, Reduction). Each command
+also checks that the code it imports is the copy's own. The fourth fault of
+the specification, mutual_inductance_sign, comes with the RLC ladder and
+stands on ``signoff/pending``.
 
 Open items
 ----------
@@ -244,6 +256,18 @@ signoff's own, and rows keyed ``unbuilt:`` are the project's inventory.
 Only a cell, an arc or a corner whose model misses its bound may be left out
 of the written library. It then stands on the list by name with its measured
 error until it passes. An accuracy gate (the kit median, the unseen points and
-the timed paths) never stands on the list. A held-out net whose pi and Ceff
-delay misses 5 percent or 2 ps fails the check and CI, because the long
-resistive nets are the case the tool exists to judge.
+the timed paths) never stands on the list, and neither does a net of the pi
+and Ceff check, because the long resistive nets are the case the tool exists
+to judge.
+
+A held-out net that misses the pi and Ceff bound fails as follows.
+``irlpi check pi-ceff`` exits non-zero when any of irlpi's driver-pin or
+far-end delays or slews on a net lies more than 5 percent or 2 ps from the
+transistor cell on the whole bus, and with ``--held-out`` also when a
+held-out driver, length or receiver load of the study is not covered. CI runs
+the check on the held-out ICGx3 net at 500 um with a receiver load of 16 and
+on the default DFFHQNx1 net, and a miss fails CI. The release job runs it on
+all 24 held-out nets with ``--held-out`` and on the six default nets, and a
+miss fails the job after ``reports/pi_ceff.md`` is written. The row
+``reduce:ceff_low_side`` of the list names a limit of what the check can
+see, not a net.

@@ -50,6 +50,9 @@ def _cell_names(arguments):
     if arguments.all:
         return release_cells(cells)
     select(cells, arguments.cells)
+    twice = sorted({name for name in arguments.cells if arguments.cells.count(name) > 1})
+    if twice:
+        raise IrlpiError(f"--cells names {', '.join(twice)} more than once")
     return arguments.cells
 
 
@@ -97,6 +100,8 @@ def _char(arguments):
 def _bus_arguments(arguments):
     """Checks of the bus options that need no study; the wire sizes in micrometres."""
     from irlpi.bus.options import aggressor_count, aggressor_indices
+    from irlpi.bus.record import plain_name
+    from irlpi.bus.run import MAX_SEGMENTS
     from irlpi.units import parse_quantity
 
     if arguments.return_lines != "none":
@@ -104,12 +109,13 @@ def _bus_arguments(arguments):
                          f"second release; only none is built")
     if arguments.spacing and arguments.keep_pitch_of:
         raise IrlpiError("give --spacing or --keep-pitch-of, not both")
-    if arguments.segments is not None and arguments.segments < 1:
-        raise IrlpiError(f"--segments {arguments.segments}: give a positive count")
+    if arguments.segments is not None and not 1 <= arguments.segments <= MAX_SEGMENTS:
+        raise IrlpiError(f"--segments {arguments.segments}: give a count from 1 to {MAX_SEGMENTS}, the most that "
+                         f"the refinement settles at")
     if not math.isfinite(arguments.receiver_load):
         raise IrlpiError(f"--receiver-load {arguments.receiver_load}: give a finite count of INVx1 inputs")
     name = arguments.name
-    if name is not None and (name in ("", ".", "..") or Path(name).name != name or "\0" in name):
+    if name is not None and not plain_name(name):
         raise IrlpiError(f"--name {name}: give one plain folder name, which is placed in WORK/bus")
     aggressor_count(arguments.aggressors)
     if arguments.active is not None:
@@ -132,35 +138,24 @@ def _bus_arguments(arguments):
 
 def _bus_domain(arguments, study, sizes):
     """Refuse bus options outside the study domain, naming its keys."""
+    from irlpi.bus.domain import outside_domain
 
-    def span(option, text, value, values, keys, unit=""):
-        low, high = min(values), max(values)
-        if not low <= value <= high:
-            raise IrlpiError(f"{option} {text} lies outside the study's span of {low:g} to {high:g}{unit} "
-                             f"({keys} in {study.path})")
-
-    def member(option, name, key):
-        allowed = getattr(study, key)
-        if name is not None and name not in allowed:
-            raise IrlpiError(f"{option} {name} is not in domain.{key} of {study.path} "
-                             f"(allowed: {', '.join(allowed)})")
-
-    span("--length", f"{arguments.length} ({sizes['length']:g} um)", sizes["length"], study.all_lengths_um,
-         "domain.lengths_um and held_out.lengths_um", " um")
-    span("--receiver-load", f"{arguments.receiver_load:g}", arguments.receiver_load, study.all_receiver_loads,
-         "domain.receiver_loads and held_out.receiver_loads")
-    for option, key in (("width", "--width"), ("keep_pitch_of", "--keep-pitch-of")):
-        if sizes[option] is not None and not any(math.isclose(sizes[option], width, abs_tol=1e-9)
-                                                 for width in study.widths_um):
-            raise IrlpiError(f"{key} {getattr(arguments, option)} is not one of the study's widths "
-                             f"({', '.join(f'{width:g} um' for width in study.widths_um)}, domain.widths_um in "
-                             f"{study.path})")
-    member("--driver", arguments.driver, "drivers")
-    member("--receiver", arguments.receiver, "receivers")
-    member("--aggressor-driver", arguments.aggressor_driver, "aggressor_drivers")
-    if arguments.layer is not None and arguments.layer != study.layer:
-        raise IrlpiError(f"--layer {arguments.layer} is not the study layer ({study.layer}, domain.layer of "
-                         f"{study.path})")
+    found = outside_domain(study, length_um=sizes["length"], width_um=sizes["width"],
+                           keep_pitch_of_um=sizes["keep_pitch_of"], receiver_load=arguments.receiver_load,
+                           driver=arguments.driver, receiver=arguments.receiver,
+                           aggressor_driver=arguments.aggressor_driver, layer=arguments.layer,
+                           aggressors=arguments.aggressors)
+    if found is None:
+        return
+    name, reason = found
+    if name == "length_um":
+        text = f"--length {arguments.length} ({sizes['length']:g} um)"
+    elif name == "receiver_load":
+        text = f"--receiver-load {arguments.receiver_load:g}"
+    else:
+        attribute = name.removesuffix("_um")
+        text = f"--{attribute.replace('_', '-')} {getattr(arguments, attribute)}"
+    raise IrlpiError(f"{text} {reason}")
 
 
 def _bus(arguments):
@@ -184,8 +179,8 @@ def _bus(arguments):
         name=arguments.name)
     folder, record = build_and_run(kit, arguments.corner, work, arguments.jobs, bus, options,
                                    _command_line(arguments))
-    for direction, figures in record["quiet"].items():
-        print(f"irlpi bus: quiet victim {direction}: delay {figures['delay']:.2f} ps, far end "
+    for edge, figures in record["quiet"].items():
+        print(f"irlpi bus: quiet victim {edge}: delay {figures['delay']:.2f} ps, far end "
               f"{figures['far_delay']:.2f} ps, far-end slew {figures['far_slew']:.2f} ps, "
               f"{figures['crossings']} crossing(s)", file=sys.stderr)
     bus = record["bus"]
@@ -200,16 +195,21 @@ def _bus(arguments):
 
 def _sweep(arguments):
     from irlpi.bus.options import aggressor_indices
-    from irlpi.sweep.curve import not_closed_note, parse_skew_range, parse_step
-    from irlpi.sweep.run import read_bus_record, rebuilt_bus, sweep_cases
+    from irlpi.sweep.curve import not_closed_note, parse_skew_range, parse_step, skew_list
+    from irlpi.sweep.run import read_bus_record, rebuilt_bus, run_line, sweep_cases
 
     work = _common(arguments)
     study = _study(arguments)
     skew = parse_skew_range(arguments.skew, tuple(value * 1e-12 for value in study.skew_ps), study.path)
     step = parse_step(arguments.step)
+    if step != "auto":
+        try:
+            skew_list(*skew, step)
+        except IrlpiError as error:
+            raise IrlpiError(f"--step {arguments.step}: {error}") from None
     kit = _kit(arguments, study)
     # the bus record is read and its bus rebuilt from the kit before the work folder is taken
-    path, record = read_bus_record(work, arguments.bus)
+    path, record = read_bus_record(work, arguments.bus, study)
     if record["corner"] != arguments.corner:
         raise IrlpiError(f"--corner {arguments.corner}: bus {path.parent.name} was built at {record['corner']}")
     bus = rebuilt_bus(kit, record, path, work / SECTION_CACHE)
@@ -222,19 +222,17 @@ def _sweep(arguments):
         bus_path=path, bus_record=record, bus=bus, skew=skew, step=step, active=active,
         directions=(arguments.direction,) if arguments.direction else ("same", "opposite"),
         edges=(arguments.victim_edge,) if arguments.victim_edge else ("rise", "fall"))
-    name, written, engine = sweep_cases(kit, arguments.corner, work, arguments.jobs, options,
-                                        _command_line(arguments))
-    for case, path, summary in written:
+    result = sweep_cases(kit, arguments.corner, work, arguments.jobs, options, _command_line(arguments))
+    for case, path, summary in result.written:
         peak_skew, peak = summary.peak
         window = (f"window {summary.window[0] * 1e12:.1f} to {summary.window[1] * 1e12:.1f} ps"
                   if summary.window else "no point past 1 ps")
         print(f"irlpi sweep: {case.name}: peak delay change {peak * 1e12:+.2f} ps at {peak_skew * 1e12:g} ps, "
               f"{window}; wrote {path}", file=sys.stderr)
-    for case, _, summary in written:
+    for case, _, summary in result.written:
         if not summary.closed:
             print(f"irlpi sweep: {case.name}: {not_closed_note(summary)}", file=sys.stderr)
-    print(f"irlpi sweep: run {name}, {engine.runs} points simulated and {engine.cached} read from the cache, "
-          f"{engine.cpu_seconds():.0f} s of ngspice CPU", file=sys.stderr)
+    print(run_line(result), file=sys.stderr)
     return 0
 
 
@@ -266,11 +264,14 @@ def _libraries(arguments):
 
 def _check_constraints(arguments):
     from irlpi.check.constraints import check_constraints, read_bound, summary, write_rows
+    from irlpi.liberty.reader import read_library
 
     work = _common(arguments)
     names = _cell_names(arguments)
     lib = _checked_lib(arguments, names)
-    # a missing or garbled bounds file is refused before the work folder is taken
+    # a garbled library or bounds file is refused before the work folder is taken
+    for name in names:
+        read_library(lib / arguments.corner / f"{name}.lib", whole=True)
     bound = read_bound()
     kit = _kit(arguments)
     _hold(work)

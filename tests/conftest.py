@@ -1,8 +1,12 @@
 import os
 import shutil
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from irlpi.bus.deck import Part
+from irlpi.bus.geometry import build_bus
 from irlpi.char.cells import load_cells
 from irlpi.char.circuit import Corner
 from irlpi.kit.liberty_header import read_header
@@ -93,3 +97,22 @@ def finish(search, trial):
     while not search.done:
         search.record([(value, *trial(value)) for value in search.next_values()])
     return search.result
+
+
+# the default bus and a sweep run of the DFFHQNx1 victim with stand-in netlist paths, for the sweep tests
+
+SWEEP_VICTIM = "DFFHQNx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def bus(kit):
+    return build_bus(kit)
+
+
+@pytest.fixture
+def run(corner, cells, subcircuits):
+    def part(name):
+        return Part(cells[name], subcircuits[name].ports, Path(f"/netlists/{name}.sp"))
+
+    return SimpleNamespace(corner=corner, victim=part(SWEEP_VICTIM), aggressor=part("INVx1_ASAP7_75t_R"),
+                           receiver=part("INVx2_ASAP7_75t_R"), receiver_loads=1.0, load_input=0.6e-15)

@@ -25,7 +25,7 @@ def test_default_wire_settles_at_twenty_segments_or_fewer(kit, bus_run):
 def test_state_edge_moved_late_fails_the_rail_check(kit, bus_run):
     """The .ic sets the other state and a clock pulse just before the edge sets the right one."""
     bus = build_bus(kit)
-    sweep, _ = bus_run.quiet(bus, 10, directions=("rise",))
+    sweep, _ = bus_run.quiet(bus, 10, edges=("rise",))
     sweep.points[0].block = sweep.points[0].block.replace("alterparam storage=1", "alterparam storage=0")
     sweep.circuit = re.sub(r"^vCLK .*$", "vCLK CLK 0 pwl(0 0 1p 0 4p 0.7 8p 0.7 11p 0 20p 0 '20p+ramp_CLK' 0.7)",
                            sweep.circuit, flags=re.M)

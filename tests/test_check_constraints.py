@@ -105,6 +105,21 @@ def test_garbled_bounds_are_refused(tmp_path, text, message):
         read_bound(tmp_path / "missing.toml")
 
 
+@pytest.mark.parametrize("value, refused", [
+    ("nan", True), ("inf", True), ("-inf", True), ("0.0", True), ("-0.0", True), ("-2.0", True), ("true", True),
+    ('"2.0"', True), ("5e-324", False), ("1e308", False)])
+@pytest.mark.parametrize("key", ["error_pct", "error_ps"])
+def test_bound_must_be_positive_and_finite(tmp_path, key, value, refused):
+    values = {"error_pct": "5.0", "error_ps": "2.0"} | {key: value}
+    path = tmp_path / "accuracy.toml"
+    path.write_text("[direct]\n" + "".join(f"{name} = {text}\n" for name, text in values.items()))
+    if not refused:
+        assert getattr(read_bound(path), key) == float(value)
+        return
+    with pytest.raises(InputError, match=f"accuracy.toml: direct.{key} must be a positive number"):
+        read_bound(path)
+
+
 def test_widened_bracket_keeps_its_centre():
     search = widen(Search("setup", "D", "rise", 5e-12, 5e-12, 0, {}, -100e-12, 100e-12))
     assert (search.low, search.high) == pytest.approx((-110e-12, 110e-12), rel=1e-6, abs=0)

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from irlpi.bus.record import sealed
 from irlpi.check import driver as check
 from irlpi.check.constraints import Bound
 
@@ -10,9 +11,9 @@ from liberty_text import without_group
 
 RECORD = Path(__file__).parent / "cases" / "network" / "three_wires.json"
 BOUND = Bound(5.0, 2.0)
-# the bus run's figures: the driver pin's in seconds, the far end's in ps
-QUIET = {"rise": {"near_delay": 252.0e-12, "near_slew": 805.0e-12, "far_delay": 408.5, "far_slew": 970.1},
-         "fall": {"near_delay": 205.5e-12, "near_slew": 614.8e-12, "far_delay": 353.3, "far_slew": 803.7}}
+# the bus run's figures in ps
+QUIET = {"rise": {"near_delay": 252.0, "near_slew": 805.0, "far_delay": 408.5, "far_slew": 970.1},
+         "fall": {"near_delay": 205.5, "near_slew": 614.8, "far_delay": 353.3, "far_slew": 803.7}}
 
 
 class Driver:
@@ -25,7 +26,7 @@ def played(tmp_path, monkeypatch, driver_ps):
     record = json.loads(RECORD.read_text()) | {"quiet": QUIET, "run": "bus-tt-test"}
     path = tmp_path / "bus" / "case" / "bus.json"
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps(record))
+    path.write_text(json.dumps(sealed(record)))
     monkeypatch.setattr(check, "holding_resistance", lambda *arguments: {"low": 2000.0, "high": 2700.0})
     monkeypatch.setattr(check, "read_header", lambda path: None)
     monkeypatch.setattr(check, "clock_transition", lambda kit, library, edge: 20.0)
@@ -53,8 +54,8 @@ def played(tmp_path, monkeypatch, driver_ps):
 def exact():
     figures = {}
     for direction, quiet in QUIET.items():
-        figures[(direction, "pin delay")] = quiet["near_delay"] * 1e12
-        figures[(direction, "pin transition")] = quiet["near_slew"] * 1e12
+        figures[(direction, "pin delay")] = quiet["near_delay"]
+        figures[(direction, "pin transition")] = quiet["near_slew"]
         figures[(direction, "far delay")] = quiet["far_delay"]
         figures[(direction, "far transition")] = quiet["far_slew"]
     return figures

@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from irlpi.bus.record import sealed
 from irlpi.check.constraints import read_bound
 from irlpi.check.pi_ceff import (BOUNDED, TEXTBOOK, check_pi_ceff, held_out_point, missing_held_out, net_rows,
                                  worst)
@@ -227,7 +228,7 @@ def test_a_bus_record_short_of_a_key_fails(tmp_path):
     record = json.loads(CASE.read_text())
     del record["receiver_load_f"]
     path = tmp_path / "bus.json"
-    path.write_text(json.dumps(record))
+    path.write_text(json.dumps(sealed(record)))
     with pytest.raises(InputError, match="bus record has no receiver_load_f"):
         open_net(None, "tt", path, LIBRARY, tmp_path / "work", 1)
 
@@ -235,7 +236,7 @@ def test_a_bus_record_short_of_a_key_fails(tmp_path):
 def test_a_bus_record_of_another_corner_fails(tmp_path):
     record = json.loads(CASE.read_text()) | {"corner": "ss"}
     path = tmp_path / "bus.json"
-    path.write_text(json.dumps(record))
+    path.write_text(json.dumps(sealed(record)))
     with pytest.raises(InputError, match="bus record is of corner ss, not tt"):
         open_net(None, "tt", path, LIBRARY, tmp_path / "work", 1)
 

@@ -222,3 +222,82 @@ def test_size_without_a_unit_names_its_option(capsys, option):
 ])
 def test_kit_refusal_comes_before_the_work_folder(capsys, extra, part):
     refused(capsys, BUS + extra, part)
+
+
+# limits by count, each refused before the work folder is taken
+
+def reaches_the_hold(words):
+    """Run irlpi until it would take the work folder, which shows that every option passed."""
+    with pytest.raises(AssertionError, match="was held before the refusal"):
+        main(words)
+
+
+@pytest.mark.parametrize("segments", ["161", "100000000"])
+def test_segment_count_past_the_refinement_is_refused(capsys, tmp_path, segments):
+    work = tmp_path / "work"
+    refused(capsys, BUS + ["--segments", segments, "--work", str(work)], f"--segments {segments}",
+            "from 1 to 160")
+    assert not work.exists()
+
+
+@pytest.mark.parametrize("segments", ["1", "160"])
+def test_segment_count_up_to_the_refinement_is_taken(tmp_path, segments):
+    reaches_the_hold(BUS + ["--segments", segments, "--work", str(tmp_path / "work")])
+
+
+@pytest.mark.parametrize("aggressors", ["0", "2", "6"])
+def test_aggressor_count_other_than_the_study_is_refused(capsys, tmp_path, aggressors):
+    work = tmp_path / "work"
+    refused(capsys, BUS + ["--aggressors", aggressors, "--work", str(work)], f"--aggressors {aggressors}",
+            "aggressor count of 8", "domain.aggressors", "study.toml")
+    assert not work.exists()
+
+
+def test_aggressor_count_of_the_study_is_taken(tmp_path):
+    reaches_the_hold(BUS + ["--aggressors", "8", "--work", str(tmp_path / "work")])
+
+
+@pytest.mark.parametrize("command", [["char"], ["check", "constraints"]])
+def test_cell_named_twice_is_refused(capsys, tmp_path, command):
+    work = tmp_path / "work"
+    twice = ["--cells", "INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+    refused(capsys, command + twice + ["--work", str(work)], "--cells names INVx1_ASAP7_75t_R more than once")
+    assert not work.exists()
+
+
+def test_cells_named_once_each_are_taken(tmp_path):
+    reaches_the_hold(["char", "--cells", "INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "--work",
+                      str(tmp_path / "work")])
+
+
+# libraries are read whole before any run
+
+SETUP_ROW = '"10.1959, 8.76727'
+
+
+def garbled_library(folder, old, new):
+    """A copy of the committed DFFHQNx1 library with one value replaced, and the line of its attribute."""
+    written = ROOT / "lib" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
+    text = written.read_text()
+    assert text.count(old) == 1
+    path = folder / "lib" / "tt" / written.name
+    path.parent.mkdir(parents=True)
+    path.write_text(text.replace(old, new))
+    start = text.index(old)
+    line = text[:text.rindex("\n", 0, text.rindex("values", 0, start)) + 1].count("\n") + 1
+    return path, line
+
+
+@pytest.mark.parametrize("value", ["abc", "nan"])
+def test_library_with_a_garbled_setup_value_is_refused_before_any_run(capsys, tmp_path, value):
+    path, line = garbled_library(tmp_path, SETUP_ROW, f'"{value}, 8.76727')
+    work = tmp_path / "work"
+    refused(capsys, ["check", "constraints"] + CELL + ["--lib", str(tmp_path / "lib"), "--work", str(work)],
+            f"{path}:{line}: values of rise_constraint (constraint_7x7) holds '{value}', not a number")
+    assert not work.exists()
+
+
+def test_library_read_whole_is_taken(tmp_path):
+    garbled_library(tmp_path, SETUP_ROW, SETUP_ROW)
+    reaches_the_hold(["check", "constraints"] + CELL + ["--lib", str(tmp_path / "lib"), "--work",
+                                                        str(tmp_path / "work")])

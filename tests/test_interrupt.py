@@ -30,6 +30,30 @@ except Terminated:
 """
 
 
+def default_interrupts():
+    # a background job of a non-interactive shell starts with SIGINT ignored, and Python keeps
+    # that; the child gets the default back so that it sees Ctrl-C as a terminal user's irlpi would
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+@pytest.fixture(params=["inherited", "ignored"], ids=["parent as started", "parent ignores SIGINT"])
+def parent_interrupts(request):
+    if request.param == "inherited":
+        yield
+        return
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
+def ignores_interrupts(pid):
+    with open(f"/proc/{pid}/status") as stream:
+        mask = next(line.split()[1] for line in stream if line.startswith("SigIgn:"))
+    return bool(int(mask, 16) & 1 << (signal.SIGINT - 1))
+
+
 def fast_sweep():
     return Sweep("fast", "* fast\n", [Point(1, "* fake figure tout = 1e-11", ("tout",))])
 
@@ -52,15 +76,17 @@ def wait_for(condition, seconds):
 
 @pytest.mark.parametrize("stubborn, interrupts", [("", 1), ("* fake stubborn\n", 2)],
                          ids=["one Ctrl-C", "two Ctrl-C and SIGTERM ignored"])
-def test_ctrl_c_ends_every_run_and_keeps_finished_points(tmp_path, stubborn, interrupts):
+def test_ctrl_c_ends_every_run_and_keeps_finished_points(tmp_path, stubborn, interrupts, parent_interrupts):
     work = tmp_path / "work"
     osdi = tmp_path / "bsimcmg.osdi"
     osdi.write_text("fake")
     pids = tmp_path / "pids"
     environment = dict(os.environ, FAKE_NGSPICE_PIDS=str(pids))
     run = subprocess.Popen([sys.executable, "-c", RUN, str(work), str(osdi), str(FAKE), stubborn],
-                           env=environment, stderr=subprocess.PIPE, text=True)
+                           env=environment, stderr=subprocess.PIPE, text=True,
+                           preexec_fn=default_interrupts)
     try:
+        assert not ignores_interrupts(run.pid)
         # the fast point is cached and both slow chunks are running
         wait_for(lambda: pids.is_file() and len(pids.read_text().split()) == 3
                  and list((work / "cache").glob("*/*.json")), 20)

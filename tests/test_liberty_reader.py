@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -117,3 +118,33 @@ def test_leakage_is_read_by_its_when():
     assert library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D * !QN") == pytest.approx(146.107, rel=1e-6, abs=0)
     with pytest.raises(InputError, match='no leakage_power when "CLK \\* D"'):
         library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D")
+
+
+# whole reads
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"10.1959, 8.76727', '"abc, 8.76727', "values of rise_constraint (constraint_7x7) holds 'abc'"),
+    ('"10.1959, 8.76727', '"nan, 8.76727', "values of rise_constraint (constraint_7x7) holds 'nan'"),
+    ('"37.8607, 37.8184', '"37.8607, inf', "values of rise_constraint (width_7) holds 'inf'"),
+    ("  capacitance : 0.546067 ;", "  capacitance : abc ;", "capacitance of pin (D) holds 'abc'"),
+    ("value : 146.107 ;", "value : nan ;", "value of leakage_power () holds 'nan'"),
+    ('index_3 ("38.4056, ', 'index_3 ("38.4056, x, ', "index_3 of vector (current) holds 'x'"),
+])
+def test_whole_read_names_the_first_garbled_number(tmp_path, old, new, words):
+    text = WRITTEN.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / WRITTEN.name
+    path.write_text(text.replace(old, new))
+    attribute = words.split()[0]
+    line = text[:text.rindex(attribute, 0, text.index(old) + len(old))].count("\n") + 1
+
+    # read on demand the fault waits for its table; read whole it is refused at once
+    read_library(path)
+    with pytest.raises(InputError, match=re.escape(f"{path}:{line}: {words}, not a number")):
+        read_library(path, whole=True)
+
+
+def test_every_written_library_reads_whole():
+    for path in sorted(WRITTEN.parent.glob("*.lib")):
+        read_library(path, whole=True)
+    read_library(CASES / "good.lib", whole=True)

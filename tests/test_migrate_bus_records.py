@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from irlpi.bus.geometry import build_bus
+from irlpi.bus.record import UNITS, record_digest
 from irlpi.errors import InputError
+from irlpi.reduce.network import read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 SECTION_FIELDS = ("thickness_um", "below_um", "above_um", "permittivity")
@@ -20,6 +22,12 @@ COMMITTED = [
     "tests/cases/sweep/work/bus/ICGx3/bus.json",
     "tests/cases/sweep/work/bus/ICGx3_load32/bus.json",
 ]
+# hand-made network records, each with its own defect but for three_wires.json
+HAND_MADE = ["three_wires.json", "even_wires.json", "return_sides.json", "short.json", "text_resistance.json"]
+BUS_NOTE = "; bus entry rewritten by tools/migrate_bus_records.py"
+CONVERTED = ("; quiet near_delay and near_slew converted from s to ps, units and digest set by "
+             "tools/migrate_bus_records.py")
+OLD_UNITS = {"delay": "ps", "far_delay": "ps", "far_slew": "ps", "glitch_peak": "V"}
 
 
 def old_entry(bus):
@@ -31,8 +39,10 @@ def old_entry(bus):
 
 
 def old_record(bus):
+    quiet = {"rise": {"delay": 510.2, "near_delay": 5.071686e-11, "near_slew": 3.9944998e-10, "far_slew": 1227.3},
+             "fall": {"delay": 527.1, "near_delay": 4.078243e-11, "near_slew": 2.6713995e-10, "far_slew": 1153.1}}
     return {"bus": old_entry(bus), "corner": "tt", "generated_by": "irlpi 0.1.0: irlpi --work WORK bus --name a",
-            "quiet": {"rise": {"delay": 510.2}}, "totals": {"ground_f": 1.5e-14}, "run": "bus-tt-20261221T050000Z"}
+            "quiet": quiet, "totals": {"ground_f": 1.5e-14}, "run": "bus-tt-20261221T050000Z", "units": OLD_UNITS}
 
 
 def write(folder, record, name="bus.json"):
@@ -51,18 +61,63 @@ def test_old_record_gets_the_section_and_keeps_the_rest(kit, bus, tmp_path):
     result = migrate.migrated(kit, record, tmp_path / "bus.json")
     assert result["bus"] == bus.to_json()
     assert "aspect_ratio" not in result["bus"]
-    assert set(result) == set(record)
-    assert all(result[key] == record[key] for key in record if key not in ("bus", "generated_by"))
-    assert result["generated_by"] == record["generated_by"] + "; bus entry rewritten by tools/migrate_bus_records.py"
+    assert set(result) == set(record) | {"digest"}
+    assert all(result[key] == record[key] for key in record if key not in ("bus", "generated_by", "quiet", "units"))
+    assert result["generated_by"] == record["generated_by"] + BUS_NOTE + CONVERTED
+    assert result["units"] == UNITS and result["digest"] == record_digest(result)
+
+    # near figures in ps, divided as the reduction divided them; every other figure as it was
+    for edge, figures in record["quiet"].items():
+        assert result["quiet"][edge]["near_delay"] == figures["near_delay"] / 1e-12
+        assert result["quiet"][edge]["near_slew"] == figures["near_slew"] / 1e-12
+        assert {key: value for key, value in result["quiet"][edge].items() if not key.startswith("near")} == \
+            {key: value for key, value in figures.items() if not key.startswith("near")}
+    assert result["quiet"]["rise"]["near_delay"] == pytest.approx(50.71686, rel=1e-12, abs=0)
 
     # a second pass leaves it as it is
-    assert migrate.migrated(kit, result, tmp_path / "bus.json") == result
+    assert migrate.migrated(kit, result, tmp_path / "bus.json") is result
 
 
 def test_record_without_generated_by_gains_none(kit, bus, tmp_path):
     record = old_record(bus)
     del record["generated_by"]
     assert "generated_by" not in migrate.migrated(kit, record, tmp_path / "bus.json")
+
+
+@pytest.mark.parametrize("value, refused", [(0.99e-6, False), (1.01e-6, True), (50.7, True), (0.0, True),
+                                            (-5e-11, True), (None, True), ("5e-11", True)])
+def test_near_figure_that_is_no_time_in_seconds_is_refused(kit, bus, tmp_path, value, refused):
+    record = old_record(bus)
+    record["quiet"]["fall"]["near_slew"] = value
+    if not refused:
+        assert migrate.migrated(kit, record, tmp_path / "bus.json")["quiet"]["fall"]["near_slew"] == value / 1e-12
+        return
+    with pytest.raises(InputError, match=f"quiet.fall.near_slew {value!r} is not a time in seconds"):
+        migrate.migrated(kit, record, tmp_path / "bus.json")
+
+
+def test_record_of_unknown_units_is_refused(kit, bus, tmp_path):
+    record = old_record(bus)
+    record["units"] = dict(OLD_UNITS, near_delay="ns")
+    with pytest.raises(InputError, match="units .* are neither the old nor the present ones"):
+        migrate.migrated(kit, record, tmp_path / "bus.json")
+
+
+def test_edited_record_is_not_sealed_again(kit, bus, tmp_path):
+    record = migrate.migrated(kit, old_record(bus), tmp_path / "bus.json")
+    edited = dict(record, segments=3)
+    with pytest.raises(InputError, match="digest does not match the record's content, .* not sealed again"):
+        migrate.migrated(kit, edited, tmp_path / "bus.json")
+    with pytest.raises(InputError, match="digest does not match"):
+        migrate.migrated(kit, edited, tmp_path / "bus.json", keep_bus=True)
+
+
+def test_record_holding_nan_is_refused(kit, bus, tmp_path):
+    record = old_record(bus)
+    record["quiet"]["rise"]["delay"] = float("nan")
+    record["digest"] = "0"
+    with pytest.raises(InputError, match="holds NaN or Infinity"):
+        migrate.migrated(kit, record, tmp_path / "bus.json")
 
 
 @pytest.mark.parametrize("name", ["resistance_ohm_per_um", "ground_ff_per_um", "coupling_ff_per_um",
@@ -146,4 +201,31 @@ def test_committed_records_are_migrated(kit, name):
     record = json.loads(text)
     assert migrate.migrated(kit, record, path) == record
     assert json.dumps(record, indent=2, sort_keys=True) + "\n" == text
-    assert record["generated_by"].endswith("; bus entry rewritten by tools/migrate_bus_records.py")
+    assert BUS_NOTE in record["generated_by"]
+    assert record["units"] == UNITS and record["digest"] == record_digest(record)
+    if "quiet" in record:
+        assert record["generated_by"].endswith(CONVERTED)
+        assert all(10 < figures[key] < 1000 for figures in record["quiet"].values()
+                   for key in ("near_delay", "near_slew"))
+    else:
+        assert record["generated_by"].endswith("; units and digest set by tools/migrate_bus_records.py")
+
+
+@pytest.mark.parametrize("name", HAND_MADE)
+def test_hand_made_records_keep_their_bus_and_carry_a_digest(name):
+    path = ROOT / "tests" / "cases" / "network" / name
+    text = path.read_text()
+    record = json.loads(text)
+    assert migrate.migrated(None, record, path, keep_bus=True) == record
+    assert json.dumps(record, indent=2, sort_keys=True) + "\n" == text
+    assert record["units"] == UNITS and record["digest"] == record_digest(record)
+    if name == "three_wires.json":
+        assert read_record(path)["bus"]["coupling_ff_per_um"] == 0.1
+
+
+def test_hand_made_record_is_sealed_as_it_is(tmp_path):
+    record = json.loads((ROOT / "tests" / "cases" / "network" / "three_wires.json").read_text())
+    record.pop("digest")
+    record.pop("units")
+    result = migrate.migrated(None, record, tmp_path / "bus.json", keep_bus=True)
+    assert {key: value for key, value in result.items() if key not in ("digest", "units")} == record

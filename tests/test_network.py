@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from irlpi.bus.ladder import ladder_subcircuit
+from irlpi.bus.record import record_digest, sealed
 from irlpi.errors import InputError, IrlpiError, SimulationError
 from irlpi.kit.netlist import read_subcircuits, write_prepared
 from irlpi.reduce.holding import QUIET_RAIL, holding_resistance
@@ -198,7 +199,7 @@ def test_bad_record_has_only_its_own_defect(tmp_path, name, repair):
     record = json.loads((CASES / name).read_text())
     repair(record)
     path = tmp_path / name
-    path.write_text(json.dumps(record))
+    path.write_text(json.dumps(sealed(record)))
     assert read_record(path) == json.loads(THREE_WIRES.read_text())
 
 
@@ -207,11 +208,11 @@ def test_garbled_record_is_a_cut_good_one():
     assert THREE_WIRES.read_text().startswith(text) and '"bus": {' in text
 
 
-def edited_record(folder, change):
+def edited_record(folder, change, seal=True):
     record = json.loads(THREE_WIRES.read_text())
     change(record["bus"])
     path = folder / "bus.json"
-    path.write_text(json.dumps(record))
+    path.write_text(json.dumps(sealed(record) if seal else record))
     return path
 
 
@@ -232,13 +233,93 @@ def old_section(bus):
     (set_field("thickness_um", 0.0), "bus.thickness_um 0.0 is not a positive number"),
     (set_field("thickness_um", "0.07"), "bus.thickness_um '0.07' is not a positive number"),
     (set_field("permittivity", -3.9), "bus.permittivity -3.9 is not a positive number"),
-    (set_field("permittivity", float("nan")), "bus.permittivity nan is not a positive number"),
 ])
 def test_bad_section_fails_clearly(tmp_path, change, words):
     path = edited_record(tmp_path, change)
     with pytest.raises(InputError, match=re.escape(words)) as error:
         read_record(path)
     assert error.value.path == path
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+def test_non_finite_figure_is_named(tmp_path, value):
+    # JSON has no NaN, so no digest covers one, and the figure is named before the digest is judged
+    path = edited_record(tmp_path, set_field("permittivity", value), seal=False)
+    with pytest.raises(InputError, match=re.escape(f"bus record bus.permittivity is {value!r}, not a finite")):
+        read_record(path)
+
+
+def rewritten(folder, change, seal=False):
+    record = json.loads(THREE_WIRES.read_text())
+    change(record)
+    path = folder / "bus.json"
+    path.write_text(json.dumps(sealed(record) if seal else record, indent=2, sort_keys=True) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record.update(segments=3),
+    lambda record: record["bus"].update(length_um=400.0),
+    lambda record: record.update(aggressor_driver="INVx2_ASAP7_75t_R"),
+    lambda record: record.update(generated_by="by hand"),
+])
+def test_edited_record_is_refused_by_its_digest(tmp_path, change):
+    path = rewritten(tmp_path, change)
+    with pytest.raises(InputError, match="digest does not match its content, so the file was edited or is "
+                                         "damaged") as error:
+        read_record(path)
+    assert str(error.value).startswith(f"{path}: ")
+    assert read_record(rewritten(tmp_path, change, seal=True))
+
+
+def test_one_changed_character_is_refused(tmp_path):
+    path = rewritten(tmp_path, lambda record: None)
+    text = path.read_text()
+    assert read_record(path)
+    path.write_text(text.replace('"segments": 4', '"segments": 5'))
+    with pytest.raises(InputError, match="digest does not match"):
+        read_record(path)
+    path.write_text(text.replace('"digest": "', '"digest": "0', 1))
+    with pytest.raises(InputError, match="digest does not match"):
+        read_record(path)
+
+
+def test_record_without_digest_or_with_old_units_is_refused(tmp_path):
+    path = rewritten(tmp_path, lambda record: record.pop("digest"))
+    with pytest.raises(InputError, match="bus record has no digest; .* tools/migrate_bus_records.py"):
+        read_record(path)
+    old = {"delay": "ps", "far_delay": "ps", "far_slew": "ps", "glitch_peak": "V"}
+    path = rewritten(tmp_path, lambda record: record.update(units=old), seal=False)
+    with pytest.raises(InputError, match="digest does not match"):
+        read_record(path)
+    # sealed again by hand, the old units still say near_delay and near_slew are not in ps
+    record = json.loads(THREE_WIRES.read_text()) | {"units": old}
+    record["digest"] = record_digest(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(InputError, match="bus record units are not those this irlpi writes"):
+        read_record(path)
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("victim_driver", "NOCELL", "bus record victim_driver 'NOCELL' is not a cell of the cell table"),
+    ("receiver", 7, "bus record receiver 7 is not a cell of the cell table"),
+    ("segments", 161, "bus record segments 161 is not a whole number from 1 to 160"),
+    ("segments", 0, "bus record segments 0 is not a whole number from 1 to 160"),
+    ("segments", -3, "bus record segments -3 is not a whole number from 1 to 160"),
+    ("segments", "ten", "bus record segments 'ten' is not a whole number from 1 to 160"),
+    ("segments", 4.0, "bus record segments 4.0 is not a whole number from 1 to 160"),
+])
+def test_bad_field_is_named_with_the_file(tmp_path, key, value, words):
+    path = rewritten(tmp_path, lambda record: record.update({key: value}), seal=True)
+    with pytest.raises(InputError, match=re.escape(words)) as error:
+        read_record(path)
+    assert error.value.path == path
+
+
+@pytest.mark.parametrize("segments", [1, 160])
+def test_segment_count_at_either_limit_is_read(tmp_path, segments):
+    path = rewritten(tmp_path, lambda record: record.update(segments=segments), seal=True)
+    assert read_record(path)["segments"] == segments
 
 
 def test_section_just_positive_is_read(tmp_path):

@@ -11,7 +11,8 @@ from irlpi.check.pi_ceff import Row
 from irlpi.errors import InputError, IrlpiError
 
 ROOT = Path(__file__).resolve().parent.parent
-SWEEP = ROOT / "reports" / "sweep_rc.md"
+# the sweep report of the RC release run of the second landing, as committed then
+SWEEP = ROOT / "tests" / "cases" / "pi_ceff_report" / "sweep_rc.md"
 
 spec = importlib.util.spec_from_file_location("pi_ceff_report", ROOT / "tools" / "pi_ceff_report.py")
 report = importlib.util.module_from_spec(spec)

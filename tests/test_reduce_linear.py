@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from irlpi.bus.record import sealed
 from irlpi.check.constraints import Bound
 from irlpi.errors import IrlpiError, SimulationError
 from irlpi.reduce import linear
@@ -20,16 +21,16 @@ RECORD = Path(__file__).parent / "cases" / "network" / "three_wires.json"
 LIBRARY = Path(__file__).parents[1] / "lib"
 FAKE = Path(__file__).parent / "cases" / "engine" / "ngspice"
 BOUND = Bound(5.0, 2.0)
-# stand-in transistor figures: the driver pin's in seconds, the far end's in ps, as a bus record holds them
-QUIET = {"rise": {"near_delay": 252.0e-12, "near_slew": 805.0e-12, "far_delay": 408.5, "far_slew": 970.1},
-         "fall": {"near_delay": 205.5e-12, "near_slew": 614.8e-12, "far_delay": 353.3, "far_slew": 803.7}}
+# stand-in transistor figures in ps, as a bus record holds them
+QUIET = {"rise": {"near_delay": 252.0, "near_slew": 805.0, "far_delay": 408.5, "far_slew": 970.1},
+         "fall": {"near_delay": 205.5, "near_slew": 614.8, "far_delay": 353.3, "far_slew": 803.7}}
 HOLDING = {"low": 2000.0, "high": 2700.0}
 
 
 def write_record(folder):
     path = folder / "bus" / "three_wires" / "bus.json"
     path.parent.mkdir(parents=True)
-    path.write_text(json.dumps(json.loads(RECORD.read_text()) | {"quiet": QUIET, "run": "bus-tt-test"}))
+    path.write_text(json.dumps(sealed(json.loads(RECORD.read_text()) | {"quiet": QUIET, "run": "bus-tt-test"})))
     return path
 
 

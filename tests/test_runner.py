@@ -1,9 +1,12 @@
+import io
+import re
+import sys
 from pathlib import Path
 
 import pytest
 
 from irlpi.errors import IrlpiError, SimulationError
-from irlpi.spice.runner import Engine, Point, Sweep, _chunk, _deck
+from irlpi.spice.runner import Engine, Point, Progress, Sweep, Tally, _chunk, _deck
 
 FAKE = Path(__file__).parent / "cases" / "engine" / "ngspice"
 
@@ -112,3 +115,155 @@ def test_missing_or_garbled_node_voltages_fail(tmp_path, osdi, lines, extra, mes
     with pytest.raises(SimulationError, match=message):
         engine.run([sweep])
     assert not list((tmp_path / "work" / "cache").glob("*/*.json"))
+
+
+# progress
+
+class Stream(io.StringIO):
+    def __init__(self, terminal):
+        super().__init__()
+        self.terminal = terminal
+
+    def isatty(self):
+        return self.terminal
+
+
+class Clock:
+    def __init__(self):
+        self.now = 1000.0
+
+    def __call__(self):
+        return self.now
+
+
+def counts(text):
+    return [int(done) for done in re.findall(r"(\d+)/\d+ points done", text)]
+
+
+def test_log_gets_a_line_for_each_tenth_of_the_points():
+    stream, clock = Stream(False), Clock()
+    progress = Progress(100, 0, stream, clock)
+    for done in range(4, 101, 4):
+        clock.now += 1.0
+        progress.update(done)
+    progress.close()
+    assert counts(stream.getvalue()) == [12, 20, 32, 40, 52, 60, 72, 80, 92, 100]
+    assert "\r" not in stream.getvalue()
+
+
+@pytest.mark.parametrize("done, written", [(9, False), (10, True)])
+def test_tenth_is_reached_by_the_count_itself(done, written):
+    stream = Stream(False)
+    Progress(100, 0, stream, Clock()).update(done)
+    assert bool(stream.getvalue()) == written
+
+
+@pytest.mark.parametrize("seconds, written", [(59.999, False), (60.0, True)])
+def test_log_gets_a_line_after_a_minute_without_one(seconds, written):
+    stream, clock = Stream(False), Clock()
+    progress = Progress(1000, 0, stream, clock)
+    clock.now += seconds
+    progress.update(1)
+    assert counts(stream.getvalue()) == ([1] if written else [])
+
+
+def test_minute_counts_from_the_last_line():
+    stream, clock = Stream(False), Clock()
+    progress = Progress(1000, 0, stream, clock)
+    for step, done in ((30.0, 100), (59.0, 101), (1.0, 102), (60.0, 103)):
+        clock.now += step
+        progress.update(done)
+    assert counts(stream.getvalue()) == [100, 102, 103]
+
+
+def test_cached_points_count_toward_the_tenths():
+    stream = Stream(False)
+    progress = Progress(100, 25, stream, Clock())
+    progress.update(4)
+    progress.update(5)
+    assert counts(stream.getvalue()) == [30]
+    assert "(25 from the cache)" in stream.getvalue()
+
+
+def test_terminal_line_is_rewritten_in_place():
+    stream, clock = Stream(True), Clock()
+    progress = Progress(12, 2, stream, clock)
+    clock.now += 125.0
+    progress.update(4)
+    clock.now += 10.0
+    progress.update(10)
+    progress.close()
+    first = "  6/12 points done (2 from the cache), 125 s"
+    second = "  12/12 points done (2 from the cache), 135 s"
+    assert stream.getvalue() == f"\r{first}\r{second}\n"
+
+
+def test_shorter_terminal_line_covers_the_longer_one():
+    stream, clock = Stream(True), Clock()
+    progress = Progress(12, 0, stream, clock)
+    clock.now += 100.0
+    progress.update(4)
+    clock.now = 1000.0 + 9.0
+    progress.update(8)
+    first, second = stream.getvalue().split("\r")[1:]
+    assert len(second) == len(first) and second.rstrip().endswith(" 9 s")
+
+
+def test_engine_rewrites_its_line_on_a_terminal(tmp_path, osdi, monkeypatch):
+    stream = Stream(True)
+    monkeypatch.setattr(sys, "stderr", stream)
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE))
+    engine.run([Sweep("fake", "* fake\n", [Point(value, f"* fake figure tout = {value}e-12", ("tout",))
+                                           for value in range(10)])])
+    text = stream.getvalue()
+    assert text.count("\r") == 3 and text.count("\n") == 1 and text.endswith("\n")
+    assert counts(text) == [4, 8, 10]
+
+
+def test_engine_writes_whole_lines_to_a_log(tmp_path, osdi, monkeypatch):
+    stream = Stream(False)
+    monkeypatch.setattr(sys, "stderr", stream)
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE))
+    engine.run([Sweep("fake", "* fake\n", [Point(value, f"* fake figure tout = {value}e-12", ("tout",))
+                                           for value in range(10)])])
+    assert "\r" not in stream.getvalue() and counts(stream.getvalue()) == [4, 8, 10]
+
+
+def test_interrupted_terminal_line_is_ended(tmp_path, osdi, monkeypatch):
+    stream = Stream(True)
+    monkeypatch.setattr(sys, "stderr", stream)
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE))
+    points = [Point(value, f"* fake figure tout = {value}e-12", ("tout",)) for value in range(4)]
+    points.append(Point(4, "* nothing", ("tout",)))
+    with pytest.raises(SimulationError):
+        engine.run([Sweep("fake", "* fake\n", points)])
+    assert stream.getvalue().endswith("\n")
+
+
+# counts of each run
+
+def test_run_counts_its_own_points(tmp_path, osdi):
+    engine = Engine(tmp_path / "work", osdi, jobs=2, program=str(FAKE), progress=False)
+    assert engine.run([fake_sweep()]) == Tally(2, 0)
+    assert engine.run([fake_sweep()]) == Tally(0, 2)
+    third = Sweep("fake", "* fake\n", [Point(value, f"* fake figure tout = {value}e-11", ("tout",))
+                                       for value in (1, 2, 3)])
+    assert engine.run([third]) == Tally(1, 2)
+    assert (engine.runs, engine.cached) == (3, 4)
+
+
+def test_progress_and_closing_line_agree_on_the_cache(tmp_path, osdi, monkeypatch):
+    # the runs before the case sweeps (receiver load, auto step) come from the cache, the sweep points do not
+    from irlpi.sweep.run import SweepRun, run_line
+
+    stream = Stream(False)
+    monkeypatch.setattr(sys, "stderr", stream)
+    engine = Engine(tmp_path / "work", osdi, jobs=1, program=str(FAKE))
+    engine.run([fake_sweep("* fake other\n")])
+    stream.seek(0)
+    stream.truncate()
+    engine.run([fake_sweep("* fake other\n")])
+    points = engine.run([fake_sweep()])
+    assert re.fullmatch(r"  2/2 points done \(0 from the cache\), \d+ s\n", stream.getvalue())
+    line = run_line(SweepRun("sweep-tt-x", [], engine, points))
+    assert "2 sweep points simulated and 0 read from the cache, 2 other runs simulated and 2 read" in line

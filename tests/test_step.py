@@ -27,14 +27,14 @@ def inverter(cells, subcircuits, prepared):
 
 def run(sweep, vdd, delays):
     for index, point in enumerate(sweep.points):
-        direction = point.extra["direction"]
-        start, end = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
-        sweep.results[index] = {"tin": 30e-12, "tout": 30e-12 + delays[direction], "vstart": start, "vend": end}
+        edge = point.extra["edge"]
+        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        sweep.results[index] = {"tin": 30e-12, "tout": 30e-12 + delays[edge], "vstart": start, "vend": end}
     return sweep
 
 
-def index_of(sweep, direction):
-    return next(index for index, point in enumerate(sweep.points) if point.extra["direction"] == direction)
+def index_of(sweep, edge):
+    return next(index for index, point in enumerate(sweep.points) if point.extra["edge"] == edge)
 
 
 def table_delay(table, slew, load):
@@ -82,14 +82,14 @@ def test_output_rise_is_timed_from_the_input_fall(corner, inverter):
         assert step.step == pytest.approx(5e-12, rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("direction", ["rise", "fall"])
-def test_missing_figure_or_point_fails(corner, inverter, direction):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_missing_figure_or_point_fails(corner, inverter, edge):
     sweep = run(step_sweep(corner, inverter), corner.vdd, {"rise": 10e-12, "fall": 9e-12})
-    del sweep.results[index_of(sweep, direction)]["tout"]
-    with pytest.raises(SimulationError, match=f"output {direction}: no value for tout"):
+    del sweep.results[index_of(sweep, edge)]["tout"]
+    with pytest.raises(SimulationError, match=f"output {edge}: no value for tout"):
         step_from_figures(sweep, corner)
-    del sweep.results[index_of(sweep, direction)]
-    with pytest.raises(SimulationError, match=f"output {direction}: no result"):
+    del sweep.results[index_of(sweep, edge)]
+    with pytest.raises(SimulationError, match=f"output {edge}: no result"):
         step_from_figures(sweep, corner)
 
 

@@ -1,12 +1,11 @@
 import json
 import re
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
-from irlpi.bus.deck import CLOCK_SLEW, Part, crossing_share, ramp
-from irlpi.bus.geometry import build_bus
+from irlpi.bus.deck import CLOCK_SLEW, crossing_share, ramp
+from irlpi.bus.record import sealed
 from irlpi.char.circuit import START
 from irlpi.cli import main
 from irlpi.errors import InputError, IrlpiError, SimulationError
@@ -15,21 +14,8 @@ from irlpi.spice.runner import Engine, Point, Sweep
 from irlpi.sweep.run import Case, case_rows, case_sweep, lead_for, read_bus_record, rebuilt_bus
 
 VICTIM = "DFFHQNx1_ASAP7_75t_R"
+
 FAKE = Path(__file__).parent / "cases" / "engine" / "ngspice"
-
-
-@pytest.fixture(scope="module")
-def bus(kit):
-    return build_bus(kit)
-
-
-@pytest.fixture
-def run(corner, cells, subcircuits):
-    def part(name):
-        return Part(cells[name], subcircuits[name].ports, Path(f"/netlists/{name}.sp"))
-
-    return SimpleNamespace(corner=corner, victim=part(VICTIM), aggressor=part("INVx1_ASAP7_75t_R"),
-                           receiver=part("INVx2_ASAP7_75t_R"), receiver_loads=1.0, load_input=0.6e-15)
 
 
 def parameters(block):
@@ -210,10 +196,10 @@ def test_cached_point_keeps_the_run_that_made_it(engine):
 def record(folder, name, run, bus=None):
     path = folder / "bus" / name / "bus.json"
     path.parent.mkdir(parents=True)
-    entry = {"run": run, "corner": "tt", "bus": bus or {}, "victim_driver": VICTIM,
-             "aggressor_driver": "INVx1_ASAP7_75t_R", "receiver": "INVx2_ASAP7_75t_R", "receiver_load_inputs": 1.0,
-             "segments": 20}
-    path.write_text(json.dumps(entry))
+    bus = bus or {"layer": "M7", "length_um": 300.0, "width_um": 0.032, "wires": 9}
+    entry = {"run": run, "corner": "tt", "bus": bus, "victim_driver": VICTIM, "aggressor_driver": "INVx1_ASAP7_75t_R",
+             "receiver": "INVx2_ASAP7_75t_R", "receiver_load_inputs": 1.0, "segments": 20}
+    path.write_text(json.dumps(sealed(entry)))
     return path
 
 
@@ -242,7 +228,7 @@ def test_missing_or_garbled_bus_is_refused(tmp_path):
     path.write_text("{")
     with pytest.raises(InputError, match="cannot be read as a bus record"):
         read_bus_record(tmp_path)
-    path.write_text(json.dumps({"run": "bus-tt-20261221T050000Z"}))
+    path.write_text(json.dumps(sealed({"run": "bus-tt-20261221T050000Z"})))
     with pytest.raises(InputError, match="bus record has no corner, bus, victim_driver"):
         read_bus_record(tmp_path)
 

@@ -228,10 +228,72 @@ def test_empty_work_folder_fails(tmp_path):
 def test_auto_step_of_a_case_is_listed_with_its_inverter_delays(work, tmp_path):
     path = work / "sweep" / "ICGx3" / "same_rise.json"
     record = json.loads(path.read_text())
-    record["auto_step"] = {"rise_delay_ps": 9.656, "fall_delay_ps": 8.786}
+    record["ranges"][-1]["auto_step"] = {"rise_delay_ps": 9.656, "fall_delay_ps": 8.786}
     path.write_text(json.dumps(record))
     output = tmp_path / "report.md"
     report.main(work, output)
     cells = table_row(output.read_text(), "| ICGx3/same_rise |")
     assert cells[2:4] == ["9.656", "8.786"] and cells[4] == record["run"]
     assert "No case of the work folder was run at the auto step." not in output.read_text()
+
+
+# case files that take more than one range
+
+def test_run_line_counting_sweep_points_apart_is_summed(tmp_path):
+    lines = LOG.read_text().splitlines()
+    lines[-1] = ("irlpi sweep: run sweep-tt-20261221T070210Z, 8 sweep points simulated and 0 read from the cache, "
+                 "1 other run simulated and 2 read from the cache, 120 s of ngspice CPU")
+    log = tmp_path / "release.log"
+    log.write_text("\n".join(lines) + "\n")
+    output = tmp_path / "report.md"
+    report.main(WORK, output, log)
+    assert table_row(output.read_text(), "| sweep-tt-20261221T070210Z |")[1:5] == ["9", "2", "120", "1"]
+
+
+def test_run_line_without_the_other_runs_fails(tmp_path):
+    lines = LOG.read_text().splitlines()
+    lines[-1] = ("irlpi sweep: run sweep-tt-20261221T070210Z, 8 sweep points simulated and 0 read from the cache, "
+                 "120 s of ngspice CPU")
+    log = tmp_path / "release.log"
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError, match="cannot read the sweep run line"):
+        report.main(WORK, tmp_path / "report.md", log)
+
+
+def test_range_added_by_a_later_run_keeps_the_case_of_the_first(work, tmp_path):
+    path = work / "sweep" / "ICGx3" / "same_rise_active_3_5.json"
+    record = json.loads(path.read_text())
+    first = dict(record["ranges"][0], run="sweep-tt-20261221T070020Z", skew_ps=[-400.0, -300.0], added=6)
+    record["ranges"].insert(0, first)
+    path.write_text(json.dumps(record))
+    output = tmp_path / "report.md"
+    report.main(work, output, LOG)
+    text = output.read_text()
+    assert "wrote again" not in text
+    assert table_row(text, "| sweep-tt-20261221T070020Z |")[4] == "1"
+    assert table_row(text, "| sweep-tt-20261221T070030Z |")[4] == "1"
+
+
+def test_case_of_another_bus_record_is_refused(work, tmp_path):
+    path = work / "sweep" / "ICGx3" / "same_rise.json"
+    record = json.loads(path.read_text())
+    old = record["bus_digest"]
+    record["bus_digest"] = "0" * 64
+    path.write_text(json.dumps(record))
+    csv_path = path.with_suffix(".csv")
+    csv_path.write_text(csv_path.read_text().replace(old, "0" * 64))
+    with pytest.raises(InputError, match=f"bus record digest 000000000000 .* now has digest {old[:12]}") as caught:
+        report.main(work, tmp_path / "report.md")
+    assert caught.value.path == path
+
+
+@pytest.mark.parametrize("column, old, new", [("bus_digest", None, "0" * 64), ("ladder", ",rc,", ",rlc,")])
+def test_row_of_another_digest_or_ladder_is_refused_with_its_line(work, tmp_path, column, old, new):
+    path = work / "sweep" / "ICGx3" / "same_rise.csv"
+    lines = path.read_text().splitlines()
+    old = old or json.loads(path.with_suffix(".json").read_text())["bus_digest"]
+    lines[3] = lines[3].replace(old, new)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError, match=f"{column} is '{new.strip(',')}', but the case record gives") as caught:
+        report.main(work, tmp_path / "report.md")
+    assert caught.value.path == path and caught.value.line == 4

@@ -39,7 +39,7 @@ def net_rows(path, options, kit, bound):
     rows = []
     for edge in EDGES:
         quiet = record["quiet"][edge]
-        truth = (quiet["near_delay"] * 1e12, quiet["near_slew"] * 1e12, quiet["far_delay"], quiet["far_slew"])
+        truth = (quiet["near_delay"], quiet["near_slew"], quiet["far_delay"], quiet["far_slew"])
         rows.append(("ngspice, transistor cell on the whole bus", edge, truth))
         for calculator in CALCULATORS:
             figures = opensta["calculators"][calculator][edge]

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import json
 import math
 import re
 from dataclasses import dataclass
@@ -8,7 +7,7 @@ from pathlib import Path
 
 from irlpi.errors import InputError, IrlpiError
 from irlpi.sweep.curve import WINDOW_THRESHOLD
-from irlpi.sweep.run import COLUMNS, MAX_STEP, Case, read_bus_record
+from irlpi.sweep.run import COLUMNS, MAX_STEP, TEXT_COLUMNS, Case, case_json, read_bus_record
 
 COMMAND = "python tools/sweep_report.py"
 CELL_SUFFIX = "_ASAP7_75t_R"
@@ -25,8 +24,11 @@ EXAMPLE_SKEWS_PS = (-100.0, 200.0)
 PAPER = ('Ogasahara, Hashimoto and Onoye, "Measurement of Inductive Coupling Effect on Timing in 90nm Global '
          'Interconnects"')
 
-RUN_LINE = re.compile(r"irlpi sweep: run (\S+), (\d+) points simulated and (\d+) read from the cache, "
-                      r"(\d+) s of ngspice CPU")
+RUN_LINE = re.compile(r"irlpi sweep: run (\S+), (\d+) sweep points? simulated and (\d+) read from the cache, "
+                      r"(\d+) other runs? simulated and (\d+) read from the cache, (\d+) s of ngspice CPU")
+# the run line before sweep points were counted apart from the receiver load and auto step
+OLD_RUN_LINE = re.compile(r"irlpi sweep: run (\S+), (\d+) points simulated and (\d+) read from the cache, "
+                          r"(\d+) s of ngspice CPU")
 WROTE_LINE = re.compile(r"irlpi sweep: (\w+): peak delay change .*; wrote (.+\.csv)")
 BUS_LINE = re.compile(r"irlpi bus: \d+ segments; wrote \S+/bus\.json")
 STARTED_LINE = re.compile(r"irlpi sweep: \d+ case\(s\) of \d+ skews on bus \S+, \d+ points with the quiet "
@@ -56,6 +58,9 @@ class Curve:
     rows: tuple
     # INVx1 rise and fall delays of an auto step, in ps
     auto_step: tuple | None = None
+    # runs that added a skew range to the case file, and their steps in ps
+    ranges: tuple = ()
+    steps_ps: tuple = ()
 
     @property
     def label(self):
@@ -101,8 +106,8 @@ def read_buses(work, names):
     return buses
 
 
-def read_rows(path, points):
-    """The CSV rows of a case, every number checked."""
+def read_rows(path, points, digest, ladder):
+    """The CSV rows of a case, every number checked, each of the case record's bus digest and ladder."""
     try:
         stream = open(path, newline="", encoding="utf-8")
     except OSError as error:
@@ -117,6 +122,10 @@ def read_rows(path, points):
                 raise InputError(f"has {len(row.get(None, ())) + len(COLUMNS)} fields, not {len(COLUMNS)}"
                                  if None in row else f"has fewer than {len(COLUMNS)} fields", path, reader.line_num)
             rows.append(_row(row, path, reader.line_num))
+            for column, value in (("bus_digest", digest), ("ladder", ladder)):
+                if row[column] != value:
+                    raise InputError(f"{column} is {row[column]!r}, but the case record gives {value!r}", path,
+                                     reader.line_num)
     if len(rows) != points:
         raise InputError(f"holds {len(rows)} points, but its record says {points}", path)
     for before, after in zip(rows, rows[1:]):
@@ -126,8 +135,8 @@ def read_rows(path, points):
 
 
 def _row(row, path, line):
-    parsed = {"run": row["run"]}
-    for column in COLUMNS[:-1]:
+    parsed = {column: row[column] for column in TEXT_COLUMNS}
+    for column in (column for column in COLUMNS if column not in TEXT_COLUMNS):
         text = row[column]
         if column == "glitch_peak_mv" and text == "":
             parsed[column] = None
@@ -167,30 +176,21 @@ def _pair(record, path, *keys):
     return float(value[0]), float(value[1])
 
 
-def _load_record(path):
-    if not path.is_file():
-        raise InputError(f"is missing; irlpi sweep writes it beside {path.stem}.csv", path)
-    try:
-        record = json.loads(path.read_text(encoding="utf-8"))
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise InputError(f"cannot be read as a case record ({error})", path) from None
-    if not isinstance(record, dict):
-        raise InputError("is not a case record (a JSON object)", path)
-    return record
-
-
 def read_case(path, bus, bus_record):
     """One case of WORK/sweep/BUS: its CSV and the JSON record beside it."""
     record_path = path.with_suffix(".json")
-    record = _load_record(record_path)
+    record = case_json(record_path)
     case = _case_of(record, record_path)
     if case.name != path.stem:
         raise InputError(f"holds case {case.name}, but is named {path.stem}", record_path)
     if _value(record, record_path, "bus") != bus:
         raise InputError(f"was swept on bus {record['bus']}, not on {bus}", record_path)
-    if _value(record, record_path, "bus_run") != bus_record["run"]:
-        raise InputError(f"was swept on bus run {record['bus_run']}, but bus {bus} is now run "
-                         f"{bus_record['run']}; sweep it again", record_path)
+    digest = _value(record, record_path, "bus_digest")
+    if digest != bus_record["digest"]:
+        raise InputError(f"was swept on bus record digest {str(digest)[:12]} (run {record.get('bus_run')}), but bus "
+                         f"{bus} now has digest {bus_record['digest'][:12]} (run {bus_record['run']}); sweep it "
+                         f"again", record_path)
+    ladder = _value(record, record_path, "ladder")
 
     def number(*keys):
         return _number(record, record_path, *keys)
@@ -206,22 +206,32 @@ def read_case(path, bus, bus_record):
     if not isinstance(run, str) or not run:
         raise InputError(f"run is {run!r}, not a run name", record_path)
     span = _pair(record, record_path, "skew_ps")
+    ranges = _value(record, record_path, "ranges")
+    if not isinstance(ranges, list) or not ranges or not all(isinstance(entry, dict) for entry in ranges):
+        raise InputError(f"ranges is {ranges!r}, not a list of the sweeps that added to the case", record_path)
+    runs = tuple(_value(entry, record_path, "run") for entry in ranges)
+    if runs[-1] != run:
+        raise InputError(f"run is {run}, but the last range was added by {runs[-1]}", record_path)
+    steps = tuple(_number(entry, record_path, "step_ps") for entry in ranges)
+    latest = ranges[-1]
     auto_step = None
-    if _value(record, record_path, "auto_step") is not None:
-        auto_step = (number("auto_step", "rise_delay_ps"), number("auto_step", "fall_delay_ps"))
+    if _value(latest, record_path, "auto_step") is not None:
+        auto_step = (_number(latest, record_path, "auto_step", "rise_delay_ps"),
+                     _number(latest, record_path, "auto_step", "fall_delay_ps"))
 
-    rows = read_rows(path, int(number("points")))
+    rows = read_rows(path, int(number("points")), digest, ladder)
     if abs(rows[0]["skew_ps"] - span[0]) > 1e-3 or abs(rows[-1]["skew_ps"] - span[1]) > 1e-3:
         raise InputError(f"runs from {rows[0]['skew_ps']:g} to {rows[-1]['skew_ps']:g} ps, but its record "
                          f"gives {span[0]:g} to {span[1]:g} ps", path)
     return Curve(
-        bus=bus, name=case.name, path=path, run=run, active=case.active, step_ps=number("step_ps"),
+        bus=bus, name=case.name, path=path, run=run, active=case.active, step_ps=steps[-1],
         span_ps=(rows[0]["skew_ps"], rows[-1]["skew_ps"]), quiet_ps=number("quiet", "delay_ps"),
         peak=(number("summary", "peak", "skew_ps"), number("summary", "peak", "delay_change_ps")),
         window=window, width_ps=number("summary", "window_width_ps"),
         settled_ps=number("summary", "settled_change_ps"), ends_ps=_pair(record, record_path, "summary", "ends_ps"),
         closed=closed, note=note, corner=str(_value(record, record_path, "corner")),
-        ngspice=str(_value(record, record_path, "ngspice")), rows=rows, auto_step=auto_step)
+        ngspice=str(_value(record, record_path, "ngspice")), rows=rows, auto_step=auto_step, ranges=runs,
+        steps_ps=steps)
 
 
 def _order(curve):
@@ -622,12 +632,15 @@ def read_log(path):
         elif match := WROTE_LINE.fullmatch(line):
             wrote.append(Path(match[2]))
         elif line.startswith("irlpi sweep: run "):
-            match = RUN_LINE.fullmatch(line)
-            if match is None:
+            if match := RUN_LINE.fullmatch(line):
+                counts = (int(match[2]) + int(match[4]), int(match[3]) + int(match[5]), int(match[6]))
+            elif match := OLD_RUN_LINE.fullmatch(line):
+                counts = (int(match[2]), int(match[3]), int(match[4]))
+            else:
                 raise InputError(f"cannot read the sweep run line: {line}", path, number)
             if started is None:
                 raise InputError(f"the sweep run line has no start line before it: {line}", path, number)
-            runs.append(LogRun(match[1], int(match[2]), int(match[3]), int(match[4]), tuple(wrote)))
+            runs.append(LogRun(match[1], *counts, tuple(wrote)))
             wrote, started = [], None
     if started is not None:
         raise InputError(f"the sweep that starts on line {started} has no run line, so the release has not "
@@ -648,18 +661,19 @@ def totals_lines(curves, log_path, runs, buses):
         if curve.run not in logged:
             raise InputError(f"has no 'irlpi sweep: run {curve.run}' line, the run of {curve.label}", log_path)
     lines = [f"The totals are the sums of the `irlpi sweep: run` lines of the release log ({log_path}). Each "
-             f"line counts the skew points of its sweep with the quiet and settled references and the "
-             f"receiver-load measurement. The log also holds {_count(buses, '`irlpi bus` run')}, which print "
-             f"neither a point count nor a CPU time, so their quiet runs and segment refinement are left out.", "",
+             f"line counts the skew points of its sweep with the quiet and settled references, the "
+             f"receiver-load measurement and, at the auto step, its inverter runs. The log also holds "
+             f"{_count(buses, '`irlpi bus` run')}, which print neither a point count nor a CPU time, so their "
+             f"quiet runs and segment refinement are left out.", "",
              "| run | points simulated | points from the cache | ngspice CPU (s) | cases in the report |",
              "|---|---|---|---|---|"]
     lost = []
     for run in runs:
-        kept = sum(curve.run == run.name for curve in curves.values())
+        kept = sum(run.name in curve.ranges for curve in curves.values())
         lines.append(f"| {run.name} | {run.simulated} | {run.cached} | {run.cpu_s} | {kept} |")
         for path in run.wrote:
             curve = curves.get(_case_key(path))
-            if curve is None or curve.run != run.name:
+            if curve is None or run.name not in curve.ranges:
                 lost.append(f"{run.name} wrote {'/'.join(_case_key(path))}, which "
                             + ("is not in the work folder" if curve is None else f"{curve.run} wrote again"))
     lines.append(f"| total, {len(runs)} runs | {sum(run.simulated for run in runs)} | "
@@ -684,7 +698,8 @@ def _listing(values, unit=""):
 
 
 def introduction_lines(command, work, buses, curves):
-    runs = {curve.run for curve in curves.values()}
+    runs = {run for curve in curves.values() for run in curve.ranges}
+    steps = [step for curve in curves.values() for step in curve.steps_ps]
     victims = [record["bus"]["victim"] for record in buses.values()]
     wires = [record["bus"]["wires"] for record in buses.values()]
     layers = [record["bus"]["layer"] for record in buses.values()]
@@ -702,7 +717,7 @@ def introduction_lines(command, work, buses, curves):
         f"from the first point more than {THRESHOLD_PS:g} ps off the settled change to the last point more than "
         f"{THRESHOLD_PS:g} ps off zero, with both edges interpolated between points. A curve has closed when its "
         f"low end lies within {THRESHOLD_PS:g} ps of the settled change and its high end within {THRESHOLD_PS:g} "
-        f"ps of zero. The skew step is {_listing((curve.step_ps for curve in curves.values()), ' ps')}, and "
+        f"ps of zero. The skew step is {_listing(steps, ' ps')}, and "
         f"ngspice's maximum time step is {MAX_STEP * 1e12:g} ps. Every wire is an RC ladder with its DC "
         f"resistance. The reference paper, {PAPER} (CICC 2006), extracts its resistance and "
         f"inductance at 17 GHz. Those come with the RLC ladder of the second release.",

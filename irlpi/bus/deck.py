@@ -116,7 +116,7 @@ class Switching:
     """Aggressors that switch in a bus run."""
     cell: object
     # edge of the aggressor wires; their inverters' inputs move the other way
-    direction: str
+    edge: str
     # aggressor inputs' threshold crossing less the victim clock's, in seconds
     skew: float
 
@@ -128,21 +128,21 @@ def crossing_share(header, edge):
     return 1 - header.input_threshold_fall / 100
 
 
-def victim_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e-12, lead=0.0, switching=None,
+def victim_point(corner, bus, victim_cell, edge, receiver_load, max_step=1e-12, lead=0.0, switching=None,
                  ramp_level=1, value=None, still_level=None):
-    """One run of the victim switching in direction.
+    """One run in which the victim's output makes edge (rise or fall).
 
     The victim clock starts lead after START. With switching, the aggressor
     inputs ramp so that they cross their threshold skew after the victim clock;
     without, every aggressor input on the AGG ramp sits at ramp_level.
     still_level sets the aggressors off the ramp, in a circuit that has them.
-    The quiet state is checked at the earliest edge and the far end's offset at
-    the clock edge is kept.
+    The quiet state is checked at the earliest edge, and the far end's offset is
+    read where the clock ramp starts.
     """
     arc = victim_arc(victim_cell)
-    condition = (arc.rise if direction == "rise" else arc.fall)[0]
+    condition = (arc.rise if edge == "rise" else arc.fall)[0]
     header = corner.header
-    clock_edge = related_edge(arc, direction)
+    clock_edge = related_edge(arc, edge)
     clock_ramp = ramp(corner, CLOCK_SLEW, clock_edge)
     clock_start = START + lead
     stop = clock_start + clock_ramp + SETTLE + 8 * settle_estimate(bus, victim_cell, receiver_load)
@@ -154,7 +154,7 @@ def victim_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e
         parameters.update({"from_AGG": ramp_level, "to_AGG": ramp_level, "start_AGG": seconds(clock_start),
                            "ramp_AGG": seconds(clock_ramp)})
     else:
-        input_edge = "fall" if switching.direction == "rise" else "rise"
+        input_edge = "fall" if switching.edge == "rise" else "rise"
         aggressor_ramp = ramp(corner, CLOCK_SLEW, input_edge)
         crossing = clock_start + clock_ramp * crossing_share(header, clock_edge) + switching.skew
         aggressor_start = crossing - aggressor_ramp * crossing_share(header, input_edge)
@@ -170,23 +170,23 @@ def victim_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e
         parameters["hold_AGG"] = still_level
     parameters["receiver_load"] = farads(receiver_load)
 
-    block = _point_block(corner, bus, victim_cell.clock, clock_edge, direction, parameters,
+    block = _point_block(corner, bus, victim_cell.clock, clock_edge, edge, parameters,
                          (earliest, clock_start, stop), max_step)
-    extra = {"direction": direction, "before": 0 if direction == "rise" else 1}
-    return Point(("quiet", direction) if value is None else value, block, VICTIM_FIGURES, extra,
+    extra = {"edge": edge, "before": 0 if edge == "rise" else 1}
+    return Point(("quiet", edge) if value is None else value, block, VICTIM_FIGURES, extra,
                  optional=CROSSING_FIGURES + tuple(f"crossing{number}" for number in range(2, MAX_CROSSINGS + 1)))
 
 
-def _point_block(corner, bus, clock, clock_edge, direction, parameters, times, max_step):
+def _point_block(corner, bus, clock, clock_edge, edge, parameters, times, max_step):
     header = corner.header
     vdd = corner.vdd
     earliest, clock_start, stop = times
 
     # the receiver inverts, so its output moves against the far end
-    receiver_rising = direction == "fall"
-    victim_half = header.output_threshold_rise if direction == "rise" else header.output_threshold_fall
+    receiver_rising = edge == "fall"
+    victim_half = header.output_threshold_rise if edge == "rise" else header.output_threshold_fall
     receiver_half = header.output_threshold_rise if receiver_rising else header.output_threshold_fall
-    if direction == "rise":
+    if edge == "rise":
         first, second = header.slew_lower_rise, header.slew_upper_rise
     else:
         first, second = header.slew_upper_fall, header.slew_lower_fall
@@ -202,13 +202,13 @@ def _point_block(corner, bus, clock, clock_edge, direction, parameters, times, m
         crossings="\n".join(crossings), extreme="min" if receiver_rising else "max")
 
 
-def quiet_point(corner, bus, victim_cell, direction, receiver_load, max_step=1e-12):
+def quiet_point(corner, bus, victim_cell, edge, receiver_load, max_step=1e-12):
     """The victim switching with every aggressor held: its input high, so its wire sits at 0."""
-    return victim_point(corner, bus, victim_cell, direction, receiver_load, max_step)
+    return victim_point(corner, bus, victim_cell, edge, receiver_load, max_step)
 
 
 def victim_figures(figures, point, vdd, derate=1.0, label="victim"):
-    """Delays, slews, crossing count, glitch and clock-edge disturbance of one bus run, in seconds and volts.
+    """Delays, slews, crossing count, glitch and disturbance of one bus run, in seconds and volts.
 
     The delays run to the last threshold crossing, because coupled noise can
     pull the victim back across it after the first.

@@ -7,6 +7,7 @@ from irlpi import __version__
 from irlpi.bus.deck import Part, bus_circuit, bus_sweep, quiet_point, victim_figures
 from irlpi.bus.geometry import build_bus
 from irlpi.bus.ladder import ladder_subcircuit, ladder_totals
+from irlpi.bus.record import TIME_FIGURES, sealed
 from irlpi.char.cells import load_cells, select
 from irlpi.char.circuit import Corner
 from irlpi.char.delay import worst
@@ -21,6 +22,8 @@ from irlpi.spice.workfolder import new_run_name
 
 FIRST_SEGMENTS = 10
 DOUBLINGS = 4
+# the refinement settles at this count at the most, and a hand-given count may not pass it
+MAX_SEGMENTS = FIRST_SEGMENTS * 2 ** DOUBLINGS
 SETTLED_PS = 0.1
 LOAD_CELL = "INVx1_ASAP7_75t_R"
 # the domain's slowest far end needs a slew estimate only, so a coarse ladder and step serve
@@ -69,19 +72,19 @@ class BusRun:
         self.load_input = measured.capacitance * header.capacitance_unit
         self.receiver_loads = receiver_loads
 
-    def quiet(self, bus, segments, directions=("rise", "fall"), max_step=1e-12):
+    def quiet(self, bus, segments, edges=("rise", "fall"), max_step=1e-12):
         ladder = ladder_subcircuit(bus, segments)
         text = bus_circuit(self.corner, bus, segments, ladder, self.victim, self.aggressor, self.receiver)
         load = self.receiver_loads * self.load_input
-        points = [quiet_point(self.corner, bus, self.victim.cell, direction, load, max_step)
-                  for direction in directions]
+        points = [quiet_point(self.corner, bus, self.victim.cell, edge, load, max_step)
+                  for edge in edges]
         sweep = bus_sweep(f"bus {self.victim.cell.name} {segments} segments", text, points, bus,
                           self.victim.cell.clock)
         return sweep, text
 
     def figures(self, sweep):
         header = self.corner.header
-        return {point.extra["direction"]: victim_figures(sweep.results[index], point, self.corner.vdd,
+        return {point.extra["edge"]: victim_figures(sweep.results[index], point, self.corner.vdd,
                                                          header.slew_derate, sweep.label)
                 for index, point in enumerate(sweep.points)}
 
@@ -104,8 +107,8 @@ def settle(run, bus, first=FIRST_SEGMENTS, doublings=DOUBLINGS):
         if index == 0:
             continue
         previous, current = counts[index - 1], count
-        change = max(abs(results[current][direction]["delay"] - results[previous][direction]["delay"])
-                     for direction in results[current])
+        change = max(abs(results[current][edge]["delay"] - results[previous][edge]["delay"])
+                     for edge in results[current])
         history.append((previous, current, change))
         print(f"irlpi bus: {previous} to {current} segments moves the quiet victim delay by "
               f"{change * 1e12:.3f} ps", file=sys.stderr)
@@ -138,7 +141,7 @@ def build_and_run(kit, corner_name, work, jobs, bus, options, command):
     folder = Path(work) / "bus" / name
     folder.mkdir(parents=True, exist_ok=True)
     totals = ladder_totals(bus)
-    record = {
+    record = sealed({
         "generated_by": f"irlpi {__version__}: {command}",
         "run": new_run_name(work, f"bus-{corner_name}"),
         "ngspice": run.engine.version,
@@ -155,12 +158,11 @@ def build_and_run(kit, corner_name, work, jobs, bus, options, command):
         "totals": totals,
         "quiet_total_ff": totals["quiet_f"] * 1e15,
         "quiet_total_ff_setrc": bus.setrc_capacitance_ff_per_um * bus.length_um,
-        "quiet": {direction: {key: (value * 1e12 if key in ("delay", "far_delay", "far_slew") else value)
+        "quiet": {edge: {key: (value * 1e12 if key in TIME_FIGURES else value)
                               for key, value in figures.items()}
-                  for direction, figures in quiet.items()},
-        "units": {"delay": "ps", "far_delay": "ps", "far_slew": "ps", "glitch_peak": "V"},
+                  for edge, figures in quiet.items()},
         "resistance": "DC; the 17 GHz resistance and inductance of the reference paper are not reproduced",
-    }
+    })
     (folder / "bus.json").write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
     (folder / "rc.sp").write_text(text)
     return folder, record
@@ -194,7 +196,7 @@ def domain_far_slew(kit, corner_name, study, work, jobs):
             runs.append((run, sweep, (driver, width, spacing)))
     runs[0][0].engine.run([sweep for _, sweep, _ in runs])
 
-    measured = [(net + (direction,), figures["far_slew"])
-                for run, sweep, net in runs for direction, figures in run.figures(sweep).items()]
+    measured = [(net + (edge,), figures["far_slew"])
+                for run, sweep, net in runs for edge, figures in run.figures(sweep).items()]
     net, slew = worst(measured)
     return slew, net

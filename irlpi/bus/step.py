@@ -54,22 +54,21 @@ def step_sweep(corner, inverter):
         load_connections=connect(inverter, {pin: OUTPUT, output: LOAD_OUTPUT}))
 
     points = []
-    for direction in ("rise", "fall"):
-        edge = OPPOSITE[direction]
-        input_level = header.input_threshold_rise if edge == "rise" else header.input_threshold_fall
-        output_level = thresholds(header, direction)[0]
-        stop = START + ramp(corner, CLOCK_SLEW, edge) + PAIR_SETTLE
+    for edge in ("rise", "fall"):
+        input_edge = OPPOSITE[edge]
+        input_level = header.input_threshold_rise if input_edge == "rise" else header.input_threshold_fall
+        output_level = thresholds(header, edge)[0]
+        stop = START + ramp(corner, CLOCK_SLEW, input_edge) + PAIR_SETTLE
         measures = "\n".join((
-            f"meas tran tin when v({INPUT})={input_level / 100 * vdd:.6g} {edge}=1",
-            f"meas tran tout when v({OUTPUT})={output_level / 100 * vdd:.6g} {direction}=1",
+            f"meas tran tin when v({INPUT})={input_level / 100 * vdd:.6g} {input_edge}=1",
+            f"meas tran tout when v({OUTPUT})={output_level / 100 * vdd:.6g} {edge}=1",
             f"meas tran vstart find v({OUTPUT}) at={seconds(START)}",
             f"meas tran vend find v({OUTPUT}) at={seconds(stop - PAIR_MAX_STEP)}"))
         block = fill(
-            "sequence", alter=alter(ramp_parameters(INPUT, corner, CLOCK_SLEW, edge, START)),
+            "sequence", alter=alter(ramp_parameters(INPUT, corner, CLOCK_SLEW, input_edge, START)),
             step=seconds(PAIR_MAX_STEP / 2), stop=seconds(stop), max_step=seconds(PAIR_MAX_STEP),
             measures=measures)
-        points.append(Point((direction,), block, PAIR_FIGURES,
-                            {"direction": direction, "cell": inverter.cell.name}))
+        points.append(Point((edge,), block, PAIR_FIGURES, {"edge": edge, "cell": inverter.cell.name}))
     return Sweep(f"{inverter.cell.name} aggressor step", text, points, save=(f"v({INPUT})", f"v({OUTPUT})"))
 
 
@@ -77,19 +76,19 @@ def step_from_figures(sweep, corner):
     """The step from a sweep that was run; every point needs all its figures and a positive delay."""
     delays = {}
     for index, point in enumerate(sweep.points):
-        direction = point.extra["direction"]
-        label = f"{sweep.label}, output {direction}"
+        edge = point.extra["edge"]
+        label = f"{sweep.label}, output {edge}"
         figures = sweep.results.get(index)
         if figures is None:
             raise SimulationError(f"{label}: no result")
         missing = [name for name in point.names if name not in figures]
         if missing:
             raise SimulationError(f"{label}: no value for {', '.join(missing)}")
-        check_rails(figures, direction, corner.vdd, label)
+        check_rails(figures, edge, corner.vdd, label)
         delay = figures["tout"] - figures["tin"]
         if not delay > 0:
             raise SimulationError(f"{label}: the output crossed {delay * 1e12:.3g} ps after the input")
-        delays[direction] = delay
+        delays[edge] = delay
 
     # the reference paper's phase interpolator resolves half an inverter delay
     mean = (delays["rise"] + delays["fall"]) / 2

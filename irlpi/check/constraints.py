@@ -250,7 +250,7 @@ def check_constraints(kit, corner_name, names, points_name, lib_folder, work, jo
     # cells and their libraries
     checks = []
     for cell in select(load_cells(), names):
-        library = read_library(Path(lib_folder) / corner_name / f"{cell.name}.lib")
+        library = read_library(Path(lib_folder) / corner_name / f"{cell.name}.lib", whole=True)
         netlist = write_prepared(folder / f"{cell.name}.sp", subcircuits, cell.name, kit.cell_netlist)
         checks.append(CellCheck(corner, cell, subcircuits[cell.name].ports, netlist, library))
 

@@ -14,11 +14,11 @@ from irlpi.reduce.opensta import clock_transition
 from irlpi.reduce.playback import Row, judge, play_library
 
 PICOSECOND = 1e-12
-# quiet figures of a bus record and the factor that takes each to ps; the driver pin's are in seconds
-NET_FIGURES = (("pin delay", "near_delay", 1 / PICOSECOND, "delay", "pin"),
-               ("pin transition", "near_slew", 1 / PICOSECOND, "transition", "pin"),
-               ("far delay", "far_delay", 1.0, "delay", "far"),
-               ("far transition", "far_slew", 1.0, "transition", "far"))
+# quiet figures of a bus record, all in ps
+NET_FIGURES = (("pin delay", "near_delay", "delay", "pin"),
+               ("pin transition", "near_slew", "transition", "pin"),
+               ("far delay", "far_delay", "delay", "far"),
+               ("far transition", "far_slew", "transition", "far"))
 
 
 def net_playback(kit, corner_name, record_path, lib_folder, work, jobs, bound):
@@ -48,10 +48,10 @@ def net_playback(kit, corner_name, record_path, lib_folder, work, jobs, bound):
         response = drive(driver, network.conductance, network.capacitance, nodes=(0, network.far))
         nodes = {"pin": 0, "far": network.far}
         label = f"{arc.related} to {arc.pin} {arc.timing_type} on {Path(record_path).parent.name}"
-        for figure, key, scale, kind, where in NET_FIGURES:
+        for figure, key, kind, where in NET_FIGURES:
             measure = measure_delay if kind == "delay" else measure_transition
             value = measure(driver, response, node=nodes[where]) / PICOSECOND
-            reference = quiet[direction][key] * scale
+            reference = quiet[direction][key]
             error, limit, passed = judge(bound, reference, value)
             rows.append(Row(cell.name, label, direction, slew, None, figure, reference, value, error, limit, passed,
                             True, f"against ngspice of run {record['run']}"))
@@ -65,7 +65,7 @@ def quiet_figures(record, path):
         raise InputError("bus record has no run name or no quiet figures", path)
     for direction in ("rise", "fall"):
         figures = quiet.get(direction)
-        for _, key, _, _, _ in NET_FIGURES:
+        for _, key, _, _ in NET_FIGURES:
             value = figures.get(key) if isinstance(figures, dict) else None
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
                 raise InputError(f"bus record quiet {direction} {key} is {value!r}, not a positive number", path)

@@ -9,6 +9,8 @@ from irlpi.liberty.table import Table
 
 TOKEN = re.compile(r'"(?:[^"\\]|\\[\s\S])*"|[A-Za-z0-9_.+\-!*&|\[\]]+|[(){}:;,]|\\\n|\\')
 ONE_DIMENSIONAL_TIMING = {"min_pulse_width"}
+# simple attributes of a pin that hold one number
+PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "max_transition")
 
 
 @dataclass(frozen=True)
@@ -67,7 +69,41 @@ class Library:
     def output_current(self, cell, pin, related_pin, timing_type, direction):
         """The arc's output_current_rise or _fall group as a CurrentTable, every vector checked."""
         arc = self._timing(cell, pin, related_pin, timing_type)
-        group = _subgroup(arc, f"output_current_{direction}")
+        return self._current(_subgroup(arc, f"output_current_{direction}"), direction)
+
+    def read_whole(self):
+        """Read every number of every cell: tables, current vectors, pin capacitances and leakage values."""
+        for cell in self.root.groups:
+            if cell.name != "cell":
+                continue
+            for group in cell.groups:
+                if group.name == "leakage_power":
+                    value = group.attribute("value")
+                    if value is None:
+                        raise InputError(f"{group.label} has no value", group.path, group.line)
+                    _numbers(group, value, (_text(group, value),))
+                elif group.name == "pin":
+                    self._read_pin(group)
+        return self
+
+    def _read_pin(self, pin):
+        for attribute in pin.attributes:
+            if attribute.name in PIN_NUMBERS:
+                _numbers(pin, attribute, (_text(pin, attribute),))
+        for group in pin.groups:
+            if group.name == "timing":
+                dimensions = 1 if _timing_type(group) in ONE_DIMENSIONAL_TIMING else 2
+                for table in group.groups:
+                    if table.name in ("output_current_rise", "output_current_fall"):
+                        self._current(table, table.name.rsplit("_", 1)[1])
+                    else:
+                        self._table(table, "lu_table_template", dimensions)
+            elif group.name == "internal_power":
+                dimensions = 2 if group.attribute("related_pin") else 1
+                for table in group.groups:
+                    self._table(table, "power_lut_template", dimensions)
+
+    def _current(self, group, direction):
         vectors = {}
         for vector_group in group.groups:
             if vector_group.name != "vector":
@@ -196,11 +232,13 @@ class Library:
         return templates[0]
 
 
-def read_library(path):
+def read_library(path, whole=False):
+    """A parsed Liberty file; with whole, every number of its cells is read now rather than on first use."""
     path = Path(path)
     if not path.is_file():
         raise InputError("Liberty file not found", path)
-    return Library(parse_library(path, path.read_text(encoding="utf-8", errors="replace")))
+    library = Library(parse_library(path, path.read_text(encoding="utf-8", errors="replace")))
+    return library.read_whole() if whole else library
 
 
 def parse_library(path, text, open_ended=False):

@@ -184,7 +184,7 @@ def resistance_figures(ceff, transition_table, slew, network, edge, conventions,
 def transistor_figures(record, direction):
     """The bus run's quiet figures of the victim edge, in ps."""
     quiet = record["quiet"][direction]
-    return {"pin_delay_ps": quiet["near_delay"] / PICOSECOND, "pin_transition_ps": quiet["near_slew"] / PICOSECOND,
+    return {"pin_delay_ps": quiet["near_delay"], "pin_transition_ps": quiet["near_slew"],
             "far_delay_ps": quiet["far_delay"], "far_transition_ps": quiet["far_slew"]}
 
 

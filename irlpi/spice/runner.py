@@ -17,6 +17,9 @@ from irlpi.spice.workfolder import hold_work_folder
 MAX_CHUNK = 4
 # seconds that an ngspice run gets to end after SIGTERM before it is killed
 END_WAIT = 1.0
+# progress in a log: a line for each tenth of the points, or after this many seconds without one
+PROGRESS_PARTS = 10
+PROGRESS_SECONDS = 60.0
 
 
 @dataclass
@@ -45,6 +48,58 @@ class Sweep:
     # the run that made each point, as recorded in the cache
     run: str = ""
     origins: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Tally:
+    """Points of one Engine.run call: simulated by ngspice, and read from the cache."""
+    simulated: int = 0
+    cached: int = 0
+
+
+class Progress:
+    """Points done of points asked, on a stream.
+
+    On a terminal the line is rewritten in place after every chunk. Elsewhere a
+    line is written when another tenth of the points is done, the last tenth
+    included, or when a chunk ends PROGRESS_SECONDS or more after the last line.
+    """
+
+    def __init__(self, asked, cached, stream=None, clock=time.monotonic):
+        self.stream = sys.stderr if stream is None else stream
+        self.live = self.stream.isatty()
+        self.asked = asked
+        self.cached = cached
+        self.clock = clock
+        self.started = self.written_at = clock()
+        self.part = self._part(cached)
+        self.width = 0
+
+    def _part(self, count):
+        return count * PROGRESS_PARTS // self.asked
+
+    def update(self, done):
+        count = self.cached + done
+        now = self.clock()
+        text = f"  {count}/{self.asked} points done ({self.cached} from the cache), {now - self.started:.0f} s"
+        if self.live:
+            # spaces clear what is left of a longer line before it
+            self.stream.write("\r" + text.ljust(self.width))
+            self.width = len(text)
+            self.stream.flush()
+            return
+        part = self._part(count)
+        if part > self.part or now - self.written_at >= PROGRESS_SECONDS:
+            self.stream.write(text + "\n")
+            self.stream.flush()
+            self.part, self.written_at = part, now
+
+    def close(self):
+        """End a line rewritten in place, so that the next message starts on a line of its own."""
+        if self.live and self.width:
+            self.stream.write("\n")
+            self.stream.flush()
+            self.width = 0
 
 
 class Stopped(Exception):
@@ -159,22 +214,30 @@ class Engine:
 
         On any exception, Ctrl-C included, every live ngspice run is ended and
         the exception is raised again once the workers are back. Points that
-        finished before it stay in the cache.
+        finished before it stay in the cache. Returns the Tally of this call.
         """
+        cached = self.cached
         chunks = self._pending(sweeps)
+        tally = Tally(sum(len(members) for _, members in chunks), self.cached - cached)
         if not chunks:
-            return
+            return tally
         asked = sum(len(sweep.points) for sweep in sweeps)
         children = Children()
         executor = ThreadPoolExecutor(max_workers=self.jobs)
+        progress = Progress(asked, tally.cached) if self.progress else None
         try:
-            failures = self._collect(executor, chunks, children, asked)
+            failures = self._collect(executor, chunks, children, progress)
         except BaseException:
+            if progress is not None:
+                progress.close()
             _stop(executor, children)
             raise
+        if progress is not None:
+            progress.close()
         executor.shutdown(wait=True)
         if failures:
             raise SimulationError("; ".join(failures[:5]) + (" ..." if len(failures) > 5 else ""))
+        return tally
 
     def cpu_seconds(self):
         return _children_cpu() - self._cpu_start
@@ -215,10 +278,8 @@ class Engine:
             chunks.extend(_chunk(sweep, pending, self.jobs))
         return chunks
 
-    def _collect(self, executor, chunks, children, asked):
-        cached = asked - sum(len(members) for _, members in chunks)
+    def _collect(self, executor, chunks, children, progress):
         done = 0
-        started = time.monotonic()
         failures = []
         futures = {executor.submit(self._run_chunk, sweep, members, children): (sweep, members)
                    for sweep, members in chunks}
@@ -229,10 +290,8 @@ class Engine:
             except SimulationError as error:
                 failures.append(f"{sweep.label}: {error}")
             done += len(members)
-            if self.progress:
-                elapsed = time.monotonic() - started
-                print(f"  {cached + done}/{asked} points done ({cached} from the cache), {elapsed:.0f} s",
-                      file=sys.stderr)
+            if progress is not None:
+                progress.update(done)
         return failures
 
     def _claim(self):

@@ -48,9 +48,9 @@ One command at a time works in a work folder. A second command on the same folde
 
 `irlpi char` writes one Liberty file for each cell to `WORK/lib/CORNER/CELL.lib`. It prints each stage's time and the progress of the ngspice runs. Finished runs are cached in `WORK/cache`, so a stopped run resumes where it left off. The CI stage "rebuild the CI sample at tt" (DFFHQNx1 with INVx1 and INVx2, from an empty library folder) took 630 s on 2 cores in the `.ci/run` of commit 4d707b5 while other work ran on the machine's remaining cores, 517 s of it in the constraint searches and 88 s in the delay, power, capacitance and leakage runs, whose windows grew for the output current samples. The same stage took 448 s (368 s of constraint searches) in the `.ci/run` of commit bb5e079 on an otherwise idle machine, and 1147 s in that of commit 742c3d7, before the searches started from a clocked state. The `.ci/run` of commit 4d707b5 took 1180 s in all, 170 s of it in the driver playback. The method is described in `doc/characterisation.rst`.
 
-`irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim. It writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. Its cells, layer, widths, length and receiver load must lie within the study domain, held-out lengths and loads included. `--context` names the layers below and above the bus as BELOW/ABOVE (default `M6/M8`), with `none` for an open side.
+`irlpi bus` builds the nine-wire RC bus of the reference paper on the platform's layer data, settles its segment count and runs the quiet victim. It writes `WORK/bus/NAME/bus.json` and is described in `doc/bus.rst`. Its cells, layer, widths, length and receiver load must lie within the study domain, held-out lengths and loads included, its aggressor count must be the study's, and a segment count given by hand is 1 to 160. Every time in `bus.json` is in ps, its `units` entry names every unit, and its `digest` lets a sweep refuse a record that was edited. `--context` names the layers below and above the bus as BELOW/ABOVE (default `M6/M8`), with `none` for an open side.
 
-`irlpi sweep` runs the bus that `irlpi bus` wrote last (or `--bus NAME`) over a list of aggressor skews, for both aggressor directions and both victim edges unless `--direction` or `--victim-edge` picks one, with the aggressors that `--active` names switching. `--step auto` is half the measured delay of an INVx1 driving one INVx1. The range must lie within `domain.skew_ps` of the study. Each case is written as `WORK/sweep/BUS/CASE.csv` with its summary beside it, and a curve whose window the range cuts is reported with its value. It is described in `doc/sweep.rst`. The release run of the study's sweeps is `tools/sweep_release.sh`, part of the main job, and `reports/sweep_rc.md` gives its results.
+`irlpi sweep` runs the bus that `irlpi bus` wrote last (or `--bus NAME`) over a list of aggressor skews, for both aggressor directions and both victim edges unless `--direction` or `--victim-edge` picks one, with the aggressors that `--active` names switching. `--step auto` is half the mean measured delay of an INVx1 driving a second INVx1 gate, whose output is left open. The range must lie within `domain.skew_ps` of the study. Each case has one file, `WORK/sweep/BUS/CASE.csv`, with its summary beside it. A second sweep of a case adds its points to that file, keyed by skew, and a skew already there must agree with it. A curve whose window the range cuts is reported with its value. It is described in `doc/sweep.rst`. The release run of the study's sweeps is `tools/sweep_release.sh`, part of the main job, and `reports/sweep_rc.md` gives its results.
 
 `irlpi check constraints` runs fresh setup, hold and pulse-width searches and long energy runs between the grid points of the committed library, writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound. It is described in `doc/verification.rst`.
 
