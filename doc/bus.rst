@@ -84,7 +84,7 @@ figures at its spacing times the solve's ratio of the wide wire to the
 minimum width, each on its own. At the minimum width they are the rules'
 figures exactly.
 
-For M7 in M6/M8 the fit took 1.8 s and 18 evaluations and gave a thickness
+For M7 in M6/M8 the fit took about 2 s on one core and 18 evaluations and gave a thickness
 of 73.6 nm, heights of 63.2 nm below and above, and a relative permittivity
 of 3.66. Coupling is matched within 3 percent at every row from 24 to
 120 nm, and ground within -5 to -13 percent from 48 to 120 nm. The 24 nm

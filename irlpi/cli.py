@@ -8,7 +8,7 @@ from irlpi import __version__
 from irlpi.errors import IrlpiError
 from irlpi.kit.paths import BUILT_CORNERS
 
-# fitted cross-sections, cached in the work folder
+# fitted cross-sections, cached in the work folder once it is taken
 SECTION_CACHE = "section"
 
 
@@ -50,9 +50,7 @@ def _cell_names(arguments):
     if arguments.all:
         return release_cells(cells)
     select(cells, arguments.cells)
-    twice = sorted({name for name in arguments.cells if arguments.cells.count(name) > 1})
-    if twice:
-        raise IrlpiError(f"--cells names {', '.join(twice)} more than once")
+    _once(arguments.cells)
     return arguments.cells
 
 
@@ -161,6 +159,7 @@ def _bus_domain(arguments, study, sizes):
 def _bus(arguments):
     from irlpi.bus.geometry import build_bus
     from irlpi.bus.run import build_and_run
+    from irlpi.kit.section import save_fits
 
     work = _common(arguments)
     sizes = _bus_arguments(arguments)
@@ -171,6 +170,7 @@ def _bus(arguments):
     bus = build_bus(kit, study.layer, sizes["length"], sizes["width"], sizes["spacing"], arguments.aggressors,
                     sizes["keep_pitch_of"], arguments.context, work / SECTION_CACHE)
     _hold(work)
+    save_fits(work / SECTION_CACHE)
 
     options = argparse.Namespace(
         driver=arguments.driver, return_lines=arguments.return_lines,
@@ -196,6 +196,7 @@ def _bus(arguments):
 def _sweep(arguments):
     from irlpi.bus.options import aggressor_indices
     from irlpi.sweep.curve import not_closed_note, parse_skew_range, parse_step, skew_list
+    from irlpi.kit.section import save_fits
     from irlpi.sweep.run import read_bus_record, rebuilt_bus, run_line, sweep_cases
 
     work = _common(arguments)
@@ -217,6 +218,7 @@ def _sweep(arguments):
     if arguments.active is not None:
         active = tuple(sorted(aggressor_indices(bus.wires - 1, arguments.active)))
     _hold(work)
+    save_fits(work / SECTION_CACHE)
 
     options = argparse.Namespace(
         bus_path=path, bus_record=record, bus=bus, skew=skew, step=step, active=active,
@@ -253,8 +255,15 @@ def _checked_lib(arguments, names):
     return lib
 
 
+def _once(cells):
+    twice = sorted({name for name in cells if cells.count(name) > 1})
+    if twice:
+        raise IrlpiError(f"--cells names {', '.join(twice)} more than once")
+
+
 def _libraries(arguments):
     """The library folder and the cells to check: those named, else every library at the corner."""
+    _once(arguments.cells or [])
     lib = _checked_lib(arguments, arguments.cells or [])
     names = arguments.cells or sorted(path.stem for path in (lib / arguments.corner).glob("*.lib"))
     if not names:
@@ -321,11 +330,15 @@ def _check_currents(arguments):
 def _check_driver(arguments):
     from irlpi.check.constraints import read_bound
     from irlpi.check.driver import check_driver, write_rows
+    from irlpi.liberty.reader import read_library
     from irlpi.reduce.playback import worst
     from irlpi.sweep.run import read_bus_record
 
     work = _common(arguments)
     lib, names = _libraries(arguments)
+    # a garbled library is refused with file and line before the work folder is taken
+    for name in names:
+        read_library(lib / arguments.corner / f"{name}.lib", whole=True)
     records = [read_bus_record(work, name)[0] for name in arguments.bus or []]
     bound = read_bound()
     kit = _kit(arguments)

@@ -1,4 +1,6 @@
+import re
 from pathlib import Path
+
 
 import pytest
 
@@ -257,7 +259,8 @@ def test_aggressor_count_of_the_study_is_taken(tmp_path):
     reaches_the_hold(BUS + ["--aggressors", "8", "--work", str(tmp_path / "work")])
 
 
-@pytest.mark.parametrize("command", [["char"], ["check", "constraints"]])
+@pytest.mark.parametrize("command", [["char"], ["check", "constraints"], ["check", "currents"],
+                                     ["check", "driver"]])
 def test_cell_named_twice_is_refused(capsys, tmp_path, command):
     work = tmp_path / "work"
     twice = ["--cells", "INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
@@ -301,3 +304,15 @@ def test_library_read_whole_is_taken(tmp_path):
     garbled_library(tmp_path, SETUP_ROW, SETUP_ROW)
     reaches_the_hold(["check", "constraints"] + CELL + ["--lib", str(tmp_path / "lib"), "--work",
                                                         str(tmp_path / "work")])
+
+
+def test_check_driver_refuses_a_garbled_library_before_the_work_folder(capsys, tmp_path):
+    lib = tmp_path / "lib" / "tt"
+    lib.mkdir(parents=True)
+    text = (ROOT / "lib" / "tt" / "INVx1_ASAP7_75t_R.lib").read_text()
+    first = re.search(r"values \(\\?\s*\"([-0-9.e]+)", text)
+    lib.joinpath("INVx1_ASAP7_75t_R.lib").write_text(text[:first.start(1)] + "nan" + text[first.end(1):])
+    work = tmp_path / "work"
+    refused(capsys, ["check", "driver", "--lib", str(tmp_path / "lib"), "--cells", "INVx1_ASAP7_75t_R", "--work",
+                     str(work)], "INVx1_ASAP7_75t_R.lib")
+    assert not work.exists()

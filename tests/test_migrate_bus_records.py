@@ -229,3 +229,25 @@ def test_hand_made_record_is_sealed_as_it_is(tmp_path):
     record.pop("units")
     result = migrate.migrated(None, record, tmp_path / "bus.json", keep_bus=True)
     assert {key: value for key, value in result.items() if key not in ("digest", "units")} == record
+
+
+def test_present_record_with_its_digest_taken_out_is_not_sealed_again(kit, bus, tmp_path):
+    # an edited record whose digest was deleted would otherwise be sealed afresh and swept
+    record = migrate.migrated(kit, old_record(bus), tmp_path / "bus.json")
+    edited = dict(record, segments=3)
+    del edited["digest"]
+    with pytest.raises(InputError, match="present format but has no digest, so it was edited"):
+        migrate.migrated(kit, edited, tmp_path / "bus.json")
+    path = write(tmp_path, edited)
+    with pytest.raises(InputError, match="no digest though it is in the present format"):
+        read_record(path)
+
+
+def test_a_stored_section_that_agrees_is_kept_as_it_is(kit, bus, tmp_path):
+    # the fit's last digits follow the BLAS thread count, so a record is not rewritten for them
+    record = migrate.migrated(kit, old_record(bus), tmp_path / "bus.json")
+    moved = json.loads(json.dumps(record))
+    moved["bus"]["thickness_um"] *= 1 + 1e-12
+    del moved["digest"]
+    moved["digest"] = record_digest(moved)
+    assert migrate.migrated(kit, moved, tmp_path / "bus.json") == moved

@@ -285,7 +285,11 @@ def test_one_changed_character_is_refused(tmp_path):
 
 
 def test_record_without_digest_or_with_old_units_is_refused(tmp_path):
+    # with the present units a missing digest was taken out after irlpi bus wrote the record
     path = rewritten(tmp_path, lambda record: record.pop("digest"))
+    with pytest.raises(InputError, match="bus record has no digest though it is in the present format"):
+        read_record(path)
+    path = rewritten(tmp_path, lambda record: (record.pop("digest"), record.pop("units")))
     with pytest.raises(InputError, match="bus record has no digest; .* tools/migrate_bus_records.py"):
         read_record(path)
     old = {"delay": "ps", "far_delay": "ps", "far_slew": "ps", "glitch_peak": "V"}

@@ -407,3 +407,24 @@ def test_a_fit_is_made_once_in_a_process(tmp_path, monkeypatch):
     monkeypatch.setattr(section_module, "_fit", lambda *arguments: pytest.fail("fitted a second time"))
     assert fitted_section(path, 7, "M6/M8", MINIMUM_WIDTH, None, mesh=COARSE) is first
     assert not list(tmp_path.glob("**/*.json"))
+
+
+def test_a_damaged_cache_is_refused_for_a_minimum_width_bus(kit, tmp_path, monkeypatch):
+    # a minimum-width bus needs no section, but a damaged cache must not pass as a context that fits none
+    from irlpi.bus.geometry import build_bus
+    build_bus(kit, cache_folder=tmp_path)
+    section_module.save_fits(tmp_path)
+    (entry,) = tmp_path.glob("section_M7_M6_M8_*.json")
+    entry.write_text(damage_value(entry.read_text()))
+    monkeypatch.setattr(section_module, "_FITS", {})
+    with pytest.raises(CacheError, match="own digest"):
+        build_bus(kit, cache_folder=tmp_path)
+
+
+def test_a_bus_reads_the_cache_and_writes_none(kit, tmp_path):
+    # a bus is built before the work folder is taken, so only save_fits writes there
+    from irlpi.bus.geometry import build_bus
+    build_bus(kit, cache_folder=tmp_path)
+    assert not list(tmp_path.iterdir())
+    section_module.save_fits(tmp_path)
+    assert len(list(tmp_path.glob("section_M7_M6_M8_*.json"))) == 1

@@ -28,6 +28,8 @@ OLD_FIELDS = ("aspect_ratio", "ground_ff_per_um_by_aspect_ratio")
 LADDER_FIELDS = ("resistance_ohm_per_um", "ground_ff_per_um", "coupling_ff_per_um", "setrc_capacitance_ff_per_um",
                  "pitch_um", "spacing_um", "width_um", "wires")
 RELATIVE = 1e-9
+# the fitted cross-section's fields of the bus entry
+SECTION_FIELDS = ("thickness_um", "below_um", "above_um", "permittivity")
 
 
 def same(built, stored):
@@ -53,6 +55,11 @@ def migrated(kit, record, path, keep_bus=False):
     if DIGEST in record and record[DIGEST] != digest:
         raise InputError(f"{DIGEST} does not match the record's content, so the file was edited or is damaged; "
                          f"it is not sealed again", path)
+    # a record with the present units was sealed when written, so a missing digest was taken out; a record of
+    # the old units whose near figures are already in ps fails the conversion to ps below
+    if DIGEST not in record and record.get("units") == UNITS:
+        raise InputError(f"is in the present format but has no {DIGEST}, so it was edited after irlpi bus "
+                         f"wrote it; it is not sealed again", path)
     result = dict(record)
     if not keep_bus:
         result["bus"] = rebuilt_entry(kit, record, path)
@@ -123,8 +130,8 @@ def rebuilt_entry(kit, record, path):
         if key in stored and not same(value, stored[key]):
             raise InputError(f"bus.{key} is {stored[key]!r} in the record, but build_bus gives {value!r}; the "
                              f"record's measured figures would no longer belong to its bus", path)
-
-    return built
+    # a stored section that agrees is kept as it is, because the fit's last digits follow the BLAS thread count
+    return {key: stored[key] if key in SECTION_FIELDS and key in stored else value for key, value in built.items()}
 
 
 def section_text(bus):

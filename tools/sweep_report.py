@@ -213,11 +213,12 @@ def read_case(path, bus, bus_record):
     if runs[-1] != run:
         raise InputError(f"run is {run}, but the last range was added by {runs[-1]}", record_path)
     steps = tuple(_number(entry, record_path, "step_ps") for entry in ranges)
-    latest = ranges[-1]
+    # the latest range swept at the auto step gives its inverter delays
     auto_step = None
-    if _value(latest, record_path, "auto_step") is not None:
-        auto_step = (_number(latest, record_path, "auto_step", "rise_delay_ps"),
-                     _number(latest, record_path, "auto_step", "fall_delay_ps"))
+    for entry in ranges:
+        if _value(entry, record_path, "auto_step") is not None:
+            auto_step = (_number(entry, record_path, "auto_step", "rise_delay_ps"),
+                         _number(entry, record_path, "auto_step", "fall_delay_ps"))
 
     rows = read_rows(path, int(number("points")), digest, ladder)
     if abs(rows[0]["skew_ps"] - span[0]) > 1e-3 or abs(rows[-1]["skew_ps"] - span[1]) > 1e-3:

@@ -7,6 +7,7 @@ from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.layers import DEFAULT_CONTEXT, context_fault, minimum_width_capacitance, read_rcx, read_setrc
 from irlpi.kit.lef import TOLERANCE_UM, check_width, read_tech_lef
 from irlpi.kit.section import fitted_section, wide_figures
+from irlpi.spice.cache import CacheError
 
 MAX_AGGRESSORS = 8
 
@@ -113,12 +114,17 @@ def build_bus(kit, layer="M7", length_um=300, width_um=None, spacing_um=None, ag
 def _section(rules, number, context, minimum_width, width, cache_folder):
     """The fitted cross-section, or None at the minimum width where the rules' figures need none.
 
+    A fit is read from cache_folder but not written there, because a bus is
+    built before the work folder is taken; save_fits writes it afterwards.
+
     A context whose fit fails (M1/M9 ends on a bound) can still carry a
     minimum-width bus, whose capacitance is the rules' own, but no wide wire
     and no thickness.
     """
     try:
-        return fitted_section(rules, number, context, minimum_width, cache_folder)
+        return fitted_section(rules, number, context, minimum_width, cache_folder, write=False)
+    except CacheError:
+        raise
     except IrlpiError:
         if abs(width - minimum_width) <= TOLERANCE_UM:
             return None

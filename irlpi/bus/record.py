@@ -65,6 +65,9 @@ def load_record(path, keys=()):
         if not math.isfinite(value):
             raise InputError(f"bus record {key} is {value!r}, not a finite number", path)
     stored = record.get(DIGEST)
+    if stored is None and record.get("units") == UNITS:
+        raise InputError(f"bus record has no {DIGEST} though it is in the present format, so it was edited after "
+                         f"irlpi bus wrote it; run irlpi bus again", path)
     if stored is None:
         raise InputError(f"bus record has no {DIGEST}; it predates digests, so run irlpi bus again or bring it "
                          f"up to date with tools/migrate_bus_records.py", path)

@@ -417,7 +417,7 @@ def solve(section, width_um, spacing_um, mesh=MESH):
 # fit
 
 def fitted_section(rules, layer_number, context, minimum_width_um, cache_folder, mesh=None,
-                   max_evaluations=FIT_EVALUATIONS):
+                   max_evaluations=FIT_EVALUATIONS, write=True):
     """Cross-section fitted to the rules' minimum-width rows of a context, cached in cache_folder if given.
 
     The fit's mesh takes the minimum width as its scale, and a wide wire is solved
@@ -442,10 +442,9 @@ def fitted_section(rules, layer_number, context, minimum_width_um, cache_folder,
     # cache, in this process and in cache_folder when one is given
     digest = rules_digest(path)
     key = _cache_key(digest, layer_number, context, minimum_width_um, mesh, max_evaluations)
-    cache_path = None if cache_folder is None else \
-        Path(cache_folder) / f"section_M{layer_number}_{context.replace('/', '_')}_{key[:16]}.json"
+    cache_path = None if cache_folder is None else _cache_path(cache_folder, layer_number, context, key)
     if key in _FITS:
-        if cache_path is not None and not cache_path.exists():
+        if write and cache_path is not None and not cache_path.exists():
             _write_cache(cache_path, key, _FITS[key])
         return _FITS[key]
     if cache_path is not None and cache_path.exists():
@@ -463,10 +462,18 @@ def fitted_section(rules, layer_number, context, minimum_width_um, cache_folder,
               minimum_width_um=float(minimum_width_um), rules_path=path, rules_sha256=digest,
               table_line=table.line, residuals=tuple(residuals), lines=lines, folded_spacings_um=folded, mesh=mesh,
               evaluations=evaluations, seconds=time.perf_counter() - started)
-    if cache_path is not None:
+    if write and cache_path is not None:
         _write_cache(cache_path, key, fit)
     _FITS[key] = fit
     return fit
+
+
+def save_fits(cache_folder):
+    """Write every fit made or read in this process to cache_folder, where it is not there yet."""
+    for key, fit in _FITS.items():
+        path = _cache_path(cache_folder, fit.layer_number, fit.context, key)
+        if not path.exists():
+            _write_cache(path, key, fit)
 
 
 def coupling_rows(path, table):
@@ -555,6 +562,10 @@ def _fit(rows, width, open_below, open_above, mesh, max_evaluations, label, path
 
 
 # cache
+
+def _cache_path(cache_folder, layer_number, context, key):
+    return Path(cache_folder) / f"section_M{layer_number}_{context.replace('/', '_')}_{key[:16]}.json"
+
 
 def _cache_key(digest, layer_number, context, minimum_width_um, mesh, max_evaluations):
     parts = [CACHE_FORMAT, SOLVER_VERSION, digest, str(layer_number), context, repr(float(minimum_width_um)),

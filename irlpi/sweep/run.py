@@ -22,8 +22,8 @@ DIRECTIONS = ("same", "opposite")
 EDGES = ("rise", "fall")
 # the victim clock moves later by the sweep's lowest skew, rounded up to this grid
 LEAD_GRID = 50e-12
-# on the default net a 1 ps maximum step moved the delay change by at most 0.15 ps
-# at five skews from -150 to 250 ps, for 3.5 times the CPU
+# on the default ICGx3 net a 1 ps maximum step moved the delay change by at most 0.14 ps, for about four
+# times the CPU (reference manual, Sweep, Runs)
 MAX_STEP = 5e-12
 # quiet and settled runs lead each case sweep
 REFERENCES = 2
