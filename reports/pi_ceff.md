@@ -331,17 +331,17 @@ Neighbours that switch the same way as the victim take its coupling out (Miller 
 
 | driver | edge | far-end delay at Miller 0, 1, 2 (ps) | model's change (ps) | quiet delay, sweep and bus record (ps) | same-direction peak (ps, at skew) | verdict | opposite-direction peak (ps, at skew) | verdict | sweep runs |
 |---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx1 | rise | 144.9, 439.2, 733.8 | -294.3 to +294.7 | 440.6, 440.5 | -327.24 at -120 | outside, 32.9 ps past the Miller 0 change | +1524.00 at 1700 | noise failure (crossings > 1 at 420 to 1700 ps), not compared | sweep-tt-20261221T211647Z, sweep-tt-20261221T213839Z (241 points of sweep-tt-20261221T211647Z) |
-| DFFHQNx1 | fall | 135.8, 377.2, 619.2 | -241.4 to +242.0 | 389.5, 389.4 | -296.21 at -140 | outside, 54.8 ps past the Miller 0 change | +622.52 at 720 | noise failure (crossings > 1 at 380 to 740 ps), not compared | sweep-tt-20261221T211647Z |
-| DFFHQNx3 | rise | 117.7, 242.8, 362.3 | -125.1 to +119.5 | 273.0, 272.9 | -166.03 at -40 | outside, 41.0 ps past the Miller 0 change | +635.89 at 740 | noise failure (crossings > 1 at 260 to 740 ps), not compared | sweep-tt-20261221T210755Z |
-| DFFHQNx3 | fall | 126.0, 245.2, 357.7 | -119.2 to +112.5 | 270.1, 270.1 | -167.90 at -40 | outside, 48.7 ps past the Miller 0 change | +378.07 at 480 | noise failure (crossings > 1 at 260 to 480 ps), not compared | sweep-tt-20261221T210755Z |
-| DHLx2 | rise | 92.7, 246.1, 399.2 | -153.4 to +153.2 | 274.0, 273.8 | -164.25 at -80 | outside, 10.9 ps past the Miller 0 change | +495.55 at 520 | noise failure (crossings > 1 at 260 to 540 ps), not compared | sweep-tt-20261221T211149Z |
-| DHLx2 | fall | 87.6, 219.1, 349.5 | -131.5 to +130.4 | 247.6, 247.6 | -147.30 at -100 | outside, 15.8 ps past the Miller 0 change | +268.04 at 260 | noise failure (crossings > 1 at 220 to 280 ps), not compared | sweep-tt-20261221T211149Z |
-| SDFHx1 | rise | 146.6, 441.0, 735.7 | -294.4 to +294.6 | 442.5, 442.3 | -327.76 at -120 | outside, 33.4 ps past the Miller 0 change | +1522.72 at 1700 | noise failure (crossings > 1 at 420 to 1700 ps), not compared | sweep-tt-20261221T212426Z, sweep-tt-20261221T213857Z (241 points of sweep-tt-20261221T212426Z) |
-| SDFHx1 | fall | 137.9, 379.5, 621.5 | -241.6 to +242.0 | 391.7, 391.7 | -297.07 at -140 | outside, 55.5 ps past the Miller 0 change | +622.40 at 720 | noise failure (crossings > 1 at 380 to 740 ps), not compared | sweep-tt-20261221T212426Z |
-| ICGx1 | rise | 100.3, 395.3, 690.3 | -295.0 to +295.0 | 397.1, 397.2 | -315.76 at -140 | outside, 20.7 ps past the Miller 0 change | +1546.88 at 1680 | noise failure (crossings > 1 at 380 to 1680 ps), not compared | sweep-tt-20261221T213215Z, sweep-tt-20261221T213917Z (241 points of sweep-tt-20261221T213215Z) |
-| ICGx1 | fall | 85.3, 327.3, 569.3 | -242.0 to +241.9 | 340.7, 340.8 | -276.01 at -180 | outside, 34.0 ps past the Miller 0 change | +619.91 at 680 | noise failure (crossings > 1 at 320 to 680 ps), not compared | sweep-tt-20261221T213215Z |
-| ICGx3 | rise | 56.4, 175.2, 293.6 | -118.8 to +118.4 | 210.5, 210.5 | -146.26 at -80 | outside, 27.5 ps past the Miller 0 change | +643.15 at 700 | noise failure (crossings > 1 at 200 to 700 ps), not compared | sweep-tt-20261221T205319Z |
-| ICGx3 | fall | 53.9, 164.4, 274.5 | -110.6 to +110.1 | 194.0, 193.9 | -134.78 at -80 | outside, 24.2 ps past the Miller 0 change | +382.24 at 400 | noise failure (crossings > 1 at 180 to 400 ps), not compared | sweep-tt-20261221T205319Z |
+| DFFHQNx1 | rise | 144.9, 439.2, 733.8 | -294.3 to +294.7 | 440.6, 440.5 | -327.24 at -120 | outside, 32.9 ps past the Miller 0 change | +1524.00 at 1700 | noise failure (crossings > 1 at 420 to 1700 ps), not compared | sweep-tt-20261221T221416Z (241 points of sweep-tt-20261221T211647Z), sweep-tt-20261221T221421Z (241 points of sweep-tt-20261221T211647Z, 40 points of sweep-tt-20261221T213839Z) |
+| DFFHQNx1 | fall | 135.8, 377.2, 619.2 | -241.4 to +242.0 | 389.5, 389.4 | -296.21 at -140 | outside, 54.8 ps past the Miller 0 change | +622.52 at 720 | noise failure (crossings > 1 at 380 to 740 ps), not compared | sweep-tt-20261221T221416Z (241 points of sweep-tt-20261221T211647Z) |
+| DFFHQNx3 | rise | 117.7, 242.8, 362.3 | -125.1 to +119.5 | 273.0, 272.9 | -166.03 at -40 | outside, 41.0 ps past the Miller 0 change | +635.89 at 740 | noise failure (crossings > 1 at 260 to 740 ps), not compared | sweep-tt-20261221T221412Z (161 points of sweep-tt-20261221T210755Z) |
+| DFFHQNx3 | fall | 126.0, 245.2, 357.7 | -119.2 to +112.5 | 270.1, 270.1 | -167.90 at -40 | outside, 48.7 ps past the Miller 0 change | +378.07 at 480 | noise failure (crossings > 1 at 260 to 480 ps), not compared | sweep-tt-20261221T221412Z (161 points of sweep-tt-20261221T210755Z) |
+| DHLx2 | rise | 92.7, 246.1, 399.2 | -153.4 to +153.2 | 274.0, 273.8 | -164.25 at -80 | outside, 10.9 ps past the Miller 0 change | +495.55 at 520 | noise failure (crossings > 1 at 260 to 540 ps), not compared | sweep-tt-20261221T221414Z (211 points of sweep-tt-20261221T211149Z) |
+| DHLx2 | fall | 87.6, 219.1, 349.5 | -131.5 to +130.4 | 247.6, 247.6 | -147.30 at -100 | outside, 15.8 ps past the Miller 0 change | +268.04 at 260 | noise failure (crossings > 1 at 220 to 280 ps), not compared | sweep-tt-20261221T221414Z (211 points of sweep-tt-20261221T211149Z) |
+| SDFHx1 | rise | 146.6, 441.0, 735.7 | -294.4 to +294.6 | 442.5, 442.3 | -327.75 at -120 | outside, 33.3 ps past the Miller 0 change | +1522.72 at 1700 | noise failure (crossings > 1 at 420 to 1700 ps), not compared | sweep-tt-20261221T221418Z (241 points of sweep-tt-20261221T212426Z), sweep-tt-20261221T221422Z (241 points of sweep-tt-20261221T212426Z, 40 points of sweep-tt-20261221T213857Z) |
+| SDFHx1 | fall | 137.9, 379.5, 621.5 | -241.6 to +242.0 | 391.7, 391.7 | -297.07 at -140 | outside, 55.5 ps past the Miller 0 change | +622.40 at 720 | noise failure (crossings > 1 at 380 to 740 ps), not compared | sweep-tt-20261221T221418Z (241 points of sweep-tt-20261221T212426Z) |
+| ICGx1 | rise | 100.3, 395.3, 690.3 | -295.0 to +295.0 | 397.1, 397.2 | -315.76 at -140 | outside, 20.7 ps past the Miller 0 change | +1546.88 at 1680 | noise failure (crossings > 1 at 380 to 1680 ps), not compared | sweep-tt-20261221T221420Z (241 points of sweep-tt-20261221T213215Z), sweep-tt-20261221T221423Z (241 points of sweep-tt-20261221T213215Z, 40 points of sweep-tt-20261221T213917Z) |
+| ICGx1 | fall | 85.3, 327.3, 569.3 | -242.0 to +241.9 | 340.7, 340.8 | -276.00 at -180 | outside, 34.0 ps past the Miller 0 change | +619.91 at 680 | noise failure (crossings > 1 at 320 to 680 ps), not compared | sweep-tt-20261221T221420Z (241 points of sweep-tt-20261221T213215Z) |
+| ICGx3 | rise | 56.4, 175.2, 293.6 | -118.8 to +118.4 | 210.5, 210.5 | -146.26 at -80 | outside, 27.5 ps past the Miller 0 change | +643.15 at 700 | noise failure (crossings > 1 at 200 to 700 ps), not compared | sweep-tt-20261221T221354Z (161 points of sweep-tt-20261221T205319Z) |
+| ICGx3 | fall | 53.9, 164.4, 274.5 | -110.6 to +110.1 | 194.0, 193.9 | -134.78 at -80 | outside, 24.2 ps past the Miller 0 change | +382.24 at 400 | noise failure (crossings > 1 at 180 to 400 ps), not compared | sweep-tt-20261221T221354Z (161 points of sweep-tt-20261221T205319Z) |
 
 Not compared are the other extreme of each case, which the sweep report does not give, the peaks in noise failures and the rest of each sweep curve, whose points are no longer on disk. This comparison is reported and gates nothing.
