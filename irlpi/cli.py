@@ -365,9 +365,13 @@ def _check_driver(arguments):
 
 
 def _records(arguments, work):
+    """Bus records named by --record and --bus, each read and checked before the work folder is taken."""
+    from irlpi.reduce.network import read_record
     from irlpi.sweep.run import read_bus_record
 
     paths = [Path(path) for path in arguments.record or []]
+    for path in paths:
+        read_record(path)
     paths += [read_bus_record(work, name)[0] for name in arguments.bus or []]
     if not paths:
         paths = [read_bus_record(work)[0]]

@@ -316,3 +316,12 @@ def test_check_driver_refuses_a_garbled_library_before_the_work_folder(capsys, t
     refused(capsys, ["check", "driver", "--lib", str(tmp_path / "lib"), "--cells", "INVx1_ASAP7_75t_R", "--work",
                      str(work)], "INVx1_ASAP7_75t_R.lib")
     assert not work.exists()
+
+
+@pytest.mark.parametrize("command", [["reduce"], ["check", "pi-ceff"]])
+def test_a_garbled_record_is_refused_before_the_work_folder(capsys, tmp_path, command):
+    record = tmp_path / "bus.json"
+    record.write_text('{"run": "bus-tt-20261221T000000Z", "bus": ')
+    work = tmp_path / "work"
+    refused(capsys, command + ["--record", str(record), "--work", str(work)], "cannot be read as a bus record")
+    assert not work.exists()
