@@ -59,7 +59,7 @@ def test_bounded_figures_within_the_bound(kit, work):
 def far_figures(models, pi, ceff_f):
     """irlpi's bounded figures with the far end driven through pi by the cell's current at ceff_f."""
     source = CeffSource.at(models.current, models.slew, ceff_f / models.conventions.capacitance_unit, models.conventions)
-    return irlpi_figures(models.driver, source, pi, models.network, models.edge, models.conventions)
+    return irlpi_figures(models.driver, source, pi, models.network, models.edge)
 
 
 def ceff_of(models, pi):

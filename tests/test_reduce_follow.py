@@ -8,7 +8,7 @@ from irlpi.liberty.current import CurrentTable, CurrentVector
 from irlpi.liberty.table import Table
 from irlpi.reduce import textbook
 from irlpi.reduce.ceff import Ceff
-from irlpi.reduce.driver import Conventions, crossing, drive, measure_delay, measure_transition
+from irlpi.reduce.driver import Conventions, crossing, drive, edge_figures, measure_delay, measure_transition
 from irlpi.reduce.follow import follow
 from irlpi.reduce.network import Network
 from irlpi.reduce.source import CeffSource
@@ -322,11 +322,11 @@ def test_ceff_ramp_into_a_single_rc(direction):
     ramp = ceff.transition_s * 0.5 / 0.6
     start = reference + ceff.delay_s - 0.5 * ramp
     assert grid[0] == pytest.approx(start, rel=1e-12, abs=0)
-    pin_delay, pin_transition = textbook.figures(edge, UNITS, reference, grid, pin)
+    pin_delay, pin_transition = edge_figures(edge, reference, grid, pin)
     assert pin_delay == pytest.approx(ceff.delay_s, rel=1e-9, abs=0)
     assert pin_transition == pytest.approx(ceff.transition_s, rel=1e-9, abs=0)
 
-    delay, transition = textbook.figures(edge, UNITS, reference, grid, far[:, 0])
+    delay, transition = edge_figures(edge, reference, grid, far[:, 0])
     expected = lumped_figures(1000.0, ramp, start, 20e-15, edge, 0.5)
     assert delay == pytest.approx(expected[0] - reference, rel=2e-6, abs=0)
     assert transition == pytest.approx(expected[1], rel=2e-6, abs=0)

@@ -4,7 +4,7 @@ import pytest
 from irlpi.liberty.table import Table
 from irlpi.reduce import textbook
 from irlpi.reduce.ceff import effective_capacitance
-from irlpi.reduce.driver import Conventions
+from irlpi.reduce.driver import Conventions, edge_figures
 from irlpi.reduce.moments import Pi
 from irlpi.reduce.network import Network
 
@@ -50,7 +50,7 @@ def test_the_ramp_figures_of_a_fall_take_their_own_threshold():
     for ceff, conventions, direction in ((fall_ceff, FALL_40, "fall"), (rise_ceff, RISE_60, "rise")):
         edge = conventions.edge(direction)
         grid, _, far = textbook.ceff_ramp(ceff, edge, conventions, network, 0.0)
-        results.append(textbook.figures(edge, conventions, 0.0, grid, far[:, 0]))
+        results.append(edge_figures(edge, 0.0, grid, far[:, 0]))
     assert results[0] == pytest.approx(results[1], rel=1e-9, abs=0)
 
 
@@ -69,8 +69,8 @@ def test_the_ramp_behind_a_resistance_of_a_fall_takes_its_own_threshold():
 def test_figures_of_a_fall_cross_their_own_threshold():
     times = np.array([0.0, 10e-12, 20e-12])
     progress = np.array([0.0, 0.7, 0.7])
-    fall = textbook.figures(FALL_40.edge("fall"), FALL_40, 0.0, times, progress)
-    half = textbook.figures(HALF.edge("fall"), HALF, 0.0, times, progress)
+    fall = edge_figures(FALL_40.edge("fall"), 0.0, times, progress)
+    half = edge_figures(HALF.edge("fall"), 0.0, times, progress)
     # a 40 percent fall threshold lies 60 percent of the way down a 10 ps ramp
     assert fall[0] == pytest.approx(6e-12, rel=1e-12, abs=0)
     assert half[0] == pytest.approx(5e-12, rel=1e-12, abs=0)

@@ -7,7 +7,7 @@ from irlpi.check.driver import net_playback
 from irlpi.errors import IrlpiError
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.paths import kit_from_environment
-from irlpi.liberty.current import banner_notes
+from irlpi.liberty.current import banner_run
 from irlpi.reduce.network import read_record
 from irlpi.reduce.opensta import CALCULATORS, run_opensta
 
@@ -52,11 +52,7 @@ def net_rows(path, options, kit, bound):
 
 def library_run(lib, record):
     """The run named in the banner of the victim cell's library."""
-    path = lib / record["corner"] / f"{record['victim_driver']}.lib"
-    runs = [line.split()[1] for line in banner_notes(path) if line.startswith("run ")]
-    if not runs:
-        raise IrlpiError(f"{path}: the banner names no run")
-    return runs[0]
+    return banner_run(lib / record["corner"] / f"{record['victim_driver']}.lib")
 
 
 def section(record, rows, log, run):

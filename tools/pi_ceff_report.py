@@ -13,7 +13,7 @@ from irlpi.check.pi_ceff import BOUNDED, Row
 from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
 from irlpi.kit.paths import kit_from_environment
-from irlpi.liberty.current import banner_notes
+from irlpi.liberty.current import banner_run
 from irlpi.reduce.net import FIGURES, transistor_figures
 from irlpi.reduce.network import read_record
 from irlpi.reduce.opensta import NET_CALCULATORS, run_opensta
@@ -270,13 +270,6 @@ def _sweep_case(cells, path, line):
                      numbers["settled change (ps)"], span, row["run"], line)
 
 
-def library_run(path):
-    runs = [line.split()[1] for line in banner_notes(path) if line.startswith("run ")]
-    if not runs:
-        raise InputError("the library banner names no run", path)
-    return runs[0]
-
-
 def open_nets(works, kit, bound):
     """Every net of the checks' CSVs, with its reduction, bus record and OpenSTA figures."""
     nets = {}
@@ -377,7 +370,7 @@ def net_lines(nets):
         lines.append(f"| {net.label} | {net.name} | {'yes' if net.held_out else 'no'} | "
                      f"{'yes' if net.name in SEEN else 'no'} | {net.record['run']} | "
                      f"{net.record['segments']} | {short(net.record['aggressor_driver'])} | {net.reduction['run']} | "
-                     f"{library_run(net.reduction['library'])} |")
+                     f"{banner_run(net.reduction['library'])} |")
     return lines
 
 

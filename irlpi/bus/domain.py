@@ -40,6 +40,19 @@ def outside_domain(study, length_um=None, width_um=None, keep_pitch_of_um=None, 
     return None
 
 
+def checked_run_setup(record, path):
+    """A bus record's corner, segment count and cells, each refused with the file and key named."""
+    if not isinstance(record["corner"], str) or not record["corner"]:
+        raise InputError(f"bus record corner {record['corner']!r} is not a name", path)
+    segments = record["segments"]
+    if not _whole(segments) or not 1 <= segments <= MAX_SEGMENTS:
+        raise InputError(f"bus record segments {segments!r} is not a whole number from 1 to {MAX_SEGMENTS}", path)
+    cells = load_cells()
+    for key in ("victim_driver", "aggressor_driver", "receiver"):
+        if not isinstance(record[key], str) or record[key] not in cells:
+            raise InputError(f"bus record {key} {record[key]!r} is not a cell of the cell table", path)
+
+
 def checked_record(record, path, study=None):
     """A bus record's run, cells, loads and segments checked, and when a study is given its domain too.
 
@@ -49,19 +62,12 @@ def checked_record(record, path, study=None):
     def refuse(key, value, reason):
         raise InputError(f"bus record {key} {value!r} {reason}", path)
 
-    for key in ("run", "corner"):
-        if not isinstance(record[key], str) or not record[key]:
-            refuse(key, record[key], "is not a name")
-    segments = record["segments"]
-    if not _whole(segments) or not 1 <= segments <= MAX_SEGMENTS:
-        refuse("segments", segments, f"is not a whole number from 1 to {MAX_SEGMENTS}")
+    if not isinstance(record["run"], str) or not record["run"]:
+        refuse("run", record["run"], "is not a name")
+    checked_run_setup(record, path)
     load = record["receiver_load_inputs"]
     if not _number(load) or not 0 < load < math.inf:
         refuse("receiver_load_inputs", load, "is not a positive number")
-    cells = load_cells()
-    for key in ("victim_driver", "aggressor_driver", "receiver"):
-        if not isinstance(record[key], str) or record[key] not in cells:
-            refuse(key, record[key], "is not a cell of the cell table")
 
     bus = record["bus"]
     if not isinstance(bus, dict):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from irlpi.errors import IrlpiError
+from irlpi.errors import InputError, IrlpiError
 
 # fractions of the output swing at which each transient's load current is sampled.
 # Samples at fixed voltages are dense where the current is large and give the same
@@ -94,6 +94,14 @@ def banner_notes(path):
     if not text.startswith("/*"):
         return []
     return [line.strip() for line in text[2:text.find("*/")].splitlines() if line.strip()]
+
+
+def banner_run(path):
+    """The run that the banner of a written library names."""
+    runs = [line.split()[1] for line in banner_notes(path) if line.startswith("run ")]
+    if not runs:
+        raise InputError("the library banner names no run", path)
+    return runs[0]
 
 
 def left_out_note(notes, direction, related, pin):

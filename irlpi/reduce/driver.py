@@ -504,10 +504,17 @@ def measure_delay(driver, response, node=0):
 
 def measure_transition(driver, response, node=0):
     """Seconds between the slew thresholds at the node, divided by the library's slew derate."""
-    edge = driver.edge
-    progress = _progress(edge, response, node)
-    between = (crossing(response.times, progress, edge.upper_level * edge.swing)
-               - crossing(response.times, progress, edge.lower_level * edge.swing))
+    return _transition(driver.edge, response.times, _progress(driver.edge, response, node))
+
+
+def edge_figures(edge, reference, times, progress):
+    """Delay from the reference (s) and transition over the derate of one node's progress from its rail."""
+    return crossing(times, progress, edge.delay_level * edge.swing) - reference, _transition(edge, times, progress)
+
+
+def _transition(edge, times, progress):
+    between = (crossing(times, progress, edge.upper_level * edge.swing)
+               - crossing(times, progress, edge.lower_level * edge.swing))
     return between / edge.slew_derate
 
 

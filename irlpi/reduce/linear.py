@@ -7,7 +7,7 @@ from irlpi.check.constraints import Bound, read_bound
 from irlpi.check.pi_ceff import net_name
 from irlpi.errors import IrlpiError, SimulationError
 from irlpi.reduce.driver import drive
-from irlpi.reduce.net import EDGES, PI_STOP, edge_models, irlpi_figures, open_net, through_pi, transistor_figures
+from irlpi.reduce.net import EDGES, edge_models, irlpi_figures, open_net, pi_pin, through_pi, transistor_figures
 from irlpi.reduce.network import Network
 from irlpi.spice.deck import fill, seconds
 from irlpi.spice.runner import Engine, Point, Sweep
@@ -134,20 +134,18 @@ def edge_decks(net, direction):
     if not math.isclose(models.source.reference_time, reference, rel_tol=0, abs_tol=1e-18):
         raise IrlpiError(f"the Ceff source's reference time {models.source.reference_time:.6g} s is not the "
                          f"driver's {reference:.6g} s, so the figures would not share one origin")
-    pi_figures = through_pi(models.source, models.pi, edge, conventions)
-    figures = irlpi_figures(models.driver, models.source, models.pi, models.network, edge, conventions)
+    pi_times, pi_progress = pi_wave = pi_pin(models.source, models.pi, edge)
+    pi_figures = through_pi(models.source, edge, pi_wave)
+    figures = irlpi_figures(models.driver, models.source, models.pi, models.network, edge, pi_wave)
     pi = pi_network(models.pi, f"pi of the {models.network.label}")
     network = models.network
 
     # a) the Ceff source's current as it flowed into the pi
-    response = drive(models.source, pi.conductance, pi.capacitance, nodes=(0, 1), stop_level=PI_STOP)
-    pi_times = response.times
-    pi_pin = edge.sign * (response.voltages[:, 0] - edge.start_rail)
-    times, currents = drawn_current(models.source, pi_times, pi_pin, pi.conductance, pi.capacitance)
+    times, currents = drawn_current(models.source, pi_times, pi_progress, pi.conductance, pi.capacitance)
     decks = [current_deck(direction, "pi_current", pi, times, currents, edge, conventions, reference, pi_figures)]
 
     # b) the pi's pin waveform into the whole network
-    decks.append(voltage_deck(direction, "network_pin_wave", network, pi_times, pi_pin, edge, conventions,
+    decks.append(voltage_deck(direction, "network_pin_wave", network, pi_times, pi_progress, edge, conventions,
                               reference, figures))
 
     # c) the family driver's current into the whole network

@@ -9,7 +9,7 @@ from irlpi.kit.liberty_header import read_header
 from irlpi.liberty.reader import read_library
 from irlpi.reduce import textbook
 from irlpi.reduce.ceff import effective_capacitance
-from irlpi.reduce.driver import Driver, drive, read_conventions
+from irlpi.reduce.driver import Driver, drive, edge_figures, read_conventions
 from irlpi.reduce.follow import follow
 from irlpi.reduce.holding import QUIET_RAIL, holding_resistance
 from irlpi.reduce.moments import admittance_moments, pi_model
@@ -115,8 +115,9 @@ def reduce_edge(net, direction):
     edge, conventions, networks, ceffs = models.edge, models.conventions, models.networks, models.ceffs
     reference = models.driver.reference_time
     # irlpi's figures, then the usual model's beside them
-    figures = {"irlpi": irlpi_figures(models.driver, models.source, models.pi, models.network, edge, conventions),
-               "through_pi": through_pi(models.source, models.pi, edge, conventions)}
+    pi_wave = pi_pin(models.source, models.pi, edge)
+    figures = {"irlpi": irlpi_figures(models.driver, models.source, models.pi, models.network, edge, pi_wave),
+               "through_pi": through_pi(models.source, edge, pi_wave)}
     for name in networks:
         figures[f"ceff_ramp_{name}"] = ramp_figures(ceffs[name], networks[name], edge, conventions, reference)
     figures["ramp_resistance_miller_1"] = resistance_figures(ceffs["miller_1"], models.tables[1], models.slew,
@@ -134,32 +135,32 @@ def reduce_edge(net, direction):
     }
 
 
-def irlpi_figures(driver, source, pi, network, edge, conventions):
+def irlpi_figures(driver, source, pi, network, edge, pi_wave=None):
     """The bounded figures: driver pin from the cell's current on the coupled network, far end through the pi.
 
-    The Ceff source drives the pi, and the pi's pin waveform drives the coupled
-    network for the far end and the receiver input.
+    The Ceff source drives the pi, and the pi's pin waveform (pi_wave, made
+    here when not given) drives the coupled network for the far end and the
+    receiver input.
     """
     # driver pin
     response = drive(driver, network.conductance, network.capacitance, nodes=(0,))
-    pin = textbook.figures(edge, conventions, driver.reference_time, response.times,
-                           edge.sign * (response.voltages[:, 0] - edge.start_rail))
+    pin = edge_figures(edge, driver.reference_time, response.times,
+                       edge.sign * (response.voltages[:, 0] - edge.start_rail))
     # far end through the pi
-    times, progress = _pi_pin(source, pi, edge)
+    times, progress = pi_wave or pi_pin(source, pi, edge)
     grid, _, far = follow(times, progress, network.conductance, network.capacitance, [network.far],
                           edge.upper_level * edge.swing)
-    far_figures = textbook.figures(edge, conventions, source.reference_time, grid, far[:, 0])
-    return _in_ps(pin + far_figures)
+    return _in_ps(pin + edge_figures(edge, source.reference_time, grid, far[:, 0]))
 
 
-def through_pi(source, pi, edge, conventions):
+def through_pi(source, edge, pi_wave):
     """The pin figures of the Ceff source on the pi alone, reported beside."""
-    times, progress = _pi_pin(source, pi, edge)
-    delay, transition = textbook.figures(edge, conventions, source.reference_time, times, progress)
+    delay, transition = edge_figures(edge, source.reference_time, *pi_wave)
     return {"pin_delay_ps": delay / PICOSECOND, "pin_transition_ps": transition / PICOSECOND}
 
 
-def _pi_pin(source, pi, edge):
+def pi_pin(source, pi, edge):
+    """Times and pin progress of the Ceff source on the pi, run until the pin is at the far rail."""
     conductance, capacitance = pi.matrices()
     response = drive(source, conductance, capacitance, nodes=(0, 1), stop_level=PI_STOP)
     return response.times, edge.sign * (response.voltages[:, 0] - edge.start_rail)
@@ -168,16 +169,14 @@ def _pi_pin(source, pi, edge):
 def ramp_figures(ceff, network, edge, conventions, reference):
     """The textbook ramp at Ceff: the table's figures at the pin, and the ramp through the network."""
     grid, _, far = textbook.ceff_ramp(ceff, edge, conventions, network, reference)
-    far_figures = textbook.figures(edge, conventions, reference, grid, far[:, 0])
-    return _in_ps((ceff.delay_s, ceff.transition_s) + far_figures)
+    return _in_ps((ceff.delay_s, ceff.transition_s) + edge_figures(edge, reference, grid, far[:, 0]))
 
 
 def resistance_figures(ceff, transition_table, slew, network, edge, conventions, reference):
     """The ramp behind a resistance fitted at Ceff, on the network."""
     resistance, ramp, start = textbook.thevenin(ceff, transition_table, slew, conventions, edge)
     grid, _, nodes = textbook.ramp_behind_resistance(resistance, ramp, start, edge, network, reference)
-    values = (textbook.figures(edge, conventions, reference, grid, nodes[:, 0])
-              + textbook.figures(edge, conventions, reference, grid, nodes[:, 1]))
+    values = edge_figures(edge, reference, grid, nodes[:, 0]) + edge_figures(edge, reference, grid, nodes[:, 1])
     return _in_ps(values) | {"resistance_ohm": resistance}
 
 

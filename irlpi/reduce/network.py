@@ -5,11 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from irlpi.bus.domain import checked_run_setup
 from irlpi.bus.geometry import Bus
 from irlpi.bus.ladder import ladder_totals
 from irlpi.bus.record import load_record
-from irlpi.bus.run import MAX_SEGMENTS, grounded
-from irlpi.char.cells import load_cells
+from irlpi.bus.run import grounded
 from irlpi.errors import InputError, IrlpiError
 from irlpi.kit.liberty_header import read_header
 from irlpi.liberty.reader import read_library
@@ -54,16 +54,8 @@ def read_record(path):
     if record["return"] != "none":
         raise InputError(f"bus record has return {record['return']!r}; the network models no return conductor",
                          path)
-    segments = record["segments"]
-    if not isinstance(segments, int) or isinstance(segments, bool) or not 1 <= segments <= MAX_SEGMENTS:
-        raise InputError(f"bus record segments {segments!r} is not a whole number from 1 to {MAX_SEGMENTS}", path)
+    checked_run_setup(record, path)
     _positive(record, "receiver_load_f", path, allow_zero=True)
-    if not isinstance(record["corner"], str) or not record["corner"]:
-        raise InputError(f"bus record corner {record['corner']!r} is not a name", path)
-    cells = load_cells()
-    for key in ("victim_driver", "aggressor_driver", "receiver"):
-        if not isinstance(record[key], str) or record[key] not in cells:
-            raise InputError(f"bus record {key} {record[key]!r} is not a cell of the cell table", path)
     record_bus(record, path)
     return record
 

@@ -5,7 +5,6 @@ import numpy as np
 
 from irlpi.errors import IrlpiError
 from irlpi.liberty.table import OffTableError
-from irlpi.reduce.driver import crossing
 from irlpi.reduce.follow import STEPS_PER_EDGE, follow
 
 # the ramp source is held at the rail for this many time constants of the load after it ends
@@ -138,11 +137,3 @@ def ramp_behind_resistance(resistance, ramp, start, edge, network, reference):
 
 def _load_constant(network):
     return network.wire_ohm * float(np.sum(network.capacitance[np.diag_indices(len(network.capacitance))]))
-
-
-def figures(edge, conventions, reference, times, progress):
-    """Delay from the input's threshold and transition over the derate, in seconds, of one node's progress."""
-    delay = crossing(times, progress, edge.delay_level * edge.swing) - reference
-    between = (crossing(times, progress, edge.upper_level * edge.swing)
-               - crossing(times, progress, edge.lower_level * edge.swing))
-    return delay, between / conventions.slew_derate
