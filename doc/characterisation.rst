@@ -74,8 +74,7 @@ transient measures is that small. Their ``gmin`` is 1e-11 S, because at the
 default 1e-12 S a quiet stretch of an ICGx1 transient stopped on a timestep
 too small. A 1e15 ohm ``rshunt`` on every node cured that too, but left the
 output of DFFHQNx3 1 mV off its rail just after the ``.ic`` was released, so it
-is not used. The leakage operating points converge on 10 pA, because at 1 pA
-some SDFHx1 states found no operating point.
+is not used. The leakage operating points converge on currents of 10 pA.
 
 Every input ramp is written as eight straight pieces, so that the solver takes
 at least eight steps across it. With a single piece, a 10 ps D ramp of DHLx2
@@ -381,17 +380,21 @@ trial of each started search in every round, so that a round keeps every
 worker busy.
 
 The committed library was written by
-``irlpi --work build/release-ccs char --all --corner tt --lib build/lib-release --jobs 6``
-and copied to ``lib/tt``. Run char-tt-20261221T165251Z of that command, from
-an empty work folder, simulated 20670 points and read 42 from the cache, all
+``irlpi --work build/release32 char --all --corner tt --lib build/lib32 --jobs 7``
+and copied to ``lib/tt``. Run char-tt-20261222T061036Z of that command, from
+an empty work folder, simulated 20694 points and read 96 from the cache, all
 of them decks that the same run had already simulated: points of the
 one-point comparison of the delay starts that the tables hold again, clocked
-runs that a delay start and a constraint start share, and the trial that each
-cell holds to its clocked form. It took 17993 s of ngspice CPU time and 3108 s
-of wall time on 6 workers. A second run of the same command,
-char-tt-20261221T165504Z, read all 20712 points from that cache and wrote the
-files again, once an edge whose current vectors miss their charge was left
-out (see Output current). Each file's banner names that second run.
+runs that a delay start, a leakage start and a constraint start share, and
+the trial that each cell holds to its clocked form. It took 25718 s of ngspice
+CPU time and 3840 s of wall time on 7 workers. Each file's banner names that
+run. One edge whose current vectors miss their charge was left out (see
+Output current).
+
+Against the library of run char-tt-20261221T165504Z, which took its leakage
+from the supply current on the real resistances, only the leakage and the
+internal energy moved. The energy moved by at most 0.0011 fJ (SDFHx1
+rise_power), because every energy takes the state's leakage off.
 
 The release run before it, char-tt-20261221T141006Z, used the same method
 with a window of ``100 ps + 4 T``. Against it the delay, transition and
@@ -596,11 +599,30 @@ clock gate   an enabled gate must pass a full pulse       the latch must take an
 Leakage
 -------
 
-Leakage is the power that every source delivers in a DC operating point, for
-each combination of CLK, D and the stored state, written with its ``when``
-condition. The stored state is held by a source on the storage node, which the
-prepared netlist exposes as an extra port for this purpose only.
-``cell_leakage_power`` is the mean over the eight states.
+Leakage is the power that every source delivers in a DC operating point of
+each state of the inputs and the stored level, written with its ``when``
+condition. ``cell_leakage_power`` is the mean over the states.
+
+The operating point runs on a copy of the cell whose parasitic resistors are
+all multiplied by 100. They carry only leakage, so at their real values
+(1e-5 to 170 ohm) their drop is a few nanovolts, and the supply's branch
+current is then below the solver's round-off. On the real values the
+SDFHx1 state ``!CLK * !D * !SE * !SI * QN`` gave 336.7 pA with KLU and 293.8 pA
+with Sparse at node voltages that agreed to 0.1 mV. Multiplied by 100 the drop
+stays at microvolts. On the library of run char-tt-20261222T061036Z every
+state lies within 0.69 percent of ``irlpi check leakage`` (Verification,
+Leakage), where the library of run char-tt-20261221T165504Z, taken on the real
+resistances, missed 5 percent in 48 of 90 figures and SDFHx1 by up to
+23.8 percent.
+
+Nothing is held in the operating point. A storage cell's nodes start
+(``.nodeset``) from the voltages that a clocked run into that state leaves
+(State setting), because a latch that the clock
+keeps closed settles to either level from a neutral start. With the storage
+node held by a source instead, the master latch of a flip-flop with CLK high
+settled opposite in some states and fought the source with microwatts. The
+output and the storage node must both end within 10 percent of the supply of
+the state's levels, and a state that does not fails the run.
 
 A transient after an ``.ic`` does not serve here. Floating nodes between two
 off devices settle over nanoseconds, and in a trial on DFFHQNx1 (CLK high,

@@ -365,3 +365,10 @@ simulated by their authors.
        stored in the training table.
      - Not built yet. The rule stands with the ``irlpi fit`` row of
        ``signoff/pending``.
+   * - C6
+     - The supply's branch current in a leakage DC point is solver round-off,
+       so SDFHx1 leakage was written 23 percent high.
+     - high
+     - Resistors times 100, nodes started from clocked runs, the state
+       confirmed.
+     - ``irlpi check leakage``, at times 1000 under KLU and Sparse.

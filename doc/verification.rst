@@ -21,7 +21,8 @@ Continuous integration
 #. rebuilds DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R and INVx2_ASAP7_75t_R at
    tt afresh in ``build/irlpi``;
 #. runs ``irlpi check constraints`` on the committed DFFHQNx1_ASAP7_75t_R at
-   the short point list, and ``irlpi check currents`` on ``lib/tt``;
+   the short point list, ``irlpi check currents`` on ``lib/tt``, and
+   ``irlpi check leakage`` on ``lib/tt`` and on the rebuilt files;
 #. builds the default DFFHQNx1 bus, runs ``irlpi check driver`` on it and
    sweeps it from -100 to 200 ps at a 100 ps step;
 #. builds the held-out ICGx3 net at 500 um with a receiver load of 16 and
@@ -31,7 +32,7 @@ Continuous integration
 #. prints ``signoff/pending`` and the time of each stage.
 
 CI fails when signoff fails, when a stage stops with an error, or when the
-constraint, current, driver or pi and Ceff check misses. The other release
+constraint, current, leakage, driver or pi and Ceff check misses. The other release
 cells are characterised by a release run and committed, because
 characterising all of them takes longer than a CI run on two cores may.
 
@@ -63,8 +64,11 @@ delay start                    each storage cell's arcs at 40 ps and 5.76 fF   0
                                                                                 run
 search                         every DFFHQNx1 value against a 12-step           reported in
                                bisection of the same definition                 ``reports/constraint_search.md``
-leakage                        the supply power of a DC operating point that    3 percent, two states
-                               ngspice finds with nothing held (unit test)
+leakage                        ``irlpi check leakage``: DC points of the cell   5 percent, and the two
+                               with every parasitic resistor times 1000, under  solvers within 1 percent
+                               KLU and Sparse (below)
+leakage method                 every DFFHQNx1 state against Sparse with every   1 percent (unit test)
+                               resistor times 1000
 internal energy                the supply energy of two loads 40.32 fF apart,   3 percent, and the arc's
                                against 40.32 fF times VDD squared (unit test)   energy moves under 15 percent
 rail at the measured edge      every characterisation run                       0.1 percent of the supply
@@ -141,6 +145,22 @@ where that is larger. The check writes
 figure, and exits non-zero on a miss or on any run that fails. Its search
 repeats a written grid value of DFFHQNx1 within 0.1 ps, and its long run
 repeats the written energy of both D edges within 1 percent (unit tests).
+
+Leakage
+-------
+
+``irlpi check leakage`` holds every written ``leakage_power`` state and
+``cell_leakage_power`` of each library in the folder to DC points that the
+solver resolves. Each state is solved on the cell with every parasitic
+resistor multiplied by 1000, ten times the characterisation's factor, once
+with KLU and once with Sparse, with nothing held and a storage cell's nodes started
+from the state's clocked run (Characterisation, Leakage). The two solutions must
+agree within 1 percent, and the written figure must lie within 5 percent
+(``[direct]``) of their mean. ``cell_leakage_power`` is held to the mean over
+the states. A state whose output or storage node ends off its level, a
+written state that the cell table does not hold and a state with no written
+group all fail. The check writes ``WORK/check/leakage.csv``, prints the worst
+state of each cell and exits non-zero on a miss.
 
 Output current vectors
 ----------------------

@@ -327,6 +327,39 @@ def _check_currents(arguments):
     return 1 if misses else 0
 
 
+def _check_leakage(arguments):
+    from irlpi.check.constraints import read_bound
+    from irlpi.char.cells import load_cells, select
+    from irlpi.check.leakage import AGREEMENT_PCT, check_leakage, worst_rows, write_rows, written_leakage
+    from irlpi.liberty.reader import read_library
+
+    work = _common(arguments)
+    lib, names = _libraries(arguments)
+    # unknown cells, a garbled library or bounds file are refused before the work folder is taken
+    select(load_cells(), names)
+    for name in names:
+        written_leakage(read_library(lib / arguments.corner / f"{name}.lib", whole=True), name)
+    bound = read_bound()
+    kit = _kit(arguments)
+    _hold(work)
+
+    rows = check_leakage(kit, arguments.corner, lib, names, work, arguments.jobs, bound)
+    path = write_rows(work / "check" / "leakage.csv", rows)
+    for row in worst_rows(rows):
+        error = "" if row.error_pct is None else f"{row.error_pct:+.2f} percent"
+        print(f"{row.cell}: worst {row.when} {error}")
+    misses = [row for row in rows if not row.passed]
+    for row in misses:
+        figures = "" if row.error_pct is None else (f": written {row.written_pw:.4g} pW, resolved "
+                                                    f"{(row.klu_pw + row.sparse_pw) / 2:.4g} pW, error "
+                                                    f"{row.error_pct:+.2f} percent")
+        print(f"miss: {row.cell} {row.when}{figures}{'; ' if row.reason else ''}{row.reason}")
+    print(f"irlpi check leakage: {len(rows) - len(misses)} of {len(rows)} figures within {bound.error_pct:g} "
+          f"percent of DC points whose two solvers agree within {AGREEMENT_PCT:g} percent; wrote {path}",
+          file=sys.stderr)
+    return 1 if misses else 0
+
+
 def _check_driver(arguments):
     from irlpi.check.constraints import read_bound
     from irlpi.check.driver import check_driver, write_rows
@@ -557,6 +590,15 @@ def parser():
                           f"(default tt)")
     _work_option(currents)
     currents.set_defaults(run=_check_currents, jobs=None)
+
+    leakage = checks.add_parser("leakage", help="every written leakage_power state against DC points that "
+                                "KLU and Sparse resolve alike, on the cell with its resistors scaled up")
+    leakage.add_argument("--cells", nargs="+", metavar="CELL",
+                         help="cells to check (default every library in the folder at the corner)")
+    leakage.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
+                         "(default lib of the project root)")
+    _run_options(leakage, study=False)
+    leakage.set_defaults(run=_check_leakage)
 
     driver = checks.add_parser("driver", help="the current-source driver read back from the library, into every "
                                "table load and on the coupled network of a bus against its ngspice run")

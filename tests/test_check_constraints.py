@@ -198,8 +198,8 @@ def test_leakage_of_a_state_is_read_by_its_when(cells, corner):
     cell = cells["DFFHQNx1_ASAP7_75t_R"]
     check = CellCheck(corner, cell, (), None, read_library(LIBRARY))
     # CLK and D high with the slave at 1: QN low
-    assert check.leakage({"CLK": 1, "D": 1}, 1) == pytest.approx(146.107e-12, rel=1e-6, abs=0)
-    assert check.leakage({"CLK": 1, "D": 1}, 0) == pytest.approx(162.66e-12, rel=1e-6, abs=0)
+    assert check.leakage({"CLK": 1, "D": 1}, 1) == pytest.approx(146.654e-12, rel=1e-6, abs=0)
+    assert check.leakage({"CLK": 1, "D": 1}, 0) == pytest.approx(162.272e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.spice

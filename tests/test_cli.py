@@ -260,7 +260,7 @@ def test_aggressor_count_of_the_study_is_taken(tmp_path):
 
 
 @pytest.mark.parametrize("command", [["char"], ["check", "constraints"], ["check", "currents"],
-                                     ["check", "driver"]])
+                                     ["check", "driver"], ["check", "leakage"]])
 def test_cell_named_twice_is_refused(capsys, tmp_path, command):
     work = tmp_path / "work"
     twice = ["--cells", "INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
@@ -306,15 +306,40 @@ def test_library_read_whole_is_taken(tmp_path):
                                                         str(tmp_path / "work")])
 
 
-def test_check_driver_refuses_a_garbled_library_before_the_work_folder(capsys, tmp_path):
-    lib = tmp_path / "lib" / "tt"
-    lib.mkdir(parents=True)
+def inverter_library(folder, pattern, replacement, name="INVx1_ASAP7_75t_R"):
+    """A library folder holding the committed INVx1 library under name, with the first group of pattern's
+    first match replaced."""
     text = (ROOT / "lib" / "tt" / "INVx1_ASAP7_75t_R.lib").read_text()
-    first = re.search(r"values \(\\?\s*\"([-0-9.e]+)", text)
-    lib.joinpath("INVx1_ASAP7_75t_R.lib").write_text(text[:first.start(1)] + "nan" + text[first.end(1):])
+    found = re.search(pattern, text)
+    lib = folder / "lib" / "tt"
+    lib.mkdir(parents=True)
+    lib.joinpath(f"{name}.lib").write_text(text[:found.start(1)] + replacement + text[found.end(1):])
+    return folder / "lib"
+
+
+def test_check_driver_refuses_a_garbled_library_before_the_work_folder(capsys, tmp_path):
+    lib = inverter_library(tmp_path, r"values \(\\?\s*\"([-0-9.e]+)", "nan")
     work = tmp_path / "work"
-    refused(capsys, ["check", "driver", "--lib", str(tmp_path / "lib"), "--cells", "INVx1_ASAP7_75t_R", "--work",
-                     str(work)], "INVx1_ASAP7_75t_R.lib")
+    refused(capsys, ["check", "driver", "--lib", str(lib), "--cells", "INVx1_ASAP7_75t_R", "--work", str(work)],
+            "INVx1_ASAP7_75t_R.lib")
+    assert not work.exists()
+
+
+@pytest.mark.parametrize("pattern, replacement, part", [
+    (r'when : "!A" ;\s*value : ([-0-9.e+]+) ;', "abc", "holds 'abc'"),
+    (r"cell_leakage_power : ([-0-9.e+]+) ;", "abc", "holds 'abc'"),
+    (r'when : "(A)" ;', "!A", "2 leakage_power groups")])
+def test_check_leakage_refuses_garbled_leakage_before_the_work_folder(capsys, tmp_path, pattern, replacement, part):
+    lib = inverter_library(tmp_path, pattern, replacement)
+    work = tmp_path / "work"
+    refused(capsys, ["check", "leakage", "--lib", str(lib), "--work", str(work)], "INVx1_ASAP7_75t_R.lib", part)
+    assert not work.exists()
+
+
+def test_check_leakage_refuses_a_library_of_no_table_cell(capsys, tmp_path):
+    lib = inverter_library(tmp_path, r"(cell_leakage_power)", "cell_leakage_power", name="NOCELL")
+    work = tmp_path / "work"
+    refused(capsys, ["check", "leakage", "--lib", str(lib), "--work", str(work)], "unknown cell 'NOCELL'")
     assert not work.exists()
 
 

@@ -130,3 +130,31 @@ def test_prepared_netlist_is_rewritten_only_when_it_changes(kit, subcircuits, tm
     target.write_text("* stale\n")
     write_prepared(target, subcircuits, "INVx1_ASAP7_75t_R", kit.cell_netlist)
     assert target.read_text().startswith("* INVx1_ASAP7_75t_R prepared by irlpi")
+
+
+def test_resistors_are_scaled_and_nothing_else():
+    subcircuits = read_subcircuits(CASES / "cells.sp")
+    text = prepare_cell(subcircuits, "CASE_INV", CASES / "cells.sp", resistance_scale=100)
+    assert "r1 2 1 150 $w=1e-08 $l=1e-08 $layer=M1" in text.splitlines()
+    assert "r2 3 1 150" in text.splitlines()
+    assert "c1 1 vss 0.0001f $X=0.1 $Y=0.1" in text.splitlines()
+    assert text.replace(" 150", " 1.5") == prepare_cell(subcircuits, "CASE_INV", CASES / "cells.sp")
+
+
+@pytest.mark.parametrize("value, reason", [("1.5k", "not a plain number"), ("0", "not positive"),
+                                           ("-2", "not positive"), ("nan", "not positive"),
+                                           ("inf", "not positive"), ("1e400", "not positive")])
+def test_resistor_that_cannot_be_scaled_is_named(tmp_path, value, reason):
+    path = tmp_path / "cells.sp"
+    path.write_text((CASES / "cells.sp").read_text().replace("r2 3 1 1.5", f"r2 3 1 {value}"))
+    subcircuits = read_subcircuits(path)
+    assert prepare_cell(subcircuits, "CASE_INV", path)
+    with pytest.raises(InputError, match=rf"cells\.sp:5: resistor value {value} is {reason}"):
+        prepare_cell(subcircuits, "CASE_INV", path, resistance_scale=100)
+
+
+def test_short_resistor_line_is_named(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text((CASES / "cells.sp").read_text().replace("r2 3 1 1.5", "r2 3 1"))
+    with pytest.raises(InputError, match=r"cells\.sp:5: resistor line too short"):
+        prepare_cell(read_subcircuits(path), "CASE_INV", path, resistance_scale=100)

@@ -115,7 +115,7 @@ def test_written_library():
 
 def test_leakage_is_read_by_its_when():
     library = read_library(WRITTEN)
-    assert library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D * !QN") == pytest.approx(146.107, rel=1e-6, abs=0)
+    assert library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D * !QN") == pytest.approx(146.654, rel=1e-6, abs=0)
     with pytest.raises(InputError, match='no leakage_power when "CLK \\* D"'):
         library.leakage("DFFHQNx1_ASAP7_75t_R", "CLK * D")
 
@@ -127,7 +127,7 @@ def test_leakage_is_read_by_its_when():
     ('"10.1959, 8.76727', '"nan, 8.76727', "values of rise_constraint (constraint_7x7) holds 'nan'"),
     ('"37.8607, 37.8184', '"37.8607, inf', "values of rise_constraint (width_7) holds 'inf'"),
     ("  capacitance : 0.546067 ;", "  capacitance : abc ;", "capacitance of pin (D) holds 'abc'"),
-    ("value : 146.107 ;", "value : nan ;", "value of leakage_power () holds 'nan'"),
+    ("value : 146.654 ;", "value : nan ;", "value of leakage_power () holds 'nan'"),
     ('index_3 ("38.4056, ', 'index_3 ("38.4056, x, ', "index_3 of vector (current) holds 'x'"),
 ])
 def test_whole_read_names_the_first_garbled_number(tmp_path, old, new, words):

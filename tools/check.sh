@@ -1,7 +1,7 @@
 #!/bin/sh
-# the test command: unit tests, the CI sample rebuilt afresh, the constraint check, the output current
-# check, the default bus, the current-source driver and a short sweep on the bus, the pi and Ceff check on
-# the default bus and the held-out ICGx3 net, signoff, the open items
+# the test command: unit tests, the CI sample rebuilt afresh, the constraint check, the output current and
+# leakage checks, the default bus, the current-source driver and a short sweep on the bus, the pi and Ceff
+# check on the default bus and the held-out ICGx3 net, signoff, the open items
 set -eu
 times=""
 stage_start=$(date +%s)
@@ -33,6 +33,11 @@ currents=0
 irlpi --work build/irlpi check currents || currents=$?
 stage "output current check on lib/tt"
 
+leakage=0
+irlpi --work build/irlpi check leakage || leakage=$?
+irlpi --work build/irlpi-rebuilt check leakage --lib build/irlpi/lib || leakage=$?
+stage "leakage check on lib/tt and the rebuilt sample"
+
 irlpi --work build/irlpi bus --driver DFFHQNx1_ASAP7_75t_R --layer M7 --length 300um --aggressors 8 \
     --return none --segments 20
 stage "quiet victim on the default bus"
@@ -63,6 +68,11 @@ if [ "$checked" -ne 0 ]; then
 fi
 if [ "$currents" -ne 0 ]; then
     echo "check: irlpi check currents failed (status $currents); see build/irlpi/check/currents.csv"
+    verdict=1
+fi
+if [ "$leakage" -ne 0 ]; then
+    echo "check: irlpi check leakage failed (status $leakage); see build/irlpi/check/leakage.csv and" \
+        "build/irlpi-rebuilt/check/leakage.csv"
     verdict=1
 fi
 if [ "$driver" -ne 0 ]; then

@@ -18,6 +18,7 @@ python tools/start_report.py build/start reports/clocked_start.md
 
 # output current vectors, and the current-source driver into every table load and on the two default nets
 irlpi --work build/irlpi check currents || checked=$?
+irlpi --work build/irlpi check leakage || checked=$?
 nets=""
 for cell in DFFHQNx1_ASAP7_75t_R ICGx3_ASAP7_75t_R; do
     irlpi --work build/irlpi bus --driver $cell --layer M7 --length 300um --aggressors 8 --return none \

@@ -91,16 +91,16 @@ def bias_source(pin, vdd):
 TRANSIENT_OPTIONS = "abstol=1e-10 gmin=1e-11"
 
 
-def circuit(corner, cell, ports, netlist, purpose, waveforms=None, held=False, options=TRANSIENT_OPTIONS,
-            state=None):
+def circuit(corner, cell, ports, netlist, purpose, waveforms=None, options=TRANSIENT_OPTIONS, state=None,
+            guess=False, solver="klu"):
     """The cell with a supply, a source on every input and a load on its output.
 
     waveforms maps a driven pin to ramp_source, pulse_source or bias_source; the
     other inputs sit at level_PIN. The load hangs behind a 0 V source (vload) so
-    that the charge it takes can be told apart from the cell's own. With held,
-    the netlist exposes the storage node as a last port and a source (vstore)
-    holds it, in place of an .ic. A state (node to volts, from a clocked run)
-    sets every node it names by .ic in place of the storage node alone.
+    that the charge it takes can be told apart from the cell's own. A state
+    (node to volts, from a clocked run) sets every node it names by .ic in place
+    of the storage node alone, or with guess by .nodeset, as the start of a DC
+    operating point that holds nothing.
     """
     waveforms = waveforms or {}
     if len(cell.outputs) != 1:
@@ -131,10 +131,8 @@ def circuit(corner, cell, ports, netlist, purpose, waveforms=None, held=False, o
             sources.append(f"v{pin} {pin} 0 'level_{pin}*{vdd}'")
     initial = ""
     if state is not None:
-        initial = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in sorted(state.items()))
-    elif cell.storage and held:
-        connections.append("store")
-        sources.append(f"vstore store 0 'storage*{vdd}'")
+        card = ".nodeset" if guess else ".ic"
+        initial = "\n".join(f"{card} v({node})={volts:.6g}" for node, volts in sorted(state.items()))
     elif cell.storage:
         initial = f".ic v(xdut.{cell.storage})='storage*{vdd}'"
     return fill(
@@ -142,7 +140,7 @@ def circuit(corner, cell, ports, netlist, purpose, waveforms=None, held=False, o
         netlist=netlist, temperature=corner.temperature,
         parameters=" ".join(f"{name}={value}" for name, value in parameters.items()),
         vdd=vdd, sources="\n".join(sources), connections=" ".join(connections), output=output,
-        initial=initial, options=options)
+        initial=initial, options=options, solver=solver)
 
 
 def side_state(condition):

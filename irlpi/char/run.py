@@ -10,7 +10,8 @@ from irlpi.char.circuit import Corner
 from irlpi.char.constraint import Planner, confirm_start, constraint_tables, run_searches, take_states
 from irlpi.char.delay import arc_tables, edge_sweeps, worst
 from irlpi.char.index import domain_capacitance, extend_index
-from irlpi.char.leakage import cell_leakage, leakage_powers, leakage_sweep, state_leakage
+from irlpi.char.leakage import (
+    RESISTANCE_SCALE, cell_leakage, clocked_voltages, leakage_powers, leakage_sweeps, state_leakage)
 from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_power, pin_sweep
 from irlpi.char.snapshot import AGREEMENT, COMPARED_POINT, compare_starts, needs_clocked_start, started_arcs
 from irlpi.kit.lef import cell_size
@@ -58,17 +59,14 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
     run_folder = work / "run"
     run_folder.mkdir(parents=True, exist_ok=True)
     netlists = {}
-    held = {}
     receivers = select(cells, study.receivers)
     for cell in chosen + receivers:
         if cell.name in netlists:
             continue
         netlists[cell.name] = write_prepared(run_folder / f"{cell.name}.sp", subcircuits, cell.name,
                                              kit.cell_netlist)
-        held[cell.name] = netlists[cell.name]
-        if cell.storage:
-            held[cell.name] = write_prepared(run_folder / f"{cell.name}.held.sp", subcircuits, cell.name,
-                                             kit.cell_netlist, (cell.storage,))
+    scaled = {cell.name: write_prepared(run_folder / f"{cell.name}.leakage.sp", subcircuits, cell.name,
+                                        kit.cell_netlist, RESISTANCE_SCALE) for cell in chosen}
     stages.mark("netlist preparation")
 
     # load index from the study domain
@@ -93,6 +91,11 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
     if any(started_arcs(cell) for cell in chosen):
         stages.mark("delay start")
 
+    voltages = clocked_voltages(engine, corner, chosen, {cell.name: subcircuits[cell.name].ports for cell in chosen},
+                                netlists)
+    if voltages:
+        stages.mark("leakage starts")
+
     # tables
     plans = []
     for cell in chosen:
@@ -107,10 +110,11 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
             "arcs": [(arc, edge_sweeps(corner, cell, ports, netlist, arc, cell_slews, loads, states))
                      for arc in cell.arcs],
             "pins": [(pin, pin_sweep(corner, cell, ports, netlist, pin, cell_slews)) for pin in cell.inputs],
-            "leakage": leakage_sweep(corner, cell, ports, held[cell.name]),
+            "leakage": leakage_sweeps(corner, cell, ports, scaled[cell.name], voltages.get(cell.name)),
         })
     sweeps = [sweep for plan in plans for _, found in plan["arcs"] for sweep in found] + \
-             [sweep for plan in plans for _, sweep in plan["pins"]] + [plan["leakage"] for plan in plans]
+             [sweep for plan in plans for _, sweep in plan["pins"]] + \
+             [sweep for plan in plans for sweep in plan["leakage"]]
     print(f"irlpi char: {sum(len(sweep.points) for sweep in sweeps)} points in {len(sweeps)} sweeps "
           f"on {engine.jobs} workers", file=sys.stderr)
     engine.run(sweeps)
@@ -170,6 +174,7 @@ def _banner(kit, corner, plan, engine, run_name, command):
     if plan["cell"].storage:
         banner.append("delay runs start from the node voltages that real clock edges leave" if plan["states"]
                       else "delay runs start from the DC operating point with the storage node set")
+    banner.append(f"leakage from DC operating points with every parasitic resistor times {RESISTANCE_SCALE:g}")
     return banner + ["do not edit; rerun the command to rebuild"]
 
 

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,12 +68,9 @@ def _logical_lines(path):
         yield pending[0], pending[1]
 
 
-def prepare_cell(subcircuits, cell, path="netlist", expose=()):
-    """The cell and its parasitic subcircuits, edited for ngspice.
-
-    expose appends internal nodes to the cell's ports, so that a deck can hold
-    one at a level (the stored state in a DC operating point).
-    """
+def prepare_cell(subcircuits, cell, path="netlist", resistance_scale=1):
+    """The cell and its parasitic subcircuits, edited for ngspice, with every resistor multiplied by
+    resistance_scale."""
     if cell not in subcircuits:
         raise InputError(f"unknown cell '{cell}'", path)
     prefix = f"PM_{cell}%"
@@ -80,15 +78,9 @@ def prepare_cell(subcircuits, cell, path="netlist", expose=()):
     out = [f"* {cell} prepared by irlpi from {path}"]
     for name in sorted(parasitics) + [cell]:
         subcircuit = subcircuits[name]
-        ports = list(subcircuit.ports) + (list(expose) if name == cell else [])
-        if name == cell:
-            nodes = {word for _, text in subcircuit.lines for word in text.split()[1:]}
-            absent = [node for node in expose if node not in nodes]
-            if absent:
-                raise InputError(f"{cell} has no node {', '.join(absent)}", path)
-        out.append(" ".join([".subckt", name, *ports]))
+        out.append(" ".join([".subckt", name, *subcircuit.ports]))
         for number, text in subcircuit.lines:
-            out.append(_edit_device(text, path, number))
+            out.append(_scale_resistor(_edit_device(text, path, number), resistance_scale, path, number))
         out.append(".ends")
     used = {line.split()[-1] for line in out if line.lower().startswith("x")}
     missing = sorted(name for name in used if name.startswith("PM_") and name not in subcircuits)
@@ -97,9 +89,9 @@ def prepare_cell(subcircuits, cell, path="netlist", expose=()):
     return "\n".join(out) + "\n"
 
 
-def write_prepared(target, subcircuits, cell, path, expose=()):
+def write_prepared(target, subcircuits, cell, path, resistance_scale=1):
     """The prepared cell written to target, which is left alone where it already holds the same text."""
-    text = prepare_cell(subcircuits, cell, path, expose)
+    text = prepare_cell(subcircuits, cell, path, resistance_scale)
     target = Path(target)
     if not target.is_file() or target.read_text() != text:
         target.write_text(text)
@@ -114,6 +106,21 @@ def _edit_device(text, path, number):
         raise InputError(f"device line too short: {text[:60]}", path, number)
     # bsim-cmg sizes by nfin, and ngspice binds an osdi model only to an N device
     return "N" + WIDTH_PARAMETER.sub("", text)
+
+
+def _scale_resistor(text, scale, path, number):
+    if scale == 1 or text[0] not in "Rr":
+        return text
+    words = text.split(maxsplit=4)
+    if len(words) < 4:
+        raise InputError(f"resistor line too short: {text[:60]}", path, number)
+    try:
+        ohms = float(words[3])
+    except ValueError:
+        raise InputError(f"resistor value {words[3]} is not a plain number", path, number) from None
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise InputError(f"resistor value {words[3]} is not positive", path, number)
+    return " ".join(words[:3] + [f"{ohms * scale:.9g}"] + words[4:])
 
 
 def cell_ports(subcircuits, cell, path="netlist"):

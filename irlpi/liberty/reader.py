@@ -189,6 +189,26 @@ class Library:
             raise InputError(f"{group.label} has no value", group.path, group.line)
         return _numbers(group, value, (_text(group, value),))[0]
 
+    def leakage_whens(self, cell):
+        """The when string of every leakage_power group of the cell, in file order."""
+        owner = self.cell(cell)
+        whens = []
+        for group in owner.groups:
+            if group.name != "leakage_power":
+                continue
+            attribute = group.attribute("when")
+            if attribute is None:
+                raise InputError(f"{group.label} has no when", group.path, group.line)
+            whens.append(_text(group, attribute))
+        return whens
+
+    def cell_leakage(self, cell):
+        owner = self.cell(cell)
+        value = owner.attribute("cell_leakage_power")
+        if value is None:
+            raise InputError(f"{owner.label} has no cell_leakage_power", owner.path, owner.line)
+        return _numbers(owner, value, (_text(owner, value),))[0]
+
     def _power(self, power, dimensions):
         return tuple(self._table(_subgroup(power, name), "power_lut_template", dimensions)
                      for name in ("rise_power", "fall_power"))

@@ -8,8 +8,8 @@ Every number irlpi writes comes from its own ngspice runs on the kit's transisto
 
 Both commands set up a Python 3.11 environment in `build/venv` on their own and install irlpi into it. The set-up takes `$PYTHON` when it is set, otherwise `python3` when that is 3.11, otherwise `python3.11`, and stops when neither is 3.11. After a first run the command is `build/venv/bin/irlpi`, or plain `irlpi` once `. build/venv/bin/activate` has been sourced.
 
-    sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, the constraint, current, driver and pi and Ceff checks and reports, the RC sweeps
-    sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, current and driver checks, a short sweep, the pi and Ceff check on two nets, signoff run, open items
+    sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, the constraint, current, leakage, driver and pi and Ceff checks and reports, the RC sweeps
+    sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, current, leakage and driver checks, a short sweep, the pi and Ceff check on two nets, signoff run, open items
 
 `.ci/run` runs the second. It needs no HOME of its own.
 
@@ -38,6 +38,7 @@ irlpi and the scripts take the default kit folders above when `$PDK_ROOT` or `$F
 
     irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R --points short
     irlpi check currents
+    irlpi check leakage
     irlpi check driver --bus DFFHQNx1_ASAP7_75t_R_M7_300um_w0.032_s0.032
     irlpi reduce --bus ICGx3_ASAP7_75t_R_M7_300um_w0.032_s0.032
     irlpi check pi-ceff --playback --bus DFFHQNx1_ASAP7_75t_R_M7_300um_w0.032_s0.032
@@ -54,6 +55,8 @@ One command at a time works in a work folder. A second command on the same folde
 
 `irlpi check constraints` runs fresh setup, hold and pulse-width searches and long energy runs between the grid points of the committed library, writes `WORK/check/constraints.csv` and exits non-zero when a point misses its bound. It is described in `doc/verification.rst`.
 
+`irlpi check leakage` solves every leakage state of each committed library again on the cell with its parasitic resistors multiplied by 1000, under both of ngspice's solvers (KLU and Sparse), holds the two within 1 percent of each other and the written figure within 5 percent of them, writes `WORK/check/leakage.csv` and exits non-zero on a miss.
+
 Every timing arc of the written Liberty carries the cell's output current as composite current source groups (`output_current_rise` and `output_current_fall`), taken from the same transients as its delay tables. `irlpi check currents` holds the charge of every vector to the load times the supply and OpenSTA's `ccs_ceff` delay at one point of each arc to the table, and writes `WORK/check/currents.csv`. `irlpi check driver` reads the current-source driver back from the Liberty files, drives every table load and the coupled network of each bus named by `--bus` with it, holds the delays and slews to the tables and the bus run, and writes `WORK/check/driver.csv`. Both exit non-zero on a miss. `tools/current_source_report.py` writes `reports/current_source.md`, which sets ngspice, OpenSTA and the driver side by side on the default nets. The driver and the bus networks are described in the reference manual under Bus net for timing tools.
 
 `irlpi reduce` computes the exact moments of the admittance that the victim's driver sees on the coupled bus and on the victim with its coupling grounded at Miller factors 0, 1 and 2, fits the O'Brien and Savarino pi to each, iterates Ceff against the driver cell's own NLDM tables, and gives the driver-pin and far-end delay and slew of both victim edges. It writes `WORK/reduce/NAME.json`. `irlpi check pi-ceff` does the same for each bus it is given and holds irlpi's figures to the bus run within the specification's 5 percent or 2 ps, with the usual model's figures beside, writes `WORK/check/pi_ceff.csv` and exits non-zero on a miss. `--held-out` also fails unless every held-out driver, length and receiver load of the study is covered, and `--playback` runs the reduction's linear decks in ngspice as a second simulation. `tools/pi_ceff_report.py` writes `reports/pi_ceff.md`, which sets irlpi, the usual model and OpenSTA's delay calculators side by side. The method is described in the reference manual under Bus net for timing tools, Reduction.
@@ -69,7 +72,7 @@ Every timing arc of the written Liberty carries the cell's output current as com
 | `irlpi/bus` | bus geometry, RC ladder, its numpy solution, and the bus decks |
 | `irlpi/sweep` | the skew list, the sweep runs and their curve summary |
 | `irlpi/reduce` | the coupled bus network, the current-source driver and its playback, the bus net's SPEF and OpenSTA run |
-| `irlpi/check` | the project's own checks (constraints and energy between grid points, output current vectors, driver playback) |
+| `irlpi/check` | the project's own checks (constraints and energy between grid points, output current vectors, leakage, driver playback, pi and Ceff) |
 | `sta` | the Yosys mapping script and its small design, the OpenSTA script of a bus net |
 | `study.toml` | the study domain and its held-out lengths and loads |
 | `lib/tt` | the committed library, one generated file for each cell |
