@@ -330,6 +330,23 @@ In run char-tt-20261221T044610Z the slowest far end was 3002 ps (ICGx1
 rising on 500 um of 0.032 um wire at 0.032 um), so the bus inverters' slew
 index ends at 5120 ps.
 
+The bus inverters' internal energy bends with the input slew and with the
+ratio of input to output edge, because their short-circuit current does. On a
+table doubled in both axes, bilinear lookup read INVx1 fall_power at 960 ps
+and 34.56 fF 20 percent above a direct run, and INVx1 and INVx2 were 7 to
+11 percent high at 3840 ps and 138.24 fF. A finer slew axis alone or a finer
+load axis alone removed only half of that. Their slew index therefore steps
+by a quarter of a doubling past 320 ps (380.5, 452.5, 538.2, 640, ... 4305 and
+5120 ps, 23 points) and their load index by half a doubling throughout (0.72,
+1.018, 1.44, ... 260.7 and 368.64 fF, 19 points), the added points rounded to
+four significant digits. On the tables of run char-tt-20261222T062336Z,
+``irlpi check constraints`` (run check-constraints-tt-20261222T062407Z, full
+list) found the arc energies of both edges within 1.9 percent at both points
+and at the kit-range points. Where the falling output's energy changes sign
+its value is a few hundredths of a fJ, and lookup between two loads can miss
+it by more than 5 percent while missing by a few thousandths of a fJ
+(``signoff/pending``).
+
 Pin capacitance
 ---------------
 
@@ -387,9 +404,12 @@ of them decks that the same run had already simulated: points of the
 one-point comparison of the delay starts that the tables hold again, clocked
 runs that a delay start, a leakage start and a constraint start share, and
 the trial that each cell holds to its clocked form. It took 25718 s of ngspice
-CPU time and 3840 s of wall time on 7 workers. Each file's banner names that
-run. One edge whose current vectors miss their charge was left out (see
-Output current).
+CPU time and 3840 s of wall time on 7 workers. INVx1 and INVx2 were then
+written again on their finer index by run char-tt-20261222T062336Z of
+``irlpi --work build/release33 char --cells INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R --corner tt --lib build/lib33 --jobs 4``
+(1842 points, 486 s of ngspice CPU time). Each file's banner names its run.
+One edge whose current vectors miss their charge was left out (see Output
+current).
 
 Against the library of run char-tt-20261221T165504Z, which took its leakage
 from the supply current on the real resistances, only the leakage and the

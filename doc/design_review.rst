@@ -242,9 +242,10 @@ simulated by their authors.
        scaled by 1000 fail the charge and move ccs_ceff more than ten bounds,
        and scaled currents on a time axis shortened as much fail ccs_ceff
        alone. A vector tilted so that it keeps its charge fails its own delay
-       and transition against the tables. On the libraries of run
-       char-tt-20261221T165504Z all 3965 rows pass. INVx2's rising vectors are left out (one of 110, at 80 ps and
-       0.72 fF, holds 3.3 percent too much charge) and stand in
+       and transition against the tables. On the libraries of runs
+       char-tt-20261222T061036Z and char-tt-20261222T062336Z all 6908 rows
+       pass. INVx2's rising vectors are left out (two of 437 hold too much
+       charge, 3.3 percent at 80 ps and 0.72 fF) and stand in
        ``signoff/pending``. CI runs the check on every committed library.
    * - R23
      - Constraint trials started from the DC point under an ``.ic``, which
@@ -372,3 +373,10 @@ simulated by their authors.
      - Resistors times 100, nodes started from clocked runs, the state
        confirmed.
      - ``irlpi check leakage``, at times 1000 under KLU and Sparse.
+   * - C7
+     - Bus inverter arc energy read 20 percent high between doubled slew and
+       load points (INVx1 fall_power at 960 ps and 34.56 fF).
+     - high
+     - Slews past 320 ps in quarter doublings, loads in half doublings.
+     - ``irlpi check constraints`` at 960 ps, 34.56 fF and 3840 ps,
+       138.24 fF.

@@ -20,8 +20,8 @@ Continuous integration
 #. runs the unit tests;
 #. rebuilds DFFHQNx1_ASAP7_75t_R, INVx1_ASAP7_75t_R and INVx2_ASAP7_75t_R at
    tt afresh in ``build/irlpi``;
-#. runs ``irlpi check constraints`` on the committed DFFHQNx1_ASAP7_75t_R at
-   the short point list, ``irlpi check currents`` on ``lib/tt``, and
+#. runs ``irlpi check constraints`` on the committed DFFHQNx1_ASAP7_75t_R,
+   INVx1_ASAP7_75t_R and INVx2_ASAP7_75t_R at the short point list, ``irlpi check currents`` on ``lib/tt``, and
    ``irlpi check leakage`` on ``lib/tt`` and on the rebuilt files;
 #. builds the default DFFHQNx1 bus, runs ``irlpi check driver`` on it and
    sweeps it from -100 to 200 ps at a 100 ps step;
@@ -134,7 +134,11 @@ full         (7.5, 7.5), (7.5, 240), (240, 7.5),   arc at (30 ps, 4.32 fF)
 ===========  ====================================  ========================
 
 The points of the short list are midpoints of the first, last and inner
-intervals of the kit's slew index and of the load index. The full list adds
+intervals of the kit's slew index and of the load index. An arc whose power
+tables reach past the kit's slew index (INVx1 and INVx2) is also checked on
+both lists at 960 ps and 34.56 fF and at 3840 ps and 138.24 fF, the midpoints
+of the doubled intervals 640 to 1280 ps by 23.04 to 46.08 fF and 2560 to
+5120 ps by 92.16 to 184.32 fF, where the far ends of the long nets lie. The full list adds
 points a quarter and three quarters of the way through an interval in log
 (5.95 and 8.41 ps between 5 and 10, 190 and 269 ps between 160 and 320, 23.8
 and 47.6 ps inside), in both axes and in the last interval of each. The check
@@ -193,7 +197,7 @@ At one grid point of each arc and edge, the ccs_ceff delay of OpenSTA must lie
 on the table value within ``[direct]`` of ``spec/accuracy.toml``. The point is
 the middle interior slew and the middle interior load of at least twice the
 smallest load, the lower one where there are two middles (40 ps and 11.52 fF
-on the sequential cells, 160 ps and 11.52 fF on the inverters). The load is a
+on the sequential cells, 761.1 ps and 16.29 fF on the inverters). The load is a
 SPEF net in two halves joined by 1 ohm. Without a pi model of positive
 resistance whose two capacitances lie on the vector load axis, ccs_ceff falls
 back to the table calculation without a warning. The same script runs
@@ -227,12 +231,12 @@ timing arc lacks a current group or when sta is missing, crashes, runs past
 characterisation left out, because one of its vectors missed the charge, passes
 only where the library's banner names it, and the row carries that note.
 
-On the libraries of run char-tt-20261221T165504Z all 3965 rows passed in
-0.9 s. The vectors' own delays lay up to 6.1 ps (DFFHQNx1 rise at 5 ps and
-184.32 fF, of a 40 ps bound) and their transitions up to 6.3 ps (INVx1 rise at
-5120 ps and 0.72 fF, of 15.2 ps) from the tables, ccs_ceff lay 0.04 to
-0.41 ps from them, and INVx2's rising vectors were left out
-(``signoff/pending``).
+On the libraries of runs char-tt-20261222T061036Z and
+char-tt-20261222T062336Z (the inverters) all 6908 rows passed in 1.6 s. The
+vectors' own delays lay up to 14.6 ps (INVx1 rise at 1076 ps and 368.64 fF,
+of a 92.3 ps bound) and their transitions up to 29.4 ps (the same point, of
+163.8 ps) from the tables, ccs_ceff lay 0.05 to 0.41 ps from them, and INVx2's
+rising vectors were left out (``signoff/pending``).
 
 Planted faults
 --------------

@@ -194,6 +194,20 @@ def test_failed_trial_fails_the_searches():
         run_searches(Solver([1e-12, 5e-13]), [("X", Trials(), [search])])
 
 
+def test_wide_points_are_checked_where_the_slew_index_passes_the_kit(cells, corner):
+    from irlpi.check.constraints import WIDE_ARC, wide_slews
+
+    flop = CellCheck(corner, cells["DFFHQNx1_ASAP7_75t_R"], (), None, read_library(LIBRARY))
+    assert not any(wide_slews(flop, arc) for arc in flop.cell.arcs if arc.related == "CLK")
+    for name in ("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"):
+        inverter = CellCheck(corner, cells[name], (), None, read_library(ROOT / "lib" / "tt" / f"{name}.lib"))
+        (arc,) = inverter.cell.arcs
+        assert wide_slews(inverter, arc)
+        for table in inverter.library.output_power(name, arc.pin, arc.related):
+            for point in WIDE_ARC:
+                off_grid(table, point, name)
+
+
 def test_leakage_of_a_state_is_read_by_its_when(cells, corner):
     cell = cells["DFFHQNx1_ASAP7_75t_R"]
     check = CellCheck(corner, cell, (), None, read_library(LIBRARY))

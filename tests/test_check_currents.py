@@ -309,7 +309,8 @@ def test_the_committed_library_passes_whole(tmp_path):
     # the 30 swing fractions of the release cover the tails that the sample's 27 left under-sampled
     rows = checked(tmp_path, Path(__file__).parents[1] / "lib" / "tt" / SAMPLE.name)
     assert rows and all(row.passed for row in rows)
-    assert len(part(rows, "charge")) == 220 and len(part(rows, "ccs_ceff")) == 2
+    # 23 slews by 19 loads for each edge
+    assert len(part(rows, "charge")) == 874 and len(part(rows, "ccs_ceff")) == 2
 
 
 def test_sample_misses_only_at_slow_slew_and_small_load(sample_rows):

@@ -2,7 +2,8 @@ import dataclasses
 
 import pytest
 
-from irlpi.char.index import TableIndexError, domain_capacitance, domain_nets, extend_index, require_covered
+from irlpi.char.index import (
+    TableIndexError, domain_capacitance, domain_nets, extend_index, require_covered, subdivide)
 from irlpi.kit.layers import read_rcx
 from irlpi.kit.lef import read_tech_lef
 from irlpi.kit.section import fitted_section, wide_figures
@@ -83,3 +84,25 @@ def test_largest_net_in_either_order_of_widths(kit):
     # measured, with ground 0.2587 and coupling 0.03776 fF/um
     assert wide_ff(kit) == pytest.approx(204.89, rel=1e-4, abs=0)
     assert wide_ff(kit) < NARROW_FF
+
+
+def test_subdivide_splits_from_the_start_only():
+    slews = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 640.0, 1280.0)
+    assert subdivide(slews, 320.0, 4) == slews[:7] + (380.5, 452.5, 538.2, 640.0, 761.1, 905.1, 1076.0, 1280.0)
+    loads = (0.72, 1.44, 2.88)
+    assert subdivide(loads, 0.72, 2) == (0.72, 1.018, 1.44, 2.036, 2.88)
+    # the last interval is split and the ends are kept exactly
+    assert subdivide((92.16, 184.32, 368.64), 92.16, 2) == (92.16, 130.3, 184.32, 260.7, 368.64)
+    assert subdivide(loads, 2.88, 2) == loads
+    assert subdivide(loads, 0.72, 1) == loads
+
+
+@pytest.mark.parametrize("start, parts", [(300.0, 2), (320.0, 0)])
+def test_subdivide_refuses_a_start_off_the_index_or_no_steps(start, parts):
+    with pytest.raises(TableIndexError, match="cannot split"):
+        subdivide((160.0, 320.0, 640.0), start, parts)
+
+
+def test_subdivide_refuses_points_that_round_together():
+    with pytest.raises(TableIndexError, match="repeats a point"):
+        subdivide((1000.0, 1000.1), 1000.0, 2)

@@ -26,8 +26,9 @@ stage "rebuild the CI sample at tt"
 
 # a miss fails CI, after signoff has run
 checked=0
-irlpi --work build/irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R --points short || checked=$?
-stage "constraint check on DFFHQNx1"
+irlpi --work build/irlpi check constraints --cells DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R \
+    --points short || checked=$?
+stage "constraint and energy check"
 
 currents=0
 irlpi --work build/irlpi check currents || currents=$?

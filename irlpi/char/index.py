@@ -24,6 +24,24 @@ def extend_index(kit_index, largest, name="load index", unit="fF"):
     raise TableIndexError(f"{largest:.4g} {unit} needs more than {MAX_DOUBLINGS} doublings of the {name}")
 
 
+def subdivide(index, start, parts):
+    """The index with every interval from start upward split into parts steps of equal ratio.
+
+    The added points are rounded to four significant digits, so that the
+    simulated value and the one written to Liberty are the same number.
+    """
+    if parts < 1 or start not in index:
+        raise TableIndexError(f"cannot split the index {tuple(index)} from {start:g} into {parts} steps")
+    points = [index[0]]
+    for low, high in zip(index, index[1:]):
+        if low >= start:
+            points += [float(f"{low * (high / low) ** (step / parts):.4g}") for step in range(1, parts)]
+        points.append(high)
+    if points != sorted(set(points)):
+        raise TableIndexError(f"the index {tuple(index)} split into {parts} steps repeats a point")
+    return tuple(points)
+
+
 def require_covered(index, capacitance, label):
     """Refuse a net whose total capacitance lies beyond the table."""
     if capacitance > index[-1]:

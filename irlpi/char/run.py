@@ -9,7 +9,7 @@ from irlpi.char.cells import load_cells, select
 from irlpi.char.circuit import Corner
 from irlpi.char.constraint import Planner, confirm_start, constraint_tables, run_searches, take_states
 from irlpi.char.delay import arc_tables, edge_sweeps, worst
-from irlpi.char.index import domain_capacitance, extend_index
+from irlpi.char.index import domain_capacitance, extend_index, subdivide
 from irlpi.char.leakage import (
     RESISTANCE_SCALE, cell_leakage, clocked_voltages, leakage_powers, leakage_sweeps, state_leakage)
 from irlpi.char.pins import CHARGE_SLEW, pin_capacitance, pin_power, pin_sweep
@@ -22,6 +22,10 @@ from irlpi.spice.runner import Engine
 from irlpi.spice.workfolder import new_run_name
 
 EDGE_NAMES = {"rise": "rising", "fall": "falling"}
+# the bus inverters' energy bends with the ratio of input to output edge, which a grid
+# doubled in both axes overstated by up to 20 percent between points
+BUS_SLEW_PARTS = 4
+BUS_LOAD_PARTS = 2
 
 
 def release_cells(cells):
@@ -83,9 +87,9 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
           f"load index {', '.join(f'{load:g}' for load in loads)}", file=sys.stderr)
     stages.mark("load index")
 
-    slew_indices = _slew_indices(kit, corner, study, chosen, work, jobs)
-    if slew_indices:
-        stages.mark("bus inverter slew index")
+    bus_indices = _bus_indices(kit, corner, study, chosen, loads, work, jobs)
+    if bus_indices:
+        stages.mark("bus inverter index")
 
     delay_states = _delay_states(engine, corner, chosen, subcircuits, netlists)
     if any(started_arcs(cell) for cell in chosen):
@@ -101,13 +105,14 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
     for cell in chosen:
         ports = subcircuits[cell.name].ports
         netlist = netlists[cell.name]
-        cell_slews = slew_indices.get(cell.name, slews)
+        cell_slews, cell_loads = bus_indices.get(cell.name, (slews, loads))
         states = delay_states.get(cell.name)
         plans.append({
             "cell": cell,
             "slews": cell_slews,
+            "loads": cell_loads,
             "states": states,
-            "arcs": [(arc, edge_sweeps(corner, cell, ports, netlist, arc, cell_slews, loads, states))
+            "arcs": [(arc, edge_sweeps(corner, cell, ports, netlist, arc, cell_slews, cell_loads, states))
                      for arc in cell.arcs],
             "pins": [(pin, pin_sweep(corner, cell, ports, netlist, pin, cell_slews)) for pin in cell.inputs],
             "leakage": leakage_sweeps(corner, cell, ports, scaled[cell.name], voltages.get(cell.name)),
@@ -129,8 +134,8 @@ def characterise(kit, corner_name, names, study, work, lib_folder, jobs, command
     for name, _, found in searches:
         path = write_searches(work / "char" / corner_name / f"{name}.searches.csv", found, run_name)
         print(f"irlpi char: wrote {path}", file=sys.stderr)
-    written = [_write_cell(kit, corner, plan, loads, lib_folder,
-                           _banner(kit, corner, plan, engine, run_name, command)) for plan in plans]
+    written = [_write_cell(kit, corner, plan, lib_folder, _banner(kit, corner, plan, engine, run_name, command))
+               for plan in plans]
     stages.mark("libraries")
     for path in written:
         print(f"irlpi char: wrote {path}", file=sys.stderr)
@@ -178,9 +183,9 @@ def _banner(kit, corner, plan, engine, run_name, command):
     return banner + ["do not edit; rerun the command to rebuild"]
 
 
-def _write_cell(kit, corner, plan, loads, lib_folder, banner):
+def _write_cell(kit, corner, plan, lib_folder, banner):
     cell = plan["cell"]
-    model = _cell_model(kit, corner, cell, plan, loads)
+    model = _cell_model(kit, corner, cell, plan)
     left_out = [note for pin in model.pins for tables in pin.timing for note in tables.left_out]
     for note in left_out:
         print(f"irlpi char: {cell.name} {note}", file=sys.stderr)
@@ -233,17 +238,25 @@ def trial_counts(searches):
             f"{max(counts)}, over {len(counts)} searches" for (kind, pin, direction), counts in tables.items()]
 
 
-def _slew_indices(kit, corner, study, chosen, work, jobs):
-    """Slew index of each chosen bus inverter, doubled until it covers the domain's slowest far end."""
+def _bus_indices(kit, corner, study, chosen, loads, work, jobs):
+    """Slew and load index of each chosen bus inverter.
+
+    The slew index is doubled until it covers the domain's slowest far end, and
+    its doublings past the kit's index are split into BUS_SLEW_PARTS steps and
+    every doubling of the load index into BUS_LOAD_PARTS.
+    """
     inverters = [cell.name for cell in chosen if cell.name in study.receivers + study.aggressor_drivers]
     if not inverters:
         return {}
     header = corner.header
     far_slew, (driver, width, spacing, edge) = domain_far_slew(kit, corner.name, study, work, jobs)
-    slews = extend_index(header.slew_index, far_slew / header.time_unit, "slew index", "ps")
+    doubled = extend_index(header.slew_index, far_slew / header.time_unit, "slew index", "ps")
+    slews = subdivide(doubled, float(header.slew_index[-1]), BUS_SLEW_PARTS)
+    bus_loads = subdivide(loads, loads[0], BUS_LOAD_PARTS)
     print(f"irlpi char: slowest far end {far_slew * 1e12:.4g} ps ({driver} {edge}, {width:g} um wide at "
-          f"{spacing:g} um); bus inverter slew index {', '.join(f'{slew:g}' for slew in slews)}", file=sys.stderr)
-    return {name: slews for name in inverters}
+          f"{spacing:g} um); bus inverter slew index {', '.join(f'{slew:g}' for slew in slews)}; load index "
+          f"{', '.join(f'{load:g}' for load in bus_loads)}", file=sys.stderr)
+    return {name: (slews, bus_loads) for name in inverters}
 
 
 def constraint_table(cell, kind, pin, tables, time_unit):
@@ -263,9 +276,10 @@ def constraint_table(cell, kind, pin, tables, time_unit):
                            grid(rise), grid(fall))
 
 
-def _cell_model(kit, corner, cell, plan, loads):
+def _cell_model(kit, corner, cell, plan):
     header = corner.header
     slews = plan["slews"]
+    loads = plan["loads"]
     width, height = cell_size(kit.cell_lef, cell.name)
     pin_sweeps = dict(plan["pins"])
     leakages = leakage_powers(plan["leakage"], cell, corner)

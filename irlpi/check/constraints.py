@@ -24,11 +24,16 @@ from irlpi.spice.workfolder import new_run_name
 # kit's slew index (5 to 320 ps) and of the load index, and on the full list also points a quarter
 # and three quarters into an interval of the slew index in log (5.95 and 8.41 ps between 5 and
 # 10, 23.8 between 20 and 40, 47.6 between 40 and 80, 190 and 269 between 160 and 320)
+# an arc whose power table reaches past the kit's slew index (the bus inverters) is also checked at
+# "wide" points, midpoints of the doubled slew and load intervals 640 to 1280 ps by 23.04 to 46.08 fF
+# and 2560 to 5120 ps by 92.16 to 184.32 fF, where the far ends of the long nets lie
+WIDE_ARC = ((960.0, 34.56), (3840.0, 138.24))
 POINTS = {
     "short": {
         "constraint": ((7.5, 240.0), (240.0, 7.5)),
         "pulse": (7.5, 240.0),
         "arc": ((30.0, 4.32),),
+        "wide": WIDE_ARC,
         "pin": (240.0,),
     },
     "full": {
@@ -36,6 +41,7 @@ POINTS = {
                        (5.95, 5.95), (8.41, 190.0), (190.0, 8.41), (269.0, 269.0), (47.6, 23.8)),
         "pulse": (7.5, 30.0, 120.0, 240.0, 5.95, 47.6, 269.0),
         "arc": ((30.0, 4.32), (240.0, 276.48)),
+        "wide": WIDE_ARC,
         "pin": (7.5, 240.0),
     },
 }
@@ -179,6 +185,12 @@ def constraint_rows(check, searches, bound):
     return rows
 
 
+def wide_slews(check, arc):
+    """Whether the arc's power tables reach past the last slew of the kit's index."""
+    rise, fall = check.library.output_power(check.cell.name, arc.pin, arc.related)
+    return max(rise.index_1[-1], fall.index_1[-1]) > check.corner.header.slew_index[-1]
+
+
 def energy_runs(check, points):
     """Long runs: each checked arc at its points for every side state pair, and each pin event."""
     cell, corner = check.cell, check.corner
@@ -189,7 +201,7 @@ def energy_runs(check, points):
         if len(arc.rise) != len(arc.fall):
             raise InputError(f"{cell.name}: arc {arc.related} to {arc.pin} lists {len(arc.rise)} rise and "
                              f"{len(arc.fall)} fall side states; the long runs pair them")
-        for slew, load in points["arc"]:
+        for slew, load in points["arc"] + (points["wide"] if wide_slews(check, arc) else ()):
             farads = load * header.capacitance_unit
             step = window(cell, 0.0, farads)[1]
             for number, (rise, fall) in enumerate(zip(arc.rise, arc.fall)):
