@@ -582,10 +582,7 @@ def parser():
 
     currents = checks.add_parser("currents", help="output current vectors: charge of every vector, and OpenSTA "
                                  "ccs_ceff against the delay table at one point of each arc")
-    currents.add_argument("--cells", nargs="+", metavar="CELL",
-                          help="cells to check (default every library in the folder at the corner)")
-    currents.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
-                          "(default lib of the project root)")
+    _library_options(currents, "check")
     currents.add_argument("--corner", default="tt", help=f"kit corner, built so far: {', '.join(BUILT_CORNERS)} "
                           f"(default tt)")
     _work_option(currents)
@@ -593,19 +590,13 @@ def parser():
 
     leakage = checks.add_parser("leakage", help="every written leakage_power state against DC points that "
                                 "KLU and Sparse resolve alike, on the cell with its resistors scaled up")
-    leakage.add_argument("--cells", nargs="+", metavar="CELL",
-                         help="cells to check (default every library in the folder at the corner)")
-    leakage.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
-                         "(default lib of the project root)")
+    _library_options(leakage, "check")
     _run_options(leakage, study=False)
     leakage.set_defaults(run=_check_leakage)
 
     driver = checks.add_parser("driver", help="the current-source driver read back from the library, into every "
                                "table load and on the coupled network of a bus against its ngspice run")
-    driver.add_argument("--cells", nargs="+", metavar="CELL",
-                        help="cells to play back (default every library in the folder at the corner)")
-    driver.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
-                        "(default lib of the project root)")
+    _library_options(driver, "play back")
     driver.add_argument("--bus", nargs="+", metavar="NAME", help="buses of the work folder to play back on")
     _run_options(driver, study=False)
     driver.set_defaults(run=_check_driver)
@@ -619,6 +610,13 @@ def parser():
                          "ngspice, against numpy and the transistor cell")
     pi_ceff.set_defaults(run=_check_pi_ceff)
     return top
+
+
+def _library_options(parser, verb):
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help=f"cells to {verb} (default every library in the folder at the corner)")
+    parser.add_argument("--lib", default=None, help="library folder holding CORNER/CELL.lib "
+                        "(default lib of the project root)")
 
 
 def _reduce_options(parser, study=False):

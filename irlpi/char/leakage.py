@@ -11,10 +11,9 @@ LEAKAGE_LOAD = 1.44e-15
 RAIL_FRACTION = 0.1
 # currents converge on 10 pA
 LEAKAGE_OPTIONS = "abstol=1e-11"
-# The parasitic resistors (1e-5 to 170 ohm) carry only leakage, a drop of
-# nanovolts, and at their real values the supply's branch current carried tens
-# of pA of round-off (KLU and Sparse 13 percent apart on SDFHx1). A hundred
-# times the resistance keeps the drop at microvolts and resolves the current.
+# The parasitic resistors carry only leakage, so at their real values the
+# supply's branch current is solver round-off. A hundred times the resistance
+# resolves it and keeps their drop at microvolts.
 RESISTANCE_SCALE = 100
 
 
