@@ -35,14 +35,17 @@ input slew and load, and an ``internal_power`` group with rise_power and
 fall_power over the same grid. Every constraint has rise_constraint and
 fall_constraint over the constrained and related slew. Every input gets
 ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, and an
-``internal_power`` group over slew for each side state of the cell table, whose
-``when`` names the output level of its run. An edge in any other quiet state
-(D of the flip-flops with CLK low and QN low, most D, SE and SI states of
-SDFHx1, SE of the clock gates with CLK and ENA high, ENA of the clock gates
-with SE high) matches no group, so a power tool takes no internal energy for
-it. Every cell gets a ``leakage_power`` for each state of its inputs and
-stored level, and ``cell_leakage_power``. The output gets ``max_capacitance``,
-which is the last point of the load index.
+``internal_power`` group over slew for each side state of the cell table that
+is measured for power (not marked ``power = false``). Its ``when`` names the
+output level of its run, except where the stored level follows the pin itself
+(ENA of the clock gates with CLK and SE low, SE with CLK and ENA low). An edge
+in any other quiet state matches no group, so a power tool takes no internal
+energy for it. Examples are D of the flip-flops with CLK low and QN low, most
+D, SE and SI states of SDFHx1, SE of the clock gates with CLK and ENA high,
+ENA of the clock gates with SE high, and CLK of the flip-flops falling with D
+unlike the stored level. Every cell gets a ``leakage_power`` for each state of
+its inputs and stored level, and ``cell_leakage_power``. The output gets
+``max_capacitance``, which is the last point of the load index.
 
 The function of each cell is declared in the cell table: the stored level
 ``S`` takes the value of a data function (D, ``(SE*SI)+(!SE*D)`` or

@@ -338,8 +338,8 @@ simulated by their authors.
        state and a full list that adds quarter points, all 705 points of run
        check-constraints-tt-20261221T144018Z lie within it
        (``reports/constraint_check.md``). ENA energy of the clock gates while
-       SE holds the latch is left out and listed. CI checks DFFHQNx1 at the
-       short list.
+       SE holds the latch is left out and listed. CI checks DFFHQNx1, INVx1
+       and INVx2 at the short list.
    * - C3
      - SDF interconnect delay without a defined start point loses the part of
        the coupled delay seen at the driver pin, or counts the driver twice.

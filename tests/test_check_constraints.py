@@ -268,3 +268,44 @@ def test_rows_are_written_with_their_run(tmp_path):
     assert [entry["passed"] for entry in written] == ["True", "False"]
     assert {(entry["run"], entry["simulated"], entry["cached"]) for entry in written} == {("check-x", "3", "7")}
     assert written[0]["index_2"] == "240" and written[0]["error"] == "1"
+
+
+def test_arc_points_off_the_grid_are_refused_before_any_run(cells, corner):
+    from irlpi.check.constraints import arc_points
+
+    name = "INVx1_ASAP7_75t_R"
+    library = read_library(ROOT / "lib" / "tt" / f"{name}.lib")
+    inverter = CellCheck(corner, cells[name], (), None, library)
+    (arc,) = inverter.cell.arcs
+    assert arc_points(inverter, arc, POINTS["short"]) == POINTS["short"]["arc"] + POINTS["short"]["wide"]
+
+    # a slew index that ends at 1280 ps leaves 3840 ps outside the tables
+    class Cut:
+        def output_power(self, *arguments):
+            return tuple(Table(table.index_1[:15], table.index_2, table.values[:15])
+                         for table in library.output_power(name, "Y", "A"))
+
+    assert Cut().output_power()[0].index_1[-1] == 1280.0
+    inverter.library = Cut()
+    with pytest.raises(IrlpiError, match="3840 is not between grid points of index_1"):
+        arc_points(inverter, arc, POINTS["short"])
+
+
+@pytest.mark.parametrize("cut", ["rise_power", "fall_power"])
+def test_wide_points_need_both_power_tables_past_the_kit(cells, corner, tmp_path, cut):
+    from irlpi.check.constraints import wide_slews
+
+    name = "INVx1_ASAP7_75t_R"
+    library = read_library(ROOT / "lib" / "tt" / f"{name}.lib")
+    inverter = CellCheck(corner, cells[name], (), None, library)
+    (arc,) = inverter.cell.arcs
+    tables = dict(zip(("rise_power", "fall_power"), library.output_power(name, "Y", "A")))
+    kit_slews = tables[cut].index_1[:7]
+    tables[cut] = Table(kit_slews, tables[cut].index_2, tables[cut].values[:7])
+
+    class Cut:
+        def output_power(self, *arguments):
+            return tables["rise_power"], tables["fall_power"]
+
+    inverter.library = Cut()
+    assert not wide_slews(inverter, arc)

@@ -186,9 +186,20 @@ def constraint_rows(check, searches, bound):
 
 
 def wide_slews(check, arc):
-    """Whether the arc's power tables reach past the last slew of the kit's index."""
+    """Whether both power tables of the arc reach past the last slew of the kit's index."""
     rise, fall = check.library.output_power(check.cell.name, arc.pin, arc.related)
-    return max(rise.index_1[-1], fall.index_1[-1]) > check.corner.header.slew_index[-1]
+    return min(rise.index_1[-1], fall.index_1[-1]) > check.corner.header.slew_index[-1]
+
+
+def arc_points(check, arc, points):
+    """The arc's checked points, each refused before any run unless it lies between grid points of both
+    power tables."""
+    chosen = points["arc"] + (points["wide"] if wide_slews(check, arc) else ())
+    for table, name in zip(check.library.output_power(check.cell.name, arc.pin, arc.related),
+                           ("rise_power", "fall_power")):
+        for point in chosen:
+            off_grid(table, point, f"{check.cell.name} {arc.pin} {name}")
+    return chosen
 
 
 def energy_runs(check, points):
@@ -201,7 +212,7 @@ def energy_runs(check, points):
         if len(arc.rise) != len(arc.fall):
             raise InputError(f"{cell.name}: arc {arc.related} to {arc.pin} lists {len(arc.rise)} rise and "
                              f"{len(arc.fall)} fall side states; the long runs pair them")
-        for slew, load in points["arc"] + (points["wide"] if wide_slews(check, arc) else ()):
+        for slew, load in arc_points(check, arc, points):
             farads = load * header.capacitance_unit
             step = window(cell, 0.0, farads)[1]
             for number, (rise, fall) in enumerate(zip(arc.rise, arc.fall)):

@@ -9,7 +9,7 @@ Every number irlpi writes comes from its own ngspice runs on the kit's transisto
 Both commands set up a Python 3.11 environment in `build/venv` on their own and install irlpi into it. The set-up takes `$PYTHON` when it is set, otherwise `python3` when that is 3.11, otherwise `python3.11`, and stops when neither is 3.11. After a first run the command is `build/venv/bin/irlpi`, or plain `irlpi` once `. build/venv/bin/activate` has been sourced.
 
     sh tools/release.sh     # main job: irlpi char --all at tt into lib/tt, the constraint, current, leakage, driver and pi and Ceff checks and reports, the RC sweeps
-    sh tools/check.sh       # tests: unit tests, DFFHQNx1 rebuilt afresh and checked, current, leakage and driver checks, a short sweep, the pi and Ceff check on two nets, signoff run, open items
+    sh tools/check.sh       # tests: unit tests, DFFHQNx1, INVx1 and INVx2 rebuilt afresh and checked, current, leakage and driver checks, a short sweep, the pi and Ceff check on two nets, signoff run, open items
 
 `.ci/run` runs the second. It needs no HOME of its own.
 
