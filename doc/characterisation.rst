@@ -319,10 +319,12 @@ overshoots at such a crossing. The SE setup table therefore takes a log
 midpoint in each axis (28.3 ps constrained and 113.1 ps related, an 8 by 8
 grid). On the library of the release run char-tt-20261221T141006Z, the full
 list of run check-constraints-tt-20261221T144018Z, from an empty cache of its
-own, found all 705 points within the bound, that one at +0.64 ps. On the library
-of run char-tt-20261221T165504Z, whose energies moved with the longer window,
-run check-constraints-tt-20261221T165553Z read the same direct runs from its
-cache and again found all 705 within the bound (``reports/constraint_check.md``).
+own, found all 705 points within the bound, that one at +0.64 ps. On the
+committed libraries (runs char-tt-20261222T061036Z and, for the inverters,
+char-tt-20261222T062336Z), the full list of run
+check-constraints-tt-20261222T070941Z, with eight energy points of the bus
+inverters added, found all 713 points within the bound
+(``reports/constraint_check.md``).
 
 The bus inverters (``receivers`` and ``aggressor_drivers`` of ``study.toml``)
 read far-end slews of a nanosecond and more in every timed path, so their slew
