@@ -1,4 +1,7 @@
 import math
+import os
+from concurrent.futures import ProcessPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from irlpi.bus.deck import victim_arc
@@ -74,12 +77,18 @@ def quiet_figures(record, path):
 
 def check_driver(kit, corner_name, lib_folder, names, records, work, jobs, bound):
     """Lumped playback of every named cell's library, then the net playback of every bus record."""
-    rows = []
+    paths = []
     for name in names:
         path = Path(lib_folder) / corner_name / f"{name}.lib"
         if not path.is_file():
             raise IrlpiError(f"no library of {name} at {corner_name} ({path})")
-        rows += play_library(path, bound, off_grid=False)
+        paths.append(path)
+
+    # a library a worker process
+    workers = max(1, min(len(paths), jobs or len(os.sched_getaffinity(0))))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        played = list(pool.map(partial(play_library, bound=bound, off_grid=False), paths))
+    rows = [row for found in played for row in found]
     for record in records:
         rows += net_playback(kit, corner_name, record, lib_folder, work, jobs, bound)
     return rows
